@@ -1,0 +1,55 @@
+* ventrack bias start-up: 10 ms VIN ramp and a start from the zero-current state
+.include spice/ventrack.spice
+
+* ramp from 0
+vramp vinr 0 pwl(0 0 10m {vdd})
+rramp vinr vin1 50m
+vref1 vrefs1 0 1.2
+rref1 vrefs1 vref1 10k
+xramp vin1 vref1 vout1 0 ventrack
+co1 vout1 cesr1 1u
+resr1 cesr1 0 10m
+rload1 vout1 0 18k
+
+* full VIN from the first instant, bias held at zero current by the initial condition.
+* Its current is read 1 ms on: left alone, leakage alone lifts the zero state in about 10 ms.
+vfull vinf 0 pwl(0 {vdd} 1 {vdd})
+rfull vinf vin2 50m
+vref2 vrefs2 0 1.2
+rref2 vrefs2 vref2 10k
+xfull vin2 vref2 vout2 0 ventrack
+co2 vout2 cesr2 1u
+resr2 cesr2 0 10m
+rload2 vout2 0 18k
+.ic v(vin2)={vdd} v(xfull.gate)={vdd}
+.ic v(xfull.xcore.pbias)={vdd}
+.ic v(xfull.xcore.nbias)=0 v(xfull.xcore.xbias.su)=0
+
+* probe mirrors: one unit of the bias PMOS copies the reference current
+xprobe1 p1 xramp.xcore.pbias vin1 vin1 sky130_fd_pr__pfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+vprobe1 p1 0 0.9
+xprobe2 p2 xfull.xcore.pbias vin2 vin2 sky130_fd_pr__pfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+vprobe2 p2 0 0.9
+
+.control
+set num_threads=1
+save i(vprobe1) i(vprobe2) v(vout1) v(vout2)
+tran 2u 12m uic
+meas tran iramp avg i(vprobe1) from=11.5m to=12m
+meas tran ifull avg i(vprobe2) from=0.9m to=1m
+meas tran vout_ramp_v find v(vout1) at=12m
+meas tran vout_full_v find v(vout2) at=1m
+let iramp_ua = iramp*1e6
+let ifull_ua = ifull*1e6
+let ibias_ua = iramp_ua
+if ifull_ua < iramp_ua
+  let ibias_ua = ifull_ua
+end
+
+echo "ibias_ua = $&ibias_ua"
+echo "ibias_ramp_ua = $&iramp_ua"
+echo "ibias_full_ua = $&ifull_ua"
+echo "vout_ramp_v = $&vout_ramp_v"
+echo "vout_full_v = $&vout_full_v"
+.endc
+.end

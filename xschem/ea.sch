@@ -1,0 +1,257 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Error amplifier: stage 1, stage 2 and the GATE slew assist} -400 -620 0 0 0.4 0.4 {}
+T {L=4 mirror: gds4 sets A1 and so the PSRR} -200 -560 0 0 0.2 0.2 {}
+T {W=60 L=2 pair in weak inversion, gm1 near 200 uS at 10 uA} -200 -160 0 0 0.2 0.2 {}
+T {tail 10 uA, two unit devices matched to the bias} -200 60 0 0 0.2 0.2 {}
+T {Rl sets A1 so that G = A1 gm2 lands near 2.5 mS
+replica diode M8 at 1 uA holds OUT1 one VGS above ground} 260 -560 0 0 0.2 0.2 {}
+T {M6 W=40 L=2: weak inversion at 5 uA, so its pull-down
+grows exponentially with OUT1 (load step slew)} 660 -560 0 0 0.2 0.2 {}
+T {M7 W=10 L=2: 5 uA PTAT load, the bias unit} 660 -160 0 0 0.2 0.2 {}
+T {Slew assist: M10/M11 at 1:3 stay apart by a dead zone,
+so M15 conducts only when FB rises well above VREF} 1060 -560 0 0 0.2 0.2 {}
+T {wire load estimates} 660 140 0 0 0.2 0.2 {}
+C {iopin.sym} -380 -500 0 0 {name=p1 lab=vin}
+C {iopin.sym} -380 -470 0 0 {name=p2 lab=vref}
+C {iopin.sym} -380 -440 0 0 {name=p3 lab=fb}
+C {iopin.sym} -380 -410 0 0 {name=p4 lab=gate}
+C {iopin.sym} -380 -380 0 0 {name=p5 lab=nbias}
+C {iopin.sym} -380 -350 0 0 {name=p6 lab=pbias}
+C {iopin.sym} -380 -320 0 0 {name=p7 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -160 -400 0 0 {name=M3
+L=4
+W=10
+nf=1
+mult=1
+ad=2.9 as=2.9 pd=20.58 ps=20.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} -140 -430 0 0 {name=l1 lab=vin}
+C {lab_pin.sym} -180 -400 0 0 {name=l2 lab=dio}
+C {lab_pin.sym} -140 -400 0 0 {name=l3 lab=vin}
+C {lab_pin.sym} -140 -370 0 0 {name=l4 lab=dio}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 40 -400 0 0 {name=M4
+L=4
+W=10
+nf=1
+mult=1
+ad=2.9 as=2.9 pd=20.58 ps=20.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 60 -430 0 0 {name=l5 lab=vin}
+C {lab_pin.sym} 20 -400 0 0 {name=l6 lab=dio}
+C {lab_pin.sym} 60 -400 0 0 {name=l7 lab=vin}
+C {lab_pin.sym} 60 -370 0 0 {name=l8 lab=out1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -160 -240 0 0 {name=M1
+L=2
+W=60
+nf=1
+mult=1
+ad=17.4 as=17.4 pd=120.58 ps=120.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} -140 -270 0 0 {name=l9 lab=dio}
+C {lab_pin.sym} -180 -240 0 0 {name=l10 lab=vref}
+C {lab_pin.sym} -140 -240 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} -140 -210 0 0 {name=l12 lab=tail}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 -240 0 0 {name=M2
+L=2
+W=60
+nf=1
+mult=1
+ad=17.4 as=17.4 pd=120.58 ps=120.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 60 -270 0 0 {name=l13 lab=out1}
+C {lab_pin.sym} 20 -240 0 0 {name=l14 lab=fb}
+C {lab_pin.sym} 60 -240 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 60 -210 0 0 {name=l16 lab=tail}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -160 0 0 0 {name=M5a
+L=2
+W=10
+nf=1
+mult=1
+ad=2.9 as=2.9 pd=20.58 ps=20.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} -140 -30 0 0 {name=l17 lab=tail}
+C {lab_pin.sym} -180 0 0 0 {name=l18 lab=nbias}
+C {lab_pin.sym} -140 0 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} -140 30 0 0 {name=l20 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 0 0 0 {name=M5b
+L=2
+W=10
+nf=1
+mult=1
+ad=2.9 as=2.9 pd=20.58 ps=20.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 60 -30 0 0 {name=l21 lab=tail}
+C {lab_pin.sym} 20 0 0 0 {name=l22 lab=nbias}
+C {lab_pin.sym} 60 0 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 60 30 0 0 {name=l24 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=Rl
+W=0.35
+L=360
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 300 -330 0 0 {name=l25 lab=out1}
+C {lab_pin.sym} 300 -270 0 0 {name=l26 lab=vr}
+C {lab_pin.sym} 280 -300 0 0 {name=l27 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 -160 0 0 {name=M8
+L=2
+W=8
+nf=1
+mult=1
+ad=2.32 as=2.32 pd=16.58 ps=16.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 440 -190 0 0 {name=l28 lab=vr}
+C {lab_pin.sym} 400 -160 0 0 {name=l29 lab=vr}
+C {lab_pin.sym} 440 -160 0 0 {name=l30 lab=vss}
+C {lab_pin.sym} 440 -130 0 0 {name=l31 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 -400 0 0 {name=M9
+L=2
+W=2
+nf=1
+mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 440 -430 0 0 {name=l32 lab=vin}
+C {lab_pin.sym} 400 -400 0 0 {name=l33 lab=pbias}
+C {lab_pin.sym} 440 -400 0 0 {name=l34 lab=vin}
+C {lab_pin.sym} 440 -370 0 0 {name=l35 lab=vr}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -400 0 0 {name=M7
+L=2
+W=10
+nf=1
+mult=1
+ad=2.9 as=2.9 pd=20.58 ps=20.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 720 -430 0 0 {name=l36 lab=vin}
+C {lab_pin.sym} 680 -400 0 0 {name=l37 lab=pbias}
+C {lab_pin.sym} 720 -400 0 0 {name=l38 lab=vin}
+C {lab_pin.sym} 720 -370 0 0 {name=l39 lab=gate}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -240 0 0 {name=M6
+L=2
+W=40
+nf=1
+mult=1
+ad=11.6 as=11.6 pd=80.58 ps=80.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 720 -270 0 0 {name=l40 lab=gate}
+C {lab_pin.sym} 680 -240 0 0 {name=l41 lab=out1}
+C {lab_pin.sym} 720 -240 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} 720 -210 0 0 {name=l43 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -240 0 0 {name=M10
+L=2
+W=5
+nf=1
+mult=1
+ad=1.45 as=1.45 pd=10.58 ps=10.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 -270 0 0 {name=l44 lab=ua}
+C {lab_pin.sym} 1080 -240 0 0 {name=l45 lab=fb}
+C {lab_pin.sym} 1120 -240 0 0 {name=l46 lab=vss}
+C {lab_pin.sym} 1120 -210 0 0 {name=l47 lab=ut}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 -240 0 0 {name=M11
+L=2
+W=15
+nf=1
+mult=1
+ad=4.35 as=4.35 pd=30.58 ps=30.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 -270 0 0 {name=l48 lab=vin}
+C {lab_pin.sym} 1280 -240 0 0 {name=l49 lab=vref}
+C {lab_pin.sym} 1320 -240 0 0 {name=l50 lab=vss}
+C {lab_pin.sym} 1320 -210 0 0 {name=l51 lab=ut}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 0 0 0 {name=M12
+L=2
+W=4
+nf=1
+mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 -30 0 0 {name=l52 lab=ut}
+C {lab_pin.sym} 1080 0 0 0 {name=l53 lab=nbias}
+C {lab_pin.sym} 1120 0 0 0 {name=l54 lab=vss}
+C {lab_pin.sym} 1120 30 0 0 {name=l55 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -400 0 0 {name=M13
+L=3.2
+W=2
+nf=1
+mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 -430 0 0 {name=l56 lab=vin}
+C {lab_pin.sym} 1080 -400 0 0 {name=l57 lab=pbias}
+C {lab_pin.sym} 1120 -400 0 0 {name=l58 lab=vin}
+C {lab_pin.sym} 1120 -370 0 0 {name=l59 lab=ua}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -400 0 0 {name=M15
+L=1
+W=10
+nf=1
+mult=4
+ad=2.9 as=2.9 pd=20.58 ps=20.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 -430 0 0 {name=l60 lab=vin}
+C {lab_pin.sym} 1480 -400 0 0 {name=l61 lab=ua}
+C {lab_pin.sym} 1520 -400 0 0 {name=l62 lab=vin}
+C {lab_pin.sym} 1520 -370 0 0 {name=l63 lab=gate}
+C {capa.sym} 700 220 0 0 {name=Cw1
+m=1
+value=10f
+}
+C {lab_pin.sym} 700 190 0 0 {name=l64 lab=out1}
+C {lab_pin.sym} 700 250 0 0 {name=l65 lab=vss}
+C {capa.sym} 820 220 0 0 {name=Cw2
+m=1
+value=200f
+}
+C {lab_pin.sym} 820 190 0 0 {name=l66 lab=gate}
+C {lab_pin.sym} 820 250 0 0 {name=l67 lab=vss}
