@@ -9,9 +9,11 @@ T {L=4 mirror: gds4 sets A1 and so the PSRR} -200 -560 0 0 0.2 0.2 {}
 T {W=60 L=2 pair in weak inversion, gm1 near 200 uS at 10 uA} -200 -160 0 0 0.2 0.2 {}
 T {tail 10 uA, two unit devices matched to the bias} -200 60 0 0 0.2 0.2 {}
 T {Rl sets A1 so that G = A1 gm2 lands near 2.5 mS
-replica diode M8 at 1 uA holds OUT1 one VGS above ground} 260 -560 0 0 0.2 0.2 {}
-T {M6 W=40 L=2: weak inversion at 5 uA, so its pull-down
-grows exponentially with OUT1 (load step slew)} 660 -560 0 0 0.2 0.2 {}
+replica diode M8 (W=2) at 1 uA, M6's current density,
+holds OUT1 one VGS above ground} 260 -560 0 0 0.2 0.2 {}
+T {M6 W=10 L=2: weak inversion at 5 uA, so its pull-down grows
+exponentially with OUT1 (load step slew); narrow, so its gate
+load keeps the OUT1 pole well above fu at ff_cold} 660 -560 0 0 0.2 0.2 {}
 T {M7 W=10 L=2: 5 uA PTAT load, the bias unit} 660 -160 0 0 0.2 0.2 {}
 T {Slew assist: M10/M11 at 1:3 stay apart by a dead zone,
 so M15 conducts only when FB rises well above VREF} 1060 -560 0 0 0.2 0.2 {}
@@ -109,7 +111,7 @@ C {lab_pin.sym} 60 0 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 60 30 0 0 {name=l24 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=Rl
 W=0.35
-L=360
+L=800
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -119,10 +121,10 @@ C {lab_pin.sym} 300 -270 0 0 {name=l26 lab=vr}
 C {lab_pin.sym} 280 -300 0 0 {name=l27 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 -160 0 0 {name=M8
 L=2
-W=8
+W=2
 nf=1
 mult=1
-ad=2.32 as=2.32 pd=16.58 ps=16.58
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -161,10 +163,10 @@ C {lab_pin.sym} 720 -400 0 0 {name=l38 lab=vin}
 C {lab_pin.sym} 720 -370 0 0 {name=l39 lab=gate}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -240 0 0 {name=M6
 L=2
-W=40
+W=10
 nf=1
 mult=1
-ad=11.6 as=11.6 pd=80.58 ps=80.58
+ad=2.9 as=2.9 pd=20.58 ps=20.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X

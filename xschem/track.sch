@@ -7,9 +7,11 @@ E {}
 T {Pole-zero tracking network} -280 -420 0 0 0.4 0.4 {}
 T {Mc: four W=20 L=0.5 in series, total N = 400 against the pass device.
 Wide units in series keep W/L and cut the Vt sigma of Mc.} 80 -340 0 0 0.2 0.2 {}
-T {Cc = 300 x 30x30 um, about 560 pF, top plate on GATE} 80 140 0 0 0.2 0.2 {}
-T {r2 across Mc bounds Rc at no load (about 3 MOhm)} -340 40 0 0 0.2 0.2 {}
-T {Cc bottom plate to substrate, estimate} 260 60 0 0 0.2 0.2 {}
+T {Cc = 300 x 30x30 um, about 560 pF, top plate on GATE: more Cc adds
+bottom plate at GATE and costs low-load phase margin at ff_cold} 80 140 0 0 0.2 0.2 {}
+T {r2 across Mc bounds Rc at no load: 0.2 MOhm, below the 0.25 to 0.5
+budget, since 0.3 MOhm leaves 48 deg at ff_cold, 0.3 mA} -340 40 0 0 0.2 0.2 {}
+T {Cc bottom plate to substrate, 12 aF/um2 of met3 (Magic's sky130A tech)} 260 60 0 0 0.2 0.2 {}
 C {iopin.sym} -260 -360 0 0 {name=p1 lab=vin}
 C {iopin.sym} -260 -330 0 0 {name=p2 lab=gate}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=Mc1
@@ -79,7 +81,7 @@ C {lab_pin.sym} 0 170 0 0 {name=l17 lab=gate}
 C {lab_pin.sym} 0 230 0 0 {name=l18 lab=x}
 C {sky130_fd_pr/res_high_po.sym} -200 100 0 0 {name=Rp
 W=0.35
-L=500
+L=200
 model=res_high_po
 spiceprefix=X
 mult=1
