@@ -10,7 +10,7 @@ At -40 C the pass device and stage 2 are in weak inversion with a small thermal 
 Each was run with the loop bench at the five corners; the figures are the least phase margin over the loads.
 - Stage 2 device M6 from W = 40 to 10, its replica diode M8 from 8 to 2 (same current density), stage 1 load from L = 360 to 800, r2 from L = 500 to 200 and Cc at 500 units, with the bottom plate scaled to 5.4 pF: 49.9 degrees at ff_cold, 0.3 mA.
 - The same with Cc at 400 units (4.32 pF bottom plate): 52.5 degrees at ff_cold.
-- The same with Cc at 200 units (2.16 pF): 58.7 at ff_cold, but 48.4 at ss_cold, where the zero is too high.
+- The same with Cc at 200 units (2.16 pF): 58.7 at ff_cold, but 48.4 at ss_cold, 20 mA, where the tracking zero (100 kHz) comes near the crossover.
 - Cc at 300 units and r2 at L = 300 (0.3 MOhm): 48.5 degrees at ff_cold.
 
 ## Fix
