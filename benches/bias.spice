@@ -49,7 +49,5 @@ end
 echo "ibias_ua = $&ibias_ua"
 echo "ibias_ramp_ua = $&iramp_ua"
 echo "ibias_full_ua = $&ifull_ua"
-echo "vout_ramp_v = $&vout_ramp_v"
-echo "vout_full_v = $&vout_full_v"
 .endc
 .end

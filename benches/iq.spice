@@ -22,7 +22,6 @@ let iq_ua = -isupply*1e6
 let vout_error_pct = 100*abs(vout_v/1.8 - 1)
 
 echo "iq_ua = $&iq_ua"
-echo "vout_v = $&vout_v"
 echo "vout_error_pct = $&vout_error_pct"
 .endc
 .end
