@@ -1,0 +1,89 @@
+# ventrack
+
+ventrack is a 1.8 V, 20 mA low-dropout regulator for the supply of a PLL and its clock tree, built from the SKY130 5 V devices (g5v0d10v5). It runs from 2.3 to 3.6 V at -40 to 125 C into an off-chip 1 uF ceramic capacitor with 10 mOhm of ESR.
+
+Its compensation is pole-zero tracking. A series RC sits at the second stage's output, and its resistor is a triode PMOS (Mc) whose gate is the pass device's gate. Mc is a scaled copy of the pass device, so its resistance Rc falls as the load current rises, and the zero Rc·Cc follows the output pole. The loop's unity-gain frequency then stays within a factor of 2.7 from 0.1 to 20 mA at every corner, against a limit of 4.
+
+## Block diagram
+
+```
+ VIN ──┬──────────────┬──────────────────────────────┬──────────────┐
+       │            bias ──nbias,pbias──┐             │ Mc (triode)  │
+       │  (beta multiplier, start-up)   │         Cc ─┘ gate = GATE  │ pass PMOS
+ VREF ─┼── (+) stage 1 ── OUT1 ── stage 2 ── GATE ───────────────────┤ 2 mm
+       │   (−) NMOS pair,        CS NMOS,                            │
+       │    │  PMOS mirror       PMOS load,                        VOUT ── 1 uF + 10 mOhm
+       │    │                    slew assist                         │
+       │    └───────────────────────── FB ◄── divider (res_high_po) ─┘
+ VSS ──┴─────────────────────────────────────────────────────────────────
+```
+
+A rise of VOUT raises FB, which lowers OUT1 and raises GATE, so the pass device is turned down. The top plate of the MIM capacitor Cc faces GATE and its bottom plate faces Mc.
+
+| Cell | Source | Contents | Ports |
+|---|---|---|---|
+| ea | `xschem/ea.sch` | stage 1 (NMOS pair, PMOS mirror, NMOS tail), stage 2 (CS NMOS, PMOS load) and the GATE slew assist | vin vref fb gate nbias pbias vss |
+| track | `xschem/track.sch` | Mc (four W = 20, L = 0.5 units in series), Cc (300 cap_mim_m3_1 units, about 560 pF), r2 across Mc | vin gate |
+| bias | `xschem/bias.sch` | beta multiplier on res_high_po, about 5 uA a branch, with its start-up device | vin nbias pbias vss |
+| pass | `xschem/pass.sch` | pass PMOS, 100 fingers of W = 20, L = 0.5 | vin gate vout |
+| divider | `xschem/divider.sch` | three res_high_po units, 1.8 V to 1.2 V, about 50 uA | vout fb vss |
+| core | `spice/core.spice` | ea, track and bias: the part that will be drawn | vin vref fb gate vss |
+| ventrack | `spice/ventrack.spice` | core, pass and divider | vin vref vout vss |
+
+The 1.2 V reference comes from outside through a source resistance (10 kOhm on the benches).
+
+## Results
+
+Every figure below comes from `signoff run signoff/ventrack.toml` of 2026-12-24, run on the schematic netlists (no layout is drawn yet). The worst figure is over the five corners of `signoff/ventrack.limits.toml`, unless the row is held at one corner only.
+
+| Row | Limit | tt | Worst | Worst at | Status |
+|---|---|---|---|---|---|
+| Phase margin over 0 to 20 mA | ≥ 50 deg | 64.1 | 55.5 | ff_cold | met |
+| Unity-gain frequency, least over 0.1 to 20 mA | ≥ 50 kHz | 107.5 | 55.2 | ss_hot | met |
+| Unity-gain frequency ratio, 0.1 to 20 mA | ≤ 4 | 2.12 | 2.66 | ff_hot | met |
+| DC loop gain at 20 mA | ≥ 55 dB | | 84.9 | ss_hot only | met |
+| Dropout at 20 mA | ≤ 300 mV | | 170 | ss_hot only | met |
+| Load step undershoot, 0.1 to 20 mA in 1 us | ≤ 100 mV | 6.3 | 11.0 | ss_hot | met |
+| Load step settling to 10 mV | ≤ 20 us | 0 | 5.0 | ss_hot | met |
+| PSRR at 1 kHz, 20 mA | ≥ 40 dB | 52.6 | 47.1 | ss_hot | met |
+| Quiescent current at no load | ≤ 120 uA | 79.6 | | tt only | met |
+| Output noise, 10 Hz to 100 kHz (stretch) | ≤ 100 uVrms | 23.4 | 28.4 | ss_hot | met |
+| Phase margin over 0 to 20 mA (stretch) | ≥ 70 deg | 64.1 | 55.5 | ff_cold | missed |
+| VOUT error at 0, 0.1, 2 and 20 mA | ≤ 36 mV | 3.4 | 5.9 | ff_hot | met |
+| VOUT at 2 mA, mean ± 3 sigma of 20 mismatch samples | 1.764 to 1.836 V | 1.815 | | tt only | met |
+| VOUT peak during a 1 ms VIN ramp | 1.764 to 1.89 V | 1.873 | 1.884 | ss_cold | met |
+| Bias current at start-up | ≥ 2 uA | 5.10 | 3.19 | ss_cold | met |
+| Phase margin, 20 mismatch samples | ≥ 50 deg | 60.8 | | tt only | met |
+| Unity-gain frequency, 20 mismatch samples | ≥ 50 kHz | 88.1 | | tt only | met |
+| Unity-gain frequency ratio, 20 mismatch samples | ≤ 4 | 2.14 | | tt only | met |
+| Model against transistors, unity-gain frequency | ≤ 20% | | | | not built |
+
+The last three rows above the model are the project's own and hold the loop under mismatch of Mc against the pass device. The run's verdict is SIGNOFF OPEN, because the loop model has no bench yet. Only SIGNOFF PASS is signed off.
+
+## Running
+
+The project needs these tools, all present on the chip machine: `signoff` (the sign-off command, which judges every row), ngspice 45, xschem, the sky130A kit under `PDK_ROOT` (default `/opt/pdk`), GNU make and Python 3 with numpy. Two commands do all the set-up on a fresh machine:
+
+```
+.ci/run demo    # builds the netlists, starts the regulator from a VIN ramp at tt and prints its figures
+.ci/run         # builds and runs the tests: make test
+```
+
+`make test` runs `signoff run` whole on each configuration in `signoff/`, then the pytest tests of the loop measurement code, and prints `signoff/pending`. Its last signoff line is the verdict. A whole CI run from a clean clone with an empty HOME took 3 minutes on 8 cores.
+
+While working on one bench, `signoff sim signoff/ventrack.toml loop --corner ff_cold` runs it at one corner and prints every figure.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `xschem/` | the five leaf schematics, with the reason for each size beside the device |
+| `spice/` | hand-written netlists above the leaves |
+| `benches/` | one ngspice deck for each bench, and `loopgain.py`, which turns the loop bench's probe runs into phase margin and unity-gain frequency |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests of `loopgain.py`, their cases, and the planted faults |
+| `doc/` | the design review table and notes on each design failure met |
+
+## Open items
+
+`signoff/pending` lists what is not met or not built: the core layout and its fault, the Python loop model and the circuit fault that must move it, the datasheet and the port note. The 70 degree stretch row of phase margin is missed (55.5 degrees at ff_cold) and gates nothing.
