@@ -11,7 +11,8 @@ T {Rs 60 squares W=1: 5.3 uA at tt, PTAT-like from 4.1 uA
 at -40 C to 6.8 uA at 125 C} 80 60 0 0 0.2 0.2 {}
 T {Start-up: Ms1 (L=20, the longest length the models bin) trickles about 2 uA into su. With no bias current,
 su rises and Ms3 pulls pbias down; once nbias is up, Ms2 holds su low
-and Ms3 is off.} 520 -460 0 0 0.2 0.2 {}
+and Ms3 is off. Ms2 (W=10 L=1) outpulls Ms1 many times over;
+Ms3 (W=2) only has to start the loop.} 520 -460 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -420 0 0 {name=p1 lab=vin}
 C {iopin.sym} -380 -390 0 0 {name=p2 lab=nbias}
 C {iopin.sym} -380 -360 0 0 {name=p3 lab=pbias}

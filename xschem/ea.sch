@@ -5,18 +5,21 @@ V {}
 S {}
 E {}
 T {Error amplifier: stage 1, stage 2 and the GATE slew assist} -400 -620 0 0 0.4 0.4 {}
-T {L=4 mirror: gds4 sets A1 and so the PSRR} -200 -560 0 0 0.2 0.2 {}
-T {W=60 L=2 pair in weak inversion, gm1 near 200 uS at 10 uA} -200 -160 0 0 0.2 0.2 {}
+T {M3/M4 W=10 L=4 mirror: long, as gds4 sets A1 and so the PSRR} -200 -560 0 0 0.2 0.2 {}
+T {M1/M2 W=60 L=2 pair in weak inversion, gm1 near 95 uS at 5 uA each} -200 -160 0 0 0.2 0.2 {}
 T {tail 10 uA, two unit devices matched to the bias} -200 60 0 0 0.2 0.2 {}
 T {Rl sets A1 so that G = A1 gm2 lands near 2.5 mS
 replica diode M8 (W=2) at 1 uA, M6's current density,
-holds OUT1 one VGS above ground} 260 -560 0 0 0.2 0.2 {}
+holds OUT1 one VGS above ground
+M9 W=2 L=2 feeds it 1 uA, a fifth of the bias unit} 260 -560 0 0 0.2 0.2 {}
 T {M6 W=10 L=2: weak inversion at 5 uA, so its pull-down grows
 exponentially with OUT1 (load step slew); narrow, so its gate
 load keeps the OUT1 pole well above fu at ff_cold} 660 -560 0 0 0.2 0.2 {}
 T {M7 W=10 L=2: 5 uA PTAT load, the bias unit} 660 -160 0 0 0.2 0.2 {}
-T {Slew assist: M10/M11 at 1:3 stay apart by a dead zone,
-so M15 conducts only when FB rises well above VREF} 1060 -560 0 0 0.2 0.2 {}
+T {Slew assist: M10/M11 (W=5, 15) at 1:3 stay apart by a dead zone,
+so M15 conducts only when FB rises well above VREF.
+M12 W=4 tail near 2 uA; M13 W=2 L=3.2 holds ua at VIN with 0.6 uA;
+M15 4 x W=10 L=1 sources hundreds of uA once ua falls} 1060 -560 0 0 0.2 0.2 {}
 T {wire load estimates} 660 140 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -500 0 0 {name=p1 lab=vin}
 C {iopin.sym} -380 -470 0 0 {name=p2 lab=vref}

@@ -8,3 +8,5 @@ The narrow single device had a lower threshold than the 20 um pass fingers, so i
 
 ## Fix
 Cc was cut from 380 to 300 units, which still leaves the 20 mA zero at a quarter of the crossover, and the stage 1 load resistor from 0.43 to 0.37 MOhm, which lowers G by 15%. The least phase margin over the corners is then 54.5 degrees and the least 0.1 to 20 mA crossover 68 kHz with the scratch bias.
+
+The figures in this note come from the bench decks as they stood at that step of the design. The README gives the present ones, from the sign-off run.

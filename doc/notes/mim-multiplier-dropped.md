@@ -7,4 +7,6 @@ The first loop runs at tt showed the unity-gain frequency climbing from 100 kHz 
 The Cc array was written as one `sky130_fd_pr__cap_mim_m3_1` instance with `mf=380`. The kit's MIM subcircuit has no `mf` parameter, and ngspice in hsa mode ignored it without a message, so the array was a single 30 um x 30 um unit. With 1.8 pF the tracking zero sat far above the crossover and the loop crossed on two integrators.
 
 ## Fix
-The array multiplier is given as `m=` on the instance. The kit's xschem symbol writes both `MF=@MF m=@MF`, so the netlisted track cell carries the right value. The loop bench prints `zc_20ma_khz`, which shows at once whether the zero is where it should be (about 40 kHz at tt).
+The array multiplier is given as `m=` on the instance. The kit's xschem symbol writes both `MF=@MF m=@MF`, so the netlisted track cell carries the right value. The loop bench prints `zc_20ma_khz`, which shows at once whether the zero is where it should be (57 kHz at tt in the sign-off run of 2026-12-24, with Cc of 300 units).
+
+The figures in this note come from the bench decks as they stood at that step of the design. The README gives the present ones, from the sign-off run.

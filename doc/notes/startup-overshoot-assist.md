@@ -8,3 +8,5 @@ During the VIN ramp the loop is saturated and GATE sits at ground. Once VOUT rea
 
 ## Fix
 The diode was removed. The offset pair's FB-side current is now compared with a 0.6 uA PMOS source at node ua. At rest the source wins and ua sits at VIN, so the pull-up device draws nothing. When VOUT is about 30 mV high, the comparison flips, ua falls by a volt or more and the 40 um pull-up device sources hundreds of microamps. The startup bench then gives 1.862 to 1.876 V over the five corners with the scratch bias, and the falling load step overshoot dropped from 267 mV to 60 to 90 mV.
+
+The figures in this note come from the bench decks as they stood at that step of the design. The README gives the present ones, from the sign-off run.
