@@ -9,4 +9,4 @@ The Cc array was written as one `sky130_fd_pr__cap_mim_m3_1` instance with `mf=3
 ## Fix
 The array multiplier is given as `m=` on the instance. The kit's xschem symbol writes both `MF=@MF m=@MF`, so the netlisted track cell carries the right value. The loop bench prints `zc_20ma_khz`, which shows at once whether the zero is where it should be (57 kHz at tt in the sign-off run of 2026-12-24, with Cc of 300 units).
 
-The figures in this note come from the bench decks as they stood at that step of the design. The README gives the present ones, from the sign-off run.
+The symptom's figures come from the loop bench as it stood at that step of the design.
