@@ -15,7 +15,8 @@ M9 W=2 L=2 feeds it 1 uA, a fifth of the bias unit} 260 -560 0 0 0.2 0.2 {}
 T {M6 W=10 L=2: weak inversion at 5 uA, so its pull-down grows
 exponentially with OUT1 (load step slew); narrow, so its gate
 load keeps the OUT1 pole well above fu at ff_cold} 660 -560 0 0 0.2 0.2 {}
-T {M7 W=10 L=2: 5 uA PTAT load, the bias unit} 660 -160 0 0 0.2 0.2 {}
+T {M7 W=10 L=2: 5 uA PTAT load, the bias unit. Not the 20 to 30 uA
+of the budget: M6 must stay saturated with GATE near 0.9 V at ss_hot} 660 -160 0 0 0.2 0.2 {}
 T {Slew assist: M10/M11 (W=5, 15) at 1:3 stay apart by a dead zone,
 so M15 conducts only when FB rises well above VREF.
 M12 W=4 tail near 2 uA; M13 W=2 L=3.2 holds ua at VIN with 0.6 uA;

@@ -6,7 +6,9 @@ S {}
 E {}
 T {Pole-zero tracking network} -280 -420 0 0 0.4 0.4 {}
 T {Mc: four W=20 L=0.5 in series, total N = 400 against the pass device.
-Wide units in series keep W/L and cut the Vt sigma of Mc.} 80 -340 0 0 0.2 0.2 {}
+Wide units in series keep W/L and cut the Vt sigma of Mc.
+N = 400 sits under the 450 to 600 budget: five units (N = 500)
+raise fu and leave 50.1 deg at ff_cold.} 80 -340 0 0 0.2 0.2 {}
 T {Cc = 300 x 30x30 um, about 560 pF, top plate on GATE: more Cc adds
 bottom plate at GATE and costs low-load phase margin at ff_cold} 80 140 0 0 0.2 0.2 {}
 T {r2 across Mc bounds Rc at no load: 0.2 MOhm, below the 0.25 to 0.5
