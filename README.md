@@ -69,7 +69,7 @@ The project needs these tools, all present on the chip machine: `signoff` (the s
 .ci/run         # builds and runs the tests: make test
 ```
 
-`make test` runs `signoff run` whole on each configuration in `signoff/`, then the pytest tests of the loop measurement code, and prints `signoff/pending`. Its last signoff line is the verdict. A whole CI run from a clean clone with an empty HOME took 3 minutes on 8 cores.
+`make test` runs `signoff run` whole on each configuration in `signoff/`, then the pytest tests of the loop measurement code, and prints `signoff/pending`. Its last signoff line is the verdict. A whole CI run (`.ci/run`) from a clean clone with an empty HOME took 18 s on 8 cores on 2026-12-24, most of it in the 82 ngspice runs of the sign-off and its planted fault.
 
 While working on one bench, `signoff sim signoff/ventrack.toml loop --corner ff_cold` runs it at one corner and prints every figure.
 
