@@ -26,7 +26,8 @@ set wr_singlescale
 set wr_vecnames
 save v(fbc) i(vprobe) v(gate) v(xcore.xtrack.x)
 
-compose loads_ma values 0 0.01 0.1 0.3 1 2 5 10 20
+* three or more loads a decade, so that the least margin is not missed between them
+compose loads_ma values 0 0.01 0.02 0.05 0.1 0.15 0.2 0.3 0.5 1 2 5 10 20
 echo index load_ma > loop_loads.txt
 
 let index = 0
@@ -62,7 +63,7 @@ while index < length(loads_ma)
   if index = 0
     echo "zc_0ma_khz = $&zc_khz"
   end
-  if index = 8
+  if index = 13
     echo "zc_20ma_khz = $&zc_khz"
   end
 

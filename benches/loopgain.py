@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-LOADS_MA = (0, 0.01, 0.1, 0.3, 1, 2, 5, 10, 20)
+LOADS_MA = (0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.5, 1, 2, 5, 10, 20)
 UGF_LOADS_MA = (0.1, 20)
 GAIN_LOAD_MA = 20
 GAIN_FREQUENCY_HZ = 1.0

@@ -172,9 +172,13 @@ def test_tian_on_ngspice_toy():
 
 # figures over loads
 
+LOADS = len(loopgain.LOADS_MA)
+FIRST_UGF_LOAD = loopgain.LOADS_MA.index(0.1)
+
+
 def test_ugf_range_excludes_light_loads(tmp_path):
-    gbw = [20e3, 30e3, 60e3, 70e3, 80e3, 90e3, 100e3, 110e3, 120e3]
-    separation = [0.8, 1.5, 3, 3, 3, 3, 3, 3, 3]
+    gbw = [20e3, 30e3, 40e3, 50e3] + list(np.linspace(60e3, 120e3, LOADS - 4))
+    separation = [0.8, 1.5, 2, 2.5] + [3] * (LOADS - 4)
     models = [two_pole(g, k) for g, k in zip(gbw, separation)]
     folder = write_case(tmp_path / "dr8", [response(a0, poles) for a0, poles in models])
     ugf, pm = expected(models)
@@ -182,19 +186,20 @@ def test_ugf_range_excludes_light_loads(tmp_path):
     figures = loopgain.measure(folder)
 
     assert ugf[0] == min(ugf) and pm[0] == min(pm)
-    assert figures["ugf_min_khz"] == pytest.approx(ugf[2] / 1e3, rel=0.01)
-    assert figures["ugf_ratio"] == pytest.approx(ugf[8] / ugf[2], rel=0.01)
+    assert figures["ugf_min_khz"] == pytest.approx(ugf[FIRST_UGF_LOAD] / 1e3, rel=0.01)
+    assert figures["ugf_ratio"] == pytest.approx(ugf[-1] / ugf[FIRST_UGF_LOAD], rel=0.01)
     assert figures["pm_min_deg"] == pytest.approx(pm[0], rel=0.01)
     assert figures["ugf_0ma_khz"] == pytest.approx(ugf[0] / 1e3, rel=0.01)
     assert figures["pm_0p01ma_deg"] == pytest.approx(pm[1], rel=0.01)
-    assert figures["gain_20ma_db"] == pytest.approx(20 * math.log10(abs(response(*models[8])[0])), abs=1e-6)
+    assert figures["pm_0p15ma_deg"] == pytest.approx(pm[5], rel=0.01)
+    assert figures["gain_20ma_db"] == pytest.approx(20 * math.log10(abs(response(*models[-1])[0])), abs=1e-6)
 
 
-@pytest.mark.parametrize("worst", [0, 8])
+@pytest.mark.parametrize("worst", [0, LOADS - 1])
 def test_worst_load_at_either_end(tmp_path, worst):
-    gbw = np.linspace(60e3, 140e3, 9)
-    separation = np.linspace(1.2, 4, 9)
-    if worst == 8:
+    gbw = np.linspace(60e3, 140e3, LOADS)
+    separation = np.concatenate([[1.0], np.linspace(1.6, 4, LOADS - 1)])
+    if worst != 0:
         gbw, separation = gbw[::-1], separation[::-1]
     models = [two_pole(g, k) for g, k in zip(gbw, separation)]
     folder = write_case(tmp_path / "order", [response(a0, poles) for a0, poles in models])
@@ -202,17 +207,18 @@ def test_worst_load_at_either_end(tmp_path, worst):
 
     figures = loopgain.measure(folder)
 
-    ugf_worst = 2 if worst == 0 else 8
+    ugf_worst = FIRST_UGF_LOAD if worst == 0 else LOADS - 1
     assert figures["pm_min_deg"] == pytest.approx(pm[worst], rel=0.01)
     assert figures["ugf_min_khz"] == pytest.approx(ugf[ugf_worst] / 1e3, rel=0.01)
-    assert figures["ugf_ratio"] == pytest.approx(max(ugf[2:]) / min(ugf[2:]), rel=0.01)
-    assert pm[worst] < min(pm[1:8]) - 5
+    in_range = ugf[FIRST_UGF_LOAD:]
+    assert figures["ugf_ratio"] == pytest.approx(max(in_range) / min(in_range), rel=0.01)
+    assert pm[worst] < min(pm[1:-1]) - 5
 
 
 # inputs that must fail
 
 def good_loops():
-    return [response(*two_pole(g, 3)) for g in np.linspace(60e3, 140e3, 9)]
+    return [response(*two_pole(g, 3)) for g in np.linspace(60e3, 140e3, LOADS)]
 
 
 def replace_line(path, number, change):
@@ -248,10 +254,10 @@ BROKEN = {
     "garbled load": (good_loops(), lambda folder: replace_line(
         folder / "loop_loads.txt", 3, lambda line: "2 0.1mA")),
     "wrong loads": (good_loops(), lambda folder: replace_line(
-        folder / "loop_loads.txt", 2, lambda line: "1 0.02")),
+        folder / "loop_loads.txt", 2, lambda line: "1 0.03")),
     "never crosses": (with_loop(4, response(1e6, [1e3])), None),
     "below 1 at 1 Hz": (with_loop(0, response(0.5, [100])), None),
-    "positive feedback": (with_loop(8, -response(*two_pole(140e3, 3))), None),
+    "positive feedback": (with_loop(LOADS - 1, -response(*two_pole(140e3, 3))), None),
 }
 
 
