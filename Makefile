@@ -11,7 +11,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists test signoff pytest demo clean
+.PHONY: all netlists test signoff pytest demo crossings clean
 
 all: netlists
 
@@ -36,6 +36,24 @@ test: all
 # the regulator started up and regulating at typical
 demo: all
 	signoff sim signoff/ventrack.toml regulation --corner tt
+
+# the shortest bench of each block at the crossings of the ranges, outside CI.
+# A missed row is recorded and the sweep goes on; a bench that prints no figures stops it.
+CROSSING_CORNERS := ss_cold ss_cold_3v6 ff_hot_2v3 ss_rc_low_cold ss_rc_low_hot \
+	ff_rc_high_cold ff_rc_high_hot sf_hot sf_cold fs_hot fs_cold
+CROSSING_BENCHES := loop startup bias
+
+crossings: all
+	@mkdir -p build/crossings
+	@rm -f build/crossings/summary.txt
+	@for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    log=build/crossings/$$corner.$$bench.log; \
+	    signoff sim crossings/ventrack.toml $$bench --corner $$corner > $$log 2>&1; \
+	    grep -q "^$$bench $$corner:" $$log || { echo "crossings: $$bench at $$corner printed no figures"; tail -20 $$log; exit 1; }; \
+	    grep -E "^($$bench $$corner|row )" $$log | cut -c1-400 | tee -a build/crossings/summary.txt; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

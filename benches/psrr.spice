@@ -15,23 +15,13 @@ set num_threads=1
 save v(vout)
 op
 
-* stage 1 small-signal parameters
-let gm1 = @m.xldo.xcore.xea.xm2.msky130_fd_pr__nfet_g5v0d10v5[gm]
-let gds1 = @m.xldo.xcore.xea.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let gds4 = @m.xldo.xcore.xea.xm4.msky130_fd_pr__pfet_g5v0d10v5[gds]
-let gm1_us = gm1*1e6
-let gds1_us = gds1*1e6
-let gds4_us = gds4*1e6
-let a1_intrinsic_db = 20*log10(gm1/(gds1 + gds4))
-echo "a1_intrinsic_db = $&a1_intrinsic_db"
-echo "gm1_us = $&gm1_us"
-echo "gds1_us = $&gds1_us"
-echo "gds4_us = $&gds4_us"
-
 ac dec 20 10 10meg
 meas ac vout_1k_db find vdb(vout) at=1k
+meas ac vout_100k_db find vdb(vout) at=100k
 let psrr_1k_db = -vout_1k_db
+let psrr_100k_db = -vout_100k_db
 
 echo "psrr_1k_db = $&psrr_1k_db"
+echo "psrr_100k_db = $&psrr_100k_db"
 .endc
 .end
