@@ -25,10 +25,10 @@ rload2 vout2 0 18k
 .ic v(xfull.xcore.pbias)={vdd}
 .ic v(xfull.xcore.nbias)=0 v(xfull.xcore.xbias.su)=0
 
-* probe mirrors: one unit of the bias PMOS copies the reference current
-xprobe1 p1 xramp.xcore.pbias vin1 vin1 sky130_fd_pr__pfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* probe mirrors: a copy of the bias PMOS diode reads the reference current
+xprobe1 p1 xramp.xcore.pbias vin1 vin1 sky130_fd_pr__pfet_g5v0d10v5 L=16 W=40 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 vprobe1 p1 0 0.9
-xprobe2 p2 xfull.xcore.pbias vin2 vin2 sky130_fd_pr__pfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xprobe2 p2 xfull.xcore.pbias vin2 vin2 sky130_fd_pr__pfet_g5v0d10v5 L=16 W=40 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 vprobe2 p2 0 0.9
 
 .control

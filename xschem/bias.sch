@@ -5,10 +5,15 @@ V {}
 S {}
 E {}
 T {Beta-multiplier bias with start-up} -400 -520 0 0 0.4 0.4 {}
-T {unit devices W=10 L=2 at 5 uA, the same units as the loads in ea} -200 -460 0 0 0.2 0.2 {}
-T {K = 8: Mn2 is eight units wide, dVGS near 80 mV at 27 C} 80 -120 0 0 0.2 0.2 {}
-T {Rs 60 squares W=1: 5.3 uA at tt, PTAT-like from 4.1 uA
-at -40 C to 6.8 uA at 125 C} 80 60 0 0 0.2 0.2 {}
+T {Mp1/Mp2: ten W=4 L=16 fingers, the pbias finger of ea.
+VSG - Vt 0.36 V at tt, 640 um2 each (sigma Vt 0.5 mV).
+At W=10 L=2 (gm/ID 7 to 11 /V) the multiplier moved its
+reference by 5.6% (sigma) at ss_hot; now by 1%} -200 -460 0 0 0.2 0.2 {}
+T {K = 8: Mn1 four, Mn2 32 W=5 L=16 fingers, the nbias finger of ea.
+Mn1 is the tail's reference, so it runs at VGS - Vt 0.29 V;
+Mn2 sits near threshold and Rs drops 150 mV at 27 C} 80 -120 0 0 0.2 0.2 {}
+T {Rs 88 squares W=1.41, a width the layout generator draws:
+5.3 uA at tt, PTAT-like from 4.0 uA at -40 C to 7.3 uA at 125 C} 80 60 0 0 0.2 0.2 {}
 T {Start-up: Ms1 (L=20, the longest length the models bin) trickles about 2 uA into su. With no bias current,
 su rises and Ms3 pulls pbias down; once nbias is up, Ms2 holds su low
 and Ms3 is off. Ms2 (W=10 L=1) outpulls Ms1 many times over;
@@ -18,11 +23,11 @@ C {iopin.sym} -380 -390 0 0 {name=p2 lab=nbias}
 C {iopin.sym} -380 -360 0 0 {name=p3 lab=pbias}
 C {iopin.sym} -380 -330 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -160 -340 0 0 {name=Mp1
-L=2
-W=10
-nf=1
+L=16
+W=40
+nf=10
 mult=1
-ad=2.9 as=2.9 pd=20.58 ps=20.58
+ad=5.8 as=6.96 pd=42.9 ps=51.48
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -32,11 +37,11 @@ C {lab_pin.sym} -180 -340 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} -140 -340 0 0 {name=l3 lab=vin}
 C {lab_pin.sym} -140 -310 0 0 {name=l4 lab=pbias}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 40 -340 0 0 {name=Mp2
-L=2
-W=10
-nf=1
+L=16
+W=40
+nf=10
 mult=1
-ad=2.9 as=2.9 pd=20.58 ps=20.58
+ad=5.8 as=6.96 pd=42.9 ps=51.48
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -46,11 +51,11 @@ C {lab_pin.sym} 20 -340 0 0 {name=l6 lab=pbias}
 C {lab_pin.sym} 60 -340 0 0 {name=l7 lab=vin}
 C {lab_pin.sym} 60 -310 0 0 {name=l8 lab=nbias}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -160 -160 0 0 {name=Mn2
-L=2
-W=80
-nf=1
+L=16
+W=160
+nf=32
 mult=1
-ad=23.2 as=23.2 pd=160.58 ps=160.58
+ad=23.2 as=24.65 pd=169.3 ps=179.9
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -60,11 +65,11 @@ C {lab_pin.sym} -180 -160 0 0 {name=l10 lab=nbias}
 C {lab_pin.sym} -140 -160 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} -140 -130 0 0 {name=l12 lab=rs}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 -160 0 0 {name=Mn1
-L=2
-W=10
-nf=1
+L=16
+W=20
+nf=4
 mult=1
-ad=2.9 as=2.9 pd=20.58 ps=20.58
+ad=2.9 as=4.35 pd=21.16 ps=31.74
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -74,8 +79,8 @@ C {lab_pin.sym} 20 -160 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 60 -160 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 60 -130 0 0 {name=l16 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -140 20 0 0 {name=Rs
-W=1
-L=60
+W=1.41
+L=124
 model=res_high_po
 spiceprefix=X
 mult=1

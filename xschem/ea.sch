@@ -7,19 +7,28 @@ E {}
 T {Error amplifier: stage 1, stage 2 and the GATE slew assist} -400 -620 0 0 0.4 0.4 {}
 T {M3/M4 W=10 L=4 mirror: long, as gds4 sets A1 and so the PSRR} -200 -560 0 0 0.2 0.2 {}
 T {M1/M2 W=60 L=2 pair in weak inversion, gm1 near 95 uS at 5 uA each} -200 -160 0 0 0.2 0.2 {}
-T {tail 10 uA, two unit devices matched to the bias} -200 60 0 0 0.2 0.2 {}
-T {Rl sets A1 so that G = A1 gm2 lands near 2.5 mS
+T {M5a/M5b: four W=5 L=16 fingers each, the Mn1 finger, 10 uA tail.
+VGS - Vt 0.29 V at tt: 1 mV of Vt offset moves the current 0.6%.
+No more: VDS under the pair is 0.22 to 0.37 V, and at ff_hot
+the tail already sits at the saturation edge (VDSAT 0.41 V)} -200 60 0 0 0.2 0.2 {}
+T {Rl 720 squares sets A1 and so G = A1 gm2: it trades the
+least crossover at ss_hot against the phase margin at ff_cold
+(800 squares left 52.2 deg there)
 replica diode M8 (W=2) at 1 uA, M6's current density,
 holds OUT1 one VGS above ground
-M9 W=2 L=2 feeds it 1 uA, a fifth of the bias unit} 260 -560 0 0 0.2 0.2 {}
+M9, two pbias fingers, feeds it 1 uA, a fifth of Mp1} 260 -560 0 0 0.2 0.2 {}
 T {M6 W=10 L=2: weak inversion at 5 uA, so its pull-down grows
 exponentially with OUT1 (load step slew); narrow, so its gate
 load keeps the OUT1 pole well above fu at ff_cold} 660 -560 0 0 0.2 0.2 {}
-T {M7 W=10 L=2: 5 uA PTAT load, the bias unit. Not the 20 to 30 uA
-of the budget: M6 must stay saturated with GATE near 0.9 V at ss_hot} 660 -160 0 0 0.2 0.2 {}
+T {M7: ten W=4 L=16 fingers, a copy of Mp1 at 5 uA (PTAT).
+VSG - Vt 0.36 V at tt and 640 um2 hold it within 0.4% (sigma) of Mp1.
+Not the 20 to 30 uA of the budget: M6 must stay saturated
+with GATE near 0.9 V at ss_hot} 660 -160 0 0 0.2 0.2 {}
 T {Slew assist: M10/M11 (W=5, 15) at 1:3 stay apart by a dead zone,
-so M15 conducts only when FB rises well above VREF.
-M12 W=4 tail near 2 uA; M13 W=2 L=3.2 holds ua at VIN with 0.6 uA;
+so M15 conducts only when FB rises above VREF.
+M12, four nbias fingers, is a tail of Iref; M13, three pbias fingers,
+holds ua at VIN with 0.3 of it. With 0.4 the dead zone grew
+at 125 C and the start-up peak reached 1.897 V at ss_hot.
 M15 4 x W=10 L=1 sources hundreds of uA once ua falls} 1060 -560 0 0 0.2 0.2 {}
 T {wire load estimates} 660 140 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -500 0 0 {name=p1 lab=vin}
@@ -86,11 +95,11 @@ C {lab_pin.sym} 20 -240 0 0 {name=l14 lab=fb}
 C {lab_pin.sym} 60 -240 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 60 -210 0 0 {name=l16 lab=tail}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -160 0 0 0 {name=M5a
-L=2
-W=10
-nf=1
+L=16
+W=20
+nf=4
 mult=1
-ad=2.9 as=2.9 pd=20.58 ps=20.58
+ad=2.9 as=4.35 pd=21.16 ps=31.74
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -100,11 +109,11 @@ C {lab_pin.sym} -180 0 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} -140 0 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} -140 30 0 0 {name=l20 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 0 0 0 {name=M5b
-L=2
-W=10
-nf=1
+L=16
+W=20
+nf=4
 mult=1
-ad=2.9 as=2.9 pd=20.58 ps=20.58
+ad=2.9 as=4.35 pd=21.16 ps=31.74
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -115,7 +124,7 @@ C {lab_pin.sym} 60 0 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 60 30 0 0 {name=l24 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=Rl
 W=0.35
-L=800
+L=720
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -138,11 +147,11 @@ C {lab_pin.sym} 400 -160 0 0 {name=l29 lab=vr}
 C {lab_pin.sym} 440 -160 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 440 -130 0 0 {name=l31 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 -400 0 0 {name=M9
-L=2
-W=2
-nf=1
+L=16
+W=8
+nf=2
 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58
+ad=1.16 as=2.32 pd=8.58 ps=17.16
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -152,11 +161,11 @@ C {lab_pin.sym} 400 -400 0 0 {name=l33 lab=pbias}
 C {lab_pin.sym} 440 -400 0 0 {name=l34 lab=vin}
 C {lab_pin.sym} 440 -370 0 0 {name=l35 lab=vr}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -400 0 0 {name=M7
-L=2
-W=10
-nf=1
+L=16
+W=40
+nf=10
 mult=1
-ad=2.9 as=2.9 pd=20.58 ps=20.58
+ad=5.8 as=6.96 pd=42.9 ps=51.48
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -208,11 +217,11 @@ C {lab_pin.sym} 1280 -240 0 0 {name=l49 lab=vref}
 C {lab_pin.sym} 1320 -240 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} 1320 -210 0 0 {name=l51 lab=ut}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 0 0 0 {name=M12
-L=2
-W=4
-nf=1
+L=16
+W=20
+nf=4
 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58
+ad=2.9 as=4.35 pd=21.16 ps=31.74
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -222,11 +231,11 @@ C {lab_pin.sym} 1080 0 0 0 {name=l53 lab=nbias}
 C {lab_pin.sym} 1120 0 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} 1120 30 0 0 {name=l55 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -400 0 0 {name=M13
-L=3.2
-W=2
-nf=1
+L=16
+W=12
+nf=3
 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58
+ad=2.32 as=2.32 pd=17.16 ps=17.16
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
