@@ -1,0 +1,174 @@
+# Error amplifier layout: stage 1, stage 2 and the GATE slew assist
+
+source [file join [file dirname [info script]] rows.tcl]
+
+# Device sizes, as in xschem/ea.sch (W and L in um)
+namespace eval ea {
+    # input pair, a cross-quad of four units each
+    variable M1_W 60
+    variable M1_L 2
+    variable M2_W 60
+    variable M2_L 2
+    # stage 1 mirror, interdigitated, M3_units fingers each
+    variable M3_W 10
+    variable M3_L 4
+    variable M4_W 10
+    variable M4_L 4
+    variable M3_units 2
+    # tail, two unit devices side by side
+    variable M5a_W 10
+    variable M5a_L 2
+    variable M5b_W 10
+    variable M5b_L 2
+    # stage 1 load and its replica bias
+    variable Rl_W 0.35
+    variable Rl_L 800
+    variable Rl_units 20
+    variable M8_W 2
+    variable M8_L 2
+    variable M9_W 2
+    variable M9_L 2
+    # stage 2
+    variable M6_W 10
+    variable M6_L 2
+    variable M6_nf 2
+    variable M7_W 10
+    variable M7_L 2
+    variable M7_nf 2
+    # slew assist; M11 is drawn as M11_W / M10_W fingers of M10's width
+    variable M10_W 5
+    variable M10_L 2
+    variable M11_W 15
+    variable M11_L 2
+    variable M12_W 4
+    variable M12_L 2
+    variable M13_W 2
+    variable M13_L 3.2
+    variable M15_W 10
+    variable M15_L 1
+    variable M15_count 4
+}
+
+proc draw_ea {x0 y0} {
+    namespace upvar ea M1_W M1_W M1_L M1_L M2_W M2_W M2_L M2_L \
+        M3_W M3_W M3_L M3_L M4_W M4_W M4_L M4_L M3_units M3_units \
+        M5a_W M5a_W M5a_L M5a_L M5b_W M5b_W M5b_L M5b_L \
+        Rl_W Rl_W Rl_L Rl_L Rl_units Rl_units M8_W M8_W M8_L M8_L M9_W M9_W M9_L M9_L \
+        M6_W M6_W M6_L M6_L M6_nf M6_nf M7_W M7_W M7_L M7_L M7_nf M7_nf \
+        M10_W M10_W M10_L M10_L M11_W M11_W M11_L M11_L M12_W M12_W M12_L M12_L \
+        M13_W M13_W M13_L M13_L M15_W M15_W M15_L M15_L M15_count M15_count
+
+    if {$M1_W != $M2_W || $M1_L != $M2_L || $M3_W != $M4_W || $M3_L != $M4_L
+        || $M5a_W != $M5b_W || $M5a_L != $M5b_L || $M10_L != $M11_L} {
+        error "draw_ea: matched devices differ in size"
+    }
+
+    # Stage 1, left of the channel
+
+    # cross-quad: M1 (A) and M2 (B) as ABBA over BAAB
+    set pair_w [expr {$M1_W / 4.0}]
+    lassign [rows::interdigitate dio out1 tail 2] strips order
+    set gates [lmap device $order {expr {$device eq "a" ? "vref" : "fb"}}]
+    set quad_low [dict create name M1M2_low w $pair_w l $M1_L strips $strips gates $gates]
+    lassign [rows::interdigitate out1 dio tail 2] strips order
+    set gates [lmap device $order {expr {$device eq "a" ? "fb" : "vref"}}]
+    set quad_high [dict create name M1M2_high w $pair_w l $M1_L strips $strips gates $gates]
+
+    lassign [rows::interdigitate tail tail vss 1] strips order
+    set tail [dict create name M5 w $M5a_W l $M5a_L strips $strips gates {nbias nbias}]
+
+    set mirror_w [expr {double($M3_W) / $M3_units}]
+    lassign [rows::interdigitate dio out1 vin $M3_units] strips order
+    set mirror [dict create name M3M4 w $mirror_w l $M3_L strips $strips \
+        gates [lrepeat [llength $order] dio]]
+
+    set stage1 [list \
+        [dict create kind nfet rail vss dummies 1 side right prefix ea_ segments [list $tail]] \
+        [dict create kind nfet rail vss dummies 1 side right prefix ea_ segments [list $quad_low]] \
+        [dict create kind nfet rail vss dummies 1 side right prefix ea_ segments [list $quad_high]] \
+        [dict create kind pfet rail vin dummies 1 side right prefix ea_ segments [list $mirror]]]
+
+    # Stage 2 and the assist, right of the channel
+
+    set load [dict create kind resistor model res_high_po_0p35 name Rl w $Rl_W \
+        l [expr {double($Rl_L) / $Rl_units}] units $Rl_units ends {vr out1} \
+        rail vss side left prefix ea_]
+
+    set m6_strips [list vss]
+    for {set k 0} {$k < $M6_nf} {incr k} {
+        lappend m6_strips [expr {$k % 2 ? "vss" : "gate"}]
+    }
+    set m6 [dict create name M6 w [expr {double($M6_W) / $M6_nf}] l $M6_L \
+        strips $m6_strips gates [lrepeat $M6_nf out1]]
+    set m8 [dict create name M8 w $M8_W l $M8_L strips {vss vr} gates {vr}]
+
+    set m11_units [expr {round(double($M11_W) / $M10_W)}]
+    set pair_strips {ua ut}
+    for {set k 0} {$k < $m11_units} {incr k} {
+        lappend pair_strips [expr {$k % 2 ? "ut" : "vin"}]
+    }
+    set m10m11 [dict create name M10M11 w $M10_W l $M10_L strips $pair_strips \
+        gates [concat fb [lrepeat $m11_units vref]]]
+    set m12 [dict create name M12 w $M12_W l $M12_L strips {vss ut} gates {nbias}]
+
+    set m7_strips [list vin]
+    for {set k 0} {$k < $M7_nf} {incr k} {
+        lappend m7_strips [expr {$k % 2 ? "vin" : "gate"}]
+    }
+    set m7 [dict create name M7 w [expr {double($M7_W) / $M7_nf}] l $M7_L \
+        strips $m7_strips gates [lrepeat $M7_nf pbias]]
+    set m9 [dict create name M9 w $M9_W l $M9_L strips {vin vr} gates {pbias}]
+    set m13 [dict create name M13 w $M13_W l $M13_L strips {vin ua} gates {pbias}]
+
+    set m15_strips [list gate]
+    for {set k 0} {$k < $M15_count} {incr k} {
+        lappend m15_strips [expr {$k % 2 ? "gate" : "vin"}]
+    }
+    set m15 [dict create name M15 w $M15_W l $M15_L strips $m15_strips \
+        gates [lrepeat $M15_count ua]]
+
+    set stage2 [list $load \
+        [dict create kind nfet rail vss dummies 1 side left prefix ea_ segments [list $m6 $m8]] \
+        [dict create kind nfet rail vss dummies 1 side left prefix ea_ segments [list $m10m11 $m12]] \
+        [dict create kind pfet rail vin dummies 1 side left prefix ea_ segments [list $m7 $m9 $m13]] \
+        [dict create kind pfet rail vin dummies 1 side left prefix ea_ segments [list $m15]]]
+
+    # Placement and channel
+
+    set stage1_width [tcl::mathfunc::max {*}[lmap spec $stage1 {rows::width $spec}]]
+    set channel_x [expr {$x0 + 1.0 + $stage1_width + 0.5}]
+    set left_rows [rows::column $stage1 [expr {$channel_x - 0.5}] [expr {$y0 + 1.0}]]
+    set trunks [rows::channel $channel_x \
+        {tail dio vref fb nbias vin vss} {out1} {gate vr ua ut pbias nbias vref fb vin vss}]
+    set channel_end [dict get $trunks end]
+    set right_rows [rows::column $stage2 [expr {$channel_end + 0.5}] [expr {$y0 + 1.0}]]
+
+    set spans [dict create]
+    rows::reach $left_rows $trunks left spans
+    rows::reach $right_rows $trunks right spans
+
+    # Ports along the top edge
+
+    set ports {vin vref fb gate nbias pbias vss}
+    set right_edge [lindex [rows::extent $right_rows] 2]
+    set pad_xs {}
+    set x [expr {$x0 + 1.0}]
+    while {[llength $pad_xs] < [llength $ports]} {
+        if {$x + $rows::pad_size > $channel_x - 0.5 && $x < $channel_end + 0.5} {
+            set x [expr {$channel_end + 0.5}]
+        }
+        lappend pad_xs $x
+        set x [expr {$x + $rows::pad_pitch}]
+    }
+    set band [expr {max([lindex [rows::extent $left_rows] 3], [lindex [rows::extent $right_rows] 3]) + 1.0}]
+    set landing [rows::ports $ports $trunks $pad_xs $band spans]
+    rows::trunks $spans
+
+    rows::label_trunk xea_out1 [dict get $trunks left out1] $spans
+    rows::label_trunk xea_ua [dict get $trunks right ua] $spans
+
+    set right_edge [expr {max($right_edge, [lindex $pad_xs end] + $rows::pad_size) + 1.0}]
+    set top [dict get $landing top]
+    dict unset landing top
+    return [dict merge [dict create bbox [list $x0 $y0 [rows::snap $right_edge] [rows::snap $top]]] $landing]
+}
