@@ -1,0 +1,100 @@
+# Bias layout: beta multiplier on res_high_po with its start-up
+
+source [file join [file dirname [info script]] rows.tcl]
+
+# Device sizes, as in xschem/bias.sch (W and L in um)
+namespace eval bias {
+    # PMOS mirror, interdigitated, Mp_units fingers each
+    variable Mp1_W 10
+    variable Mp1_L 2
+    variable Mp2_W 10
+    variable Mp2_L 2
+    variable Mp_units 2
+    # NMOS pair, K = Mn2_W / Mn1_W units of Mn1's size, split either side of Mn1
+    variable Mn1_W 10
+    variable Mn1_L 2
+    variable Mn2_W 80
+    variable Mn2_L 2
+    # Rs is drawn 1.41 wide, the narrowest res_high_po width above 1, with the
+    # same squares as the schematic's W = 1, L = 60
+    variable Rs_W 1.41
+    variable Rs_L 84.6
+    variable Rs_units 6
+    # start-up
+    variable Ms1_W 0.5
+    variable Ms1_L 20
+    variable Ms2_W 10
+    variable Ms2_L 1
+    variable Ms3_W 2
+    variable Ms3_L 2
+}
+
+proc draw_bias {x0 y0} {
+    namespace upvar bias Mp1_W Mp1_W Mp1_L Mp1_L Mp2_W Mp2_W Mp2_L Mp2_L Mp_units Mp_units \
+        Mn1_W Mn1_W Mn1_L Mn1_L Mn2_W Mn2_W Mn2_L Mn2_L Rs_W Rs_W Rs_L Rs_L Rs_units Rs_units \
+        Ms1_W Ms1_W Ms1_L Ms1_L Ms2_W Ms2_W Ms2_L Ms2_L Ms3_W Ms3_W Ms3_L Ms3_L
+
+    set ratio [expr {round(double($Mn2_W) / $Mn1_W)}]
+    if {$Mp1_W != $Mp2_W || $Mp1_L != $Mp2_L || $Mn1_L != $Mn2_L || $ratio % 2} {
+        error "draw_bias: mirror sizes do not fit the arrangement"
+    }
+
+    # Rows, bottom up
+
+    set resistor [dict create kind resistor model res_high_po_1p41 name Rs w $Rs_W \
+        l [expr {double($Rs_L) / $Rs_units}] units $Rs_units ends {vss rs} \
+        rail vss side right prefix bias_]
+
+    # Mn1 in the middle, half of Mn2's units on either side
+    set half [expr {$ratio / 2}]
+    set mn2_strips [list rs]
+    for {set k 0} {$k < $half} {incr k} {
+        lappend mn2_strips [expr {$k % 2 ? "rs" : "pbias"}]
+    }
+    set pair [list \
+        [dict create name Mn2_left w $Mn1_W l $Mn2_L strips $mn2_strips gates [lrepeat $half nbias]] \
+        [dict create name Mn1 w $Mn1_W l $Mn1_L strips {nbias vss} gates {nbias}] \
+        [dict create name Mn2_right w $Mn1_W l $Mn2_L strips [lreverse $mn2_strips] gates [lrepeat $half nbias]]]
+
+    set start [list \
+        [dict create name Ms2 w $Ms2_W l $Ms2_L strips {vss su} gates {nbias}] \
+        [dict create name Ms3 w $Ms3_W l $Ms3_L strips {vss pbias} gates {su}]]
+
+    lassign [rows::interdigitate pbias nbias vin $Mp_units] strips order
+    set mirror [dict create name Mp1Mp2 w [expr {double($Mp1_W) / $Mp_units}] l $Mp1_L \
+        strips $strips gates [lrepeat [llength $order] pbias]]
+
+    set trickle [dict create name Ms1 w $Ms1_W l $Ms1_L strips {vin su} gates {vss}]
+
+    set specs [list $resistor \
+        [dict create kind nfet rail vss dummies 1 side right prefix bias_ segments $pair] \
+        [dict create kind nfet rail vss dummies 1 side right prefix bias_ segments $start] \
+        [dict create kind pfet rail vin dummies 1 side right prefix bias_ segments [list $mirror]] \
+        [dict create kind pfet rail vin dummies 0 side right prefix bias_ segments [list $trickle]]]
+
+    # Placement and channel
+
+    set channel_x [expr {$x0 + 1.0 + [tcl::mathfunc::max {*}[lmap spec $specs {rows::width $spec}]] + 0.5}]
+    set placed [rows::column $specs [expr {$channel_x - 0.5}] [expr {$y0 + 1.0}]]
+    set rows_top [lindex [rows::extent $placed] 3]
+    set trunks [rows::channel $channel_x {su rs pbias nbias vin vss} {} {}]
+    set spans [dict create]
+    rows::reach $placed $trunks left spans
+
+    # Ports along the top edge, over the rows
+
+    set ports {vin nbias pbias vss}
+    set pad_xs {}
+    for {set k 0} {$k < [llength $ports]} {incr k} {
+        lappend pad_xs [expr {$x0 + 1.0 + $k * $rows::pad_pitch}]
+    }
+    set landing [rows::ports $ports $trunks $pad_xs [expr {$rows_top + 1.0}] spans]
+    rows::trunks $spans
+
+    rows::label_trunk xbias_su [dict get $trunks left su] $spans
+
+    set right_edge [expr {[dict get $trunks end] + 1.0}]
+    set top [dict get $landing top]
+    dict unset landing top
+    return [dict merge [dict create bbox [list $x0 $y0 [rows::snap $right_edge] [rows::snap $top]]] $landing]
+}
