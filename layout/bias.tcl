@@ -4,17 +4,20 @@ source [file join [file dirname [info script]] rows.tcl]
 
 # Device sizes, as in xschem/bias.sch (W and L in um)
 namespace eval bias {
-    # PMOS mirror, interdigitated, Mp_units fingers each
+    # PMOS mirror, interdigitated, Mp_units fingers each over Mp_rows rows
     variable Mp1_W 10
     variable Mp1_L 2
     variable Mp2_W 10
     variable Mp2_L 2
     variable Mp_units 2
-    # NMOS pair, K = Mn2_W / Mn1_W units of Mn1's size, split either side of Mn1
+    variable Mp_rows 1
+    # NMOS pair, K = Mn2_W / Mn1_W units of Mn1's size around Mn1, in one row
+    # or in a square of three rows
     variable Mn1_W 10
     variable Mn1_L 2
     variable Mn2_W 80
     variable Mn2_L 2
+    variable Mn_rows 1
     # Rs is drawn 1.41 wide, the narrowest res_high_po width above 1, with the
     # same squares as the schematic's W = 1, L = 60
     variable Rs_W 1.41
@@ -30,46 +33,61 @@ namespace eval bias {
 }
 
 proc draw_bias {x0 y0} {
-    namespace upvar bias Mp1_W Mp1_W Mp1_L Mp1_L Mp2_W Mp2_W Mp2_L Mp2_L Mp_units Mp_units \
-        Mn1_W Mn1_W Mn1_L Mn1_L Mn2_W Mn2_W Mn2_L Mn2_L Rs_W Rs_W Rs_L Rs_L Rs_units Rs_units \
+    namespace upvar bias Mp1_W Mp1_W Mp1_L Mp1_L Mp2_W Mp2_W Mp2_L Mp2_L \
+        Mp_units Mp_units Mp_rows Mp_rows Mn1_W Mn1_W Mn1_L Mn1_L Mn2_W Mn2_W Mn2_L Mn2_L \
+        Mn_rows Mn_rows Rs_W Rs_W Rs_L Rs_L Rs_units Rs_units \
         Ms1_W Ms1_W Ms1_L Ms1_L Ms2_W Ms2_W Ms2_L Ms2_L Ms3_W Ms3_W Ms3_L Ms3_L
 
     set ratio [expr {round(double($Mn2_W) / $Mn1_W)}]
-    if {$Mp1_W != $Mp2_W || $Mp1_L != $Mp2_L || $Mn1_L != $Mn2_L || $ratio % 2} {
+    if {$Mp1_W != $Mp2_W || $Mp1_L != $Mp2_L || $Mn1_L != $Mn2_L} {
         error "draw_bias: mirror sizes do not fit the arrangement"
     }
 
     # Rows, bottom up
 
-    set resistor [dict create kind resistor model res_high_po_1p41 name Rs w $Rs_W \
+    set resistor [dict create kind resistor model [rows::poly_resistor $Rs_W] name Rs w $Rs_W \
         l [expr {double($Rs_L) / $Rs_units}] units $Rs_units ends {vss rs} \
         rail vss side right prefix bias_]
 
-    # Mn1 in the middle, half of Mn2's units on either side
-    set half [expr {$ratio / 2}]
-    set mn2_strips [list rs]
-    for {set k 0} {$k < $half} {incr k} {
-        lappend mn2_strips [expr {$k % 2 ? "rs" : "pbias"}]
+    # Mn1 in the middle, Mn2's units around it
+    set units [expr {($ratio + 1) / $Mn_rows}]
+    if {$units * $Mn_rows != $ratio + 1 || $units % 2 == 0} {
+        error "draw_bias: $ratio + 1 units do not make $Mn_rows rows around Mn1"
     }
-    set pair [list \
-        [dict create name Mn2_left w $Mn1_W l $Mn2_L strips $mn2_strips gates [lrepeat $half nbias]] \
-        [dict create name Mn1 w $Mn1_W l $Mn1_L strips {nbias vss} gates {nbias}] \
-        [dict create name Mn2_right w $Mn1_W l $Mn2_L strips [lreverse $mn2_strips] gates [lrepeat $half nbias]]]
+    set pair {}
+    for {set k 0} {$k < $Mn_rows} {incr k} {
+        set count [expr {$k == $Mn_rows / 2 ? ($units - 1) / 2 : $units}]
+        set strips [list rs]
+        for {set n 0} {$n < $count} {incr n} {
+            lappend strips [expr {$n % 2 ? "rs" : "pbias"}]
+        }
+        set left [dict create name Mn2_${k}_left w $Mn1_W l $Mn2_L strips $strips gates [lrepeat $count nbias]]
+        if {$k != $Mn_rows / 2} {
+            lappend pair [list $left]
+            continue
+        }
+        set right [dict create name Mn2_${k}_right w $Mn1_W l $Mn2_L strips [lreverse $strips] \
+            gates [lrepeat $count nbias]]
+        set middle [dict create name Mn1 w $Mn1_W l $Mn1_L strips {nbias vss} gates {nbias}]
+        lappend pair [list $left $middle $right]
+    }
+    set pair [lmap segments $pair {
+        dict create kind nfet rail vss dummies 1 side right prefix bias_ segments $segments
+    }]
 
     set start [list \
         [dict create name Ms2 w $Ms2_W l $Ms2_L strips {vss su} gates {nbias}] \
         [dict create name Ms3 w $Ms3_W l $Ms3_L strips {vss pbias} gates {su}]]
 
-    lassign [rows::interdigitate pbias nbias vin $Mp_units] strips order
-    set mirror [dict create name Mp1Mp2 w [expr {double($Mp1_W) / $Mp_units}] l $Mp1_L \
-        strips $strips gates [lrepeat [llength $order] pbias]]
+    set mirror [dict create kind pfet rail vin dummies 1 side right prefix bias_ \
+        name Mp1Mp2 w [expr {double($Mp1_W) / $Mp_units}] l $Mp1_L]
+    set mirror [rows::mirror $mirror pbias nbias vin pbias $Mp_units $Mp_rows]
 
     set trickle [dict create name Ms1 w $Ms1_W l $Ms1_L strips {vin su} gates {vss}]
 
-    set specs [list $resistor \
-        [dict create kind nfet rail vss dummies 1 side right prefix bias_ segments $pair] \
+    set specs [list $resistor {*}$pair \
         [dict create kind nfet rail vss dummies 1 side right prefix bias_ segments $start] \
-        [dict create kind pfet rail vin dummies 1 side right prefix bias_ segments [list $mirror]] \
+        {*}$mirror \
         [dict create kind pfet rail vin dummies 0 side right prefix bias_ segments [list $trickle]]]
 
     # Placement and channel

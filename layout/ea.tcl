@@ -9,12 +9,13 @@ namespace eval ea {
     variable M1_L 2
     variable M2_W 60
     variable M2_L 2
-    # stage 1 mirror, interdigitated, M3_units fingers each
+    # stage 1 mirror, interdigitated, M3_units fingers each over M3_rows rows
     variable M3_W 10
     variable M3_L 4
     variable M4_W 10
     variable M4_L 4
     variable M3_units 2
+    variable M3_rows 1
     # tail, two unit devices side by side
     variable M5a_W 10
     variable M5a_L 2
@@ -51,7 +52,7 @@ namespace eval ea {
 
 proc draw_ea {x0 y0} {
     namespace upvar ea M1_W M1_W M1_L M1_L M2_W M2_W M2_L M2_L \
-        M3_W M3_W M3_L M3_L M4_W M4_W M4_L M4_L M3_units M3_units \
+        M3_W M3_W M3_L M3_L M4_W M4_W M4_L M4_L M3_units M3_units M3_rows M3_rows \
         M5a_W M5a_W M5a_L M5a_L M5b_W M5b_W M5b_L M5b_L \
         Rl_W Rl_W Rl_L Rl_L Rl_units Rl_units M8_W M8_W M8_L M8_L M9_W M9_W M9_L M9_L \
         M6_W M6_W M6_L M6_L M6_nf M6_nf M7_W M7_W M7_L M7_L M7_nf M7_nf \
@@ -77,20 +78,19 @@ proc draw_ea {x0 y0} {
     lassign [rows::interdigitate tail tail vss 1] strips order
     set tail [dict create name M5 w $M5a_W l $M5a_L strips $strips gates {nbias nbias}]
 
-    set mirror_w [expr {double($M3_W) / $M3_units}]
-    lassign [rows::interdigitate dio out1 vin $M3_units] strips order
-    set mirror [dict create name M3M4 w $mirror_w l $M3_L strips $strips \
-        gates [lrepeat [llength $order] dio]]
+    set mirror [dict create kind pfet rail vin dummies 1 side right prefix ea_ \
+        name M3M4 w [expr {double($M3_W) / $M3_units}] l $M3_L]
+    set mirror [rows::mirror $mirror dio out1 vin dio $M3_units $M3_rows]
 
     set stage1 [list \
         [dict create kind nfet rail vss dummies 1 side right prefix ea_ segments [list $tail]] \
         [dict create kind nfet rail vss dummies 1 side right prefix ea_ segments [list $quad_low]] \
         [dict create kind nfet rail vss dummies 1 side right prefix ea_ segments [list $quad_high]] \
-        [dict create kind pfet rail vin dummies 1 side right prefix ea_ segments [list $mirror]]]
+        {*}$mirror]
 
     # Stage 2 and the assist, right of the channel
 
-    set load [dict create kind resistor model res_high_po_0p35 name Rl w $Rl_W \
+    set load [dict create kind resistor model [rows::poly_resistor $Rl_W] name Rl w $Rl_W \
         l [expr {double($Rl_L) / $Rl_units}] units $Rl_units ends {vr out1} \
         rail vss side left prefix ea_]
 

@@ -317,6 +317,17 @@ proc rows::mos_row {spec edge y} {
     return [dict create box [list $x $y $right $top] links $links]
 }
 
+# The kit's generator for a res_high_po of width w: 0.35, 0.69, 1.41, 2.85
+# or 5.73 um
+proc rows::poly_resistor {w} {
+    foreach width {0.35 0.69 1.41 2.85 5.73} {
+        if {abs($w - $width) < 0.001} {
+            return res_high_po_[string map {. p} [format %.2f $width]]
+        }
+    }
+    error "res_high_po cannot be drawn $w um wide"
+}
+
 # A string of units series resistors in one generated array, with a dummy
 # unit at each end shorted to the rail. units must be even, so that both ends
 # of the string come out at the top: ends is the nets of the first and the
@@ -417,6 +428,28 @@ proc rows::interdigitate {drain_a drain_b source units} {
         lappend strips [expr {$k % 2 ? $drain : $source}]
     }
     return [list $strips $order]
+}
+
+# Mirror pair with one gate net, units fingers of each device spread over
+# count rows, every other row with the two devices swapped so that the pair
+# is common-centroid in both directions. Returns the row specs.
+proc rows::mirror {spec drain_a drain_b source gate units count} {
+    set each [expr {$units / $count}]
+    if {$each * $count != $units} {
+        error "rows::mirror: $units units do not fill $count rows"
+    }
+    set specs {}
+    for {set k 0} {$k < $count} {incr k} {
+        if {$k % 2} {
+            lassign [interdigitate $drain_b $drain_a $source $each] strips order
+        } else {
+            lassign [interdigitate $drain_a $drain_b $source $each] strips order
+        }
+        set segment [dict create name [dict get $spec name]_$k w [dict get $spec w] \
+            l [dict get $spec l] strips $strips gates [lrepeat [llength $order] $gate]]
+        lappend specs [dict merge $spec [dict create segments [list $segment]]]
+    }
+    return $specs
 }
 
 # Rows stacked upwards from y, their channel-side edges on edge; a gap is
