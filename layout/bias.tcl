@@ -33,10 +33,12 @@ namespace eval bias {
 }
 
 proc draw_bias {x0 y0} {
-    namespace upvar bias Mp1_W Mp1_W Mp1_L Mp1_L Mp2_W Mp2_W Mp2_L Mp2_L \
-        Mp_units Mp_units Mp_rows Mp_rows Mn1_W Mn1_W Mn1_L Mn1_L Mn2_W Mn2_W Mn2_L Mn2_L \
-        Mn_rows Mn_rows Rs_W Rs_W Rs_L Rs_L Rs_units Rs_units \
-        Ms1_W Ms1_W Ms1_L Ms1_L Ms2_W Ms2_W Ms2_L Ms2_L Ms3_W Ms3_W Ms3_L Ms3_L
+    foreach size [info vars ::bias::*] {
+        upvar #0 $size [namespace tail $size]
+    }
+
+    set x0 [rows::snap $x0]
+    set y0 [rows::snap $y0]
 
     set ratio [expr {round(double($Mn2_W) / $Mn1_W)}]
     if {$Mp1_W != $Mp2_W || $Mp1_L != $Mp2_L || $Mn1_L != $Mn2_L} {

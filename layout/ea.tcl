@@ -51,13 +51,12 @@ namespace eval ea {
 }
 
 proc draw_ea {x0 y0} {
-    namespace upvar ea M1_W M1_W M1_L M1_L M2_W M2_W M2_L M2_L \
-        M3_W M3_W M3_L M3_L M4_W M4_W M4_L M4_L M3_units M3_units M3_rows M3_rows \
-        M5a_W M5a_W M5a_L M5a_L M5b_W M5b_W M5b_L M5b_L \
-        Rl_W Rl_W Rl_L Rl_L Rl_units Rl_units M8_W M8_W M8_L M8_L M9_W M9_W M9_L M9_L \
-        M6_W M6_W M6_L M6_L M6_nf M6_nf M7_W M7_W M7_L M7_L M7_nf M7_nf \
-        M10_W M10_W M10_L M10_L M11_W M11_W M11_L M11_L M12_W M12_W M12_L M12_L \
-        M13_W M13_W M13_L M13_L M15_W M15_W M15_L M15_L M15_count M15_count
+    foreach size [info vars ::ea::*] {
+        upvar #0 $size [namespace tail $size]
+    }
+
+    set x0 [rows::snap $x0]
+    set y0 [rows::snap $y0]
 
     if {$M1_W != $M2_W || $M1_L != $M2_L || $M3_W != $M4_W || $M3_L != $M4_L
         || $M5a_W != $M5b_W || $M5a_L != $M5b_L || $M10_L != $M11_L} {
@@ -103,6 +102,9 @@ proc draw_ea {x0 y0} {
     set m8 [dict create name M8 w $M8_W l $M8_L strips {vss vr} gates {vr}]
 
     set m11_units [expr {round(double($M11_W) / $M10_W)}]
+    if {abs($m11_units * $M10_W - $M11_W) > 1e-6} {
+        error "draw_ea: M11 is not a whole number of M10 fingers"
+    }
     set pair_strips {ua ut}
     for {set k 0} {$k < $m11_units} {incr k} {
         lappend pair_strips [expr {$k % 2 ? "ut" : "vin"}]
