@@ -54,6 +54,7 @@ crossings: all
 	    grep -E "^($$bench $$corner|row )" $$log | cut -c1-400 | tee -a build/crossings/summary.txt; \
 	  done; \
 	done
+	python3 crossings/table.py > build/crossings/table.rst
 
 clean:
 	rm -rf build
