@@ -21,7 +21,6 @@ T {Slew assist: M10/M11 (W=5, 15) at 1:3 stay apart by a dead zone,
 so M15 conducts only when FB rises well above VREF.
 M12 W=4 tail near 2 uA; M13 W=2 L=3.2 holds ua at VIN with 0.6 uA;
 M15 4 x W=10 L=1 sources hundreds of uA once ua falls} 1060 -560 0 0 0.2 0.2 {}
-T {wire load estimates} 660 140 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -500 0 0 {name=p1 lab=vin}
 C {iopin.sym} -380 -470 0 0 {name=p2 lab=vref}
 C {iopin.sym} -380 -440 0 0 {name=p3 lab=fb}
@@ -249,15 +248,3 @@ C {lab_pin.sym} 1520 -430 0 0 {name=l60 lab=vin}
 C {lab_pin.sym} 1480 -400 0 0 {name=l61 lab=ua}
 C {lab_pin.sym} 1520 -400 0 0 {name=l62 lab=vin}
 C {lab_pin.sym} 1520 -370 0 0 {name=l63 lab=gate}
-C {capa.sym} 700 220 0 0 {name=Cw1
-m=1
-value=10f
-}
-C {lab_pin.sym} 700 190 0 0 {name=l64 lab=out1}
-C {lab_pin.sym} 700 250 0 0 {name=l65 lab=vss}
-C {capa.sym} 820 220 0 0 {name=Cw2
-m=1
-value=200f
-}
-C {lab_pin.sym} 820 190 0 0 {name=l66 lab=gate}
-C {lab_pin.sym} 820 250 0 0 {name=l67 lab=vss}

@@ -13,7 +13,6 @@ T {Cc = 300 x 30x30 um, about 560 pF, top plate on GATE: more Cc adds
 bottom plate at GATE and costs low-load phase margin at ff_cold} 80 140 0 0 0.2 0.2 {}
 T {r2 across Mc bounds Rc at no load: 0.2 MOhm, below the 0.25 to 0.5
 budget, since 0.3 MOhm leaves 48 deg at ff_cold, 0.3 mA} -340 40 0 0 0.2 0.2 {}
-T {Cc bottom plate to substrate, 12 aF/um2 of met3 (Magic's sky130A tech)} 260 60 0 0 0.2 0.2 {}
 C {iopin.sym} -260 -360 0 0 {name=p1 lab=vin}
 C {iopin.sym} -260 -330 0 0 {name=p2 lab=gate}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=Mc1
@@ -91,9 +90,3 @@ mult=1
 C {lab_pin.sym} -200 70 0 0 {name=l19 lab=x}
 C {lab_pin.sym} -200 130 0 0 {name=l20 lab=vin}
 C {lab_pin.sym} -220 100 0 0 {name=l21 lab=vin}
-C {capa.sym} 300 100 0 0 {name=Cbp
-m=1
-value=3.24p
-}
-C {lab_pin.sym} 300 70 0 0 {name=l22 lab=x}
-C {lab_pin.sym} 300 130 0 0 {name=l23 lab=vin}
