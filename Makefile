@@ -5,15 +5,19 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := ea track bias pass divider
 NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
+LAYOUT := $(wildcard layout/*.tcl)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# a Python with KLayout's module, for the layout plot
+PYTHON_EXE ?= python3
 
 # xschem keeps its state under HOME; give it a private one so a clean HOME works
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists test signoff pytest demo clean
+.PHONY: all netlists layout-png test signoff pytest demo clean
 
-all: netlists
+all: netlists build/core.gds
 
 netlists: $(NETLISTS)
 
@@ -21,6 +25,16 @@ build/%.spice: xschem/%.sch
 	@mkdir -p build $(XSCHEM_HOME)/.xschem
 	$(XSCHEM) -o build -N $*.spice $< > build/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem did not netlist $*"; cat build/$*.xschem.log; exit 1; }
+
+# Magic goes on to its prompt after a script error, so it reads from /dev/null
+# and the old GDS is removed first
+build/core.gds: $(LAYOUT) | netlists
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/core.magic.log 2>&1
+	@test -s $@ || { echo "magic did not write $@"; tail -20 build/core.magic.log; exit 1; }
+
+layout-png: build/core.gds
+	$(PYTHON_EXE) doc/core_layout.py build/core.gds doc/core_layout.png
 
 # the tests: sign-off on every configuration, the measurement code, then what is open
 test: all
