@@ -60,9 +60,19 @@ Every figure below comes from `signoff run signoff/ventrack.toml` of 2026-12-24,
 
 The last three rows above the model are the project's own and hold the loop under mismatch of Mc against the pass device. The run's verdict is SIGNOFF OPEN, because the loop model has no bench yet. Only SIGNOFF PASS is signed off.
 
+## Layout
+
+The core is drawn by Magic scripts in `layout/`, one block a file, with the kit's own device generators: `ea.tcl`, `bias.tcl` and `track.tcl` each draw their block into the current cell and return where its ports land, and `core.tcl` places the three side by side and joins them through a channel of met2 tracks. `make` runs them in Magic and writes `build/core.gds`; only the scripts are kept.
+
+![core layout](doc/core_layout.png)
+
+The Cc array (300 units of 30 x 30 um in 20 columns) takes most of the area. Its top plates are joined on met4 up to the GATE bus along its top edge, and its bottom plates down to the bus along its bottom edge, on the side where Mc and r2 (Rp) sit beside the GATE trunk. The plot is redrawn by `make layout-png`, with a Python that has KLayout's module (`PYTHON_EXE`).
+
+`signoff run signoff/core.toml` checks the drawn core alone: DRC in Magic and KLayout, LVS, extraction and the stage 1 gain on the extracted core. The inner nets that benches probe are labelled with their flat schematic names (`xea_out1`, `xea_ua`, `xbias_su`, `xtrack_x`, and `nbias`, `pbias` in the core). A bench reaches them on the extracted core only through a core instance at the top of its deck, as in the loop bench (see `doc/notes/nested-probes-extracted-core.md`).
+
 ## Running
 
-The project needs these tools, all present on the chip machine: `signoff` (the sign-off command, which judges every row), ngspice 45, xschem, the sky130A kit under `PDK_ROOT` (default `/opt/pdk`), GNU make and Python 3 with numpy. Two commands do all the set-up on a fresh machine:
+The project needs these tools, all present on the chip machine: `signoff` (the sign-off command, which judges every row), ngspice 45, xschem, Magic 8.3 and KLayout, the sky130A kit under `PDK_ROOT` (default `/opt/pdk`), GNU make and Python 3 with numpy. Two commands do all the set-up on a fresh machine:
 
 ```
 .ci/run demo    # builds the netlists, starts the regulator from a VIN ramp at tt and prints its figures
@@ -78,11 +88,12 @@ While working on one bench, `signoff sim signoff/ventrack.toml loop --corner ff_
 | Path | Contents |
 |---|---|
 | `xschem/` | the five leaf schematics, with the reason for each size beside the device |
+| `layout/` | the Magic scripts that draw the core |
 | `spice/` | hand-written netlists above the leaves |
 | `benches/` | one ngspice deck for each bench, and `loopgain.py`, which turns the loop bench's probe runs into phase margin and unity-gain frequency |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`ventrack.toml` for every row, `core.toml` for the drawn core), the locked limits and the pending list |
 | `tests/` | pytest tests of `loopgain.py`, their cases, and the planted faults |
-| `doc/` | the design review table and notes on each design failure met |
+| `doc/` | the design review table, notes on each design failure met, and the core layout plot with its script |
 
 ## Open items
 
