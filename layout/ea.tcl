@@ -16,38 +16,46 @@ namespace eval ea {
     variable M4_L 4
     variable M3_units 2
     variable M3_rows 1
-    # tail, two unit devices side by side
-    variable M5a_W 10
-    variable M5a_L 2
-    variable M5b_W 10
-    variable M5b_L 2
+    # tail, M5a and M5b interdigitated over M5_rows rows
+    variable M5a_W 20
+    variable M5a_L 16
+    variable M5a_nf 4
+    variable M5b_W 20
+    variable M5b_L 16
+    variable M5b_nf 4
+    variable M5_rows 4
     # stage 1 load and its replica bias
     variable Rl_W 0.35
-    variable Rl_L 800
-    variable Rl_units 20
+    variable Rl_L 720
+    variable Rl_units 40
     variable M8_W 2
     variable M8_L 2
-    variable M9_W 2
-    variable M9_L 2
+    variable M9_W 8
+    variable M9_L 16
+    variable M9_nf 2
     # stage 2
     variable M6_W 10
     variable M6_L 2
     variable M6_nf 2
-    variable M7_W 10
-    variable M7_L 2
-    variable M7_nf 2
+    variable M7_W 40
+    variable M7_L 16
+    variable M7_nf 10
     # slew assist; M11 is drawn as M11_W / M10_W fingers of M10's width
     variable M10_W 5
     variable M10_L 2
     variable M11_W 15
     variable M11_L 2
-    variable M12_W 4
-    variable M12_L 2
-    variable M13_W 2
-    variable M13_L 3.2
+    variable M12_W 20
+    variable M12_L 16
+    variable M12_nf 4
+    variable M13_W 12
+    variable M13_L 16
+    variable M13_nf 3
     variable M15_W 10
     variable M15_L 1
     variable M15_count 4
+    # the pbias fingers of M7 (a), M9 (b) and M13 (c), common-centroid
+    variable pbias_array {aabaa accca aabaa}
 }
 
 proc draw_ea {x0 y0} {
@@ -59,7 +67,7 @@ proc draw_ea {x0 y0} {
     set y0 [rows::snap $y0]
 
     if {$M1_W != $M2_W || $M1_L != $M2_L || $M3_W != $M4_W || $M3_L != $M4_L
-        || $M5a_W != $M5b_W || $M5a_L != $M5b_L || $M10_L != $M11_L} {
+        || $M5a_W != $M5b_W || $M5a_L != $M5b_L || $M5a_nf != $M5b_nf || $M10_L != $M11_L} {
         error "draw_ea: matched devices differ in size"
     }
 
@@ -74,23 +82,23 @@ proc draw_ea {x0 y0} {
     set gates [lmap device $order {expr {$device eq "a" ? "fb" : "vref"}}]
     set quad_high [dict create name M1M2_high w $pair_w l $M1_L strips $strips gates $gates]
 
-    lassign [rows::interdigitate tail tail vss 1] strips order
-    set tail [dict create name M5 w $M5a_W l $M5a_L strips $strips gates {nbias nbias}]
+    set tail [dict create kind nfet rail vss dummies 1 side right prefix ea_ \
+        name M5 w [expr {double($M5a_W) / $M5a_nf}] l $M5a_L]
+    set tail [rows::mirror $tail tail tail vss nbias $M5a_nf $M5_rows]
 
     set mirror [dict create kind pfet rail vin dummies 1 side right prefix ea_ \
         name M3M4 w [expr {double($M3_W) / $M3_units}] l $M3_L]
     set mirror [rows::mirror $mirror dio out1 vin dio $M3_units $M3_rows]
 
-    set stage1 [list \
-        [dict create kind nfet rail vss dummies 1 side right prefix ea_ segments [list $tail]] \
-        [dict create kind nfet rail vss dummies 1 side right prefix ea_ segments [list $quad_low]] \
+    set stage1 [list {*}$mirror \
         [dict create kind nfet rail vss dummies 1 side right prefix ea_ segments [list $quad_high]] \
-        {*}$mirror]
+        [dict create kind nfet rail vss dummies 1 side right prefix ea_ segments [list $quad_low]] \
+        {*}$tail]
 
     # Stage 2 and the assist, right of the channel
 
     set load [dict create kind resistor model [rows::poly_resistor $Rl_W] name Rl w $Rl_W \
-        l [expr {double($Rl_L) / $Rl_units}] units $Rl_units ends {vr out1} \
+        l [expr {double($Rl_L) / $Rl_units}] units $Rl_units ends {out1 vr} \
         rail vss side left prefix ea_]
 
     set m6_strips [list vss]
@@ -111,16 +119,30 @@ proc draw_ea {x0 y0} {
     }
     set m10m11 [dict create name M10M11 w $M10_W l $M10_L strips $pair_strips \
         gates [concat fb [lrepeat $m11_units vref]]]
-    set m12 [dict create name M12 w $M12_W l $M12_L strips {vss ut} gates {nbias}]
-
-    set m7_strips [list vin]
-    for {set k 0} {$k < $M7_nf} {incr k} {
-        lappend m7_strips [expr {$k % 2 ? "vin" : "gate"}]
+    set m12_strips [list vss]
+    for {set k 0} {$k < $M12_nf} {incr k} {
+        lappend m12_strips [expr {$k % 2 ? "vss" : "ut"}]
     }
-    set m7 [dict create name M7 w [expr {double($M7_W) / $M7_nf}] l $M7_L \
-        strips $m7_strips gates [lrepeat $M7_nf pbias]]
-    set m9 [dict create name M9 w $M9_W l $M9_L strips {vin vr} gates {pbias}]
-    set m13 [dict create name M13 w $M13_W l $M13_L strips {vin ua} gates {pbias}]
+    set m12 [dict create name M12 w [expr {double($M12_W) / $M12_nf}] l $M12_L \
+        strips $m12_strips gates [lrepeat $M12_nf nbias]]
+
+    set counts [rows::tally $pbias_array]
+    foreach letter {a b c} nf [list $M7_nf $M9_nf $M13_nf] {
+        if {![dict exists $counts $letter] || [dict get $counts $letter] != $nf} {
+            error "draw_ea: the pbias array does not hold $nf fingers of $letter"
+        }
+    }
+    set devices [dict create \
+        a [dict create name M7 w [expr {double($M7_W) / $M7_nf}] l $M7_L source vin drain gate gate pbias] \
+        b [dict create name M9 w [expr {double($M9_W) / $M9_nf}] l $M9_L source vin drain vr gate pbias] \
+        c [dict create name M13 w [expr {double($M13_W) / $M13_nf}] l $M13_L source vin drain ua gate pbias]]
+    set pbias_rows {}
+    set k 0
+    foreach pattern $pbias_array {
+        lappend pbias_rows [dict create kind pfet rail vin dummies 1 side left prefix ea_ \
+            segments [rows::pattern $devices $pattern $k]]
+        incr k
+    }
 
     set m15_strips [list gate]
     for {set k 0} {$k < $M15_count} {incr k} {
@@ -132,8 +154,8 @@ proc draw_ea {x0 y0} {
     set stage2 [list $load \
         [dict create kind nfet rail vss dummies 1 side left prefix ea_ segments [list $m6 $m8]] \
         [dict create kind nfet rail vss dummies 1 side left prefix ea_ segments [list $m10m11 $m12]] \
-        [dict create kind pfet rail vin dummies 1 side left prefix ea_ segments [list $m7 $m9 $m13]] \
-        [dict create kind pfet rail vin dummies 1 side left prefix ea_ segments [list $m15]]]
+        [dict create kind pfet rail vin dummies 1 side left prefix ea_ segments [list $m15]] \
+        {*}$pbias_rows]
 
     # Placement and channel
 
@@ -141,7 +163,7 @@ proc draw_ea {x0 y0} {
     set channel_x [expr {$x0 + 1.0 + $stage1_width + 0.5}]
     set left_rows [rows::column $stage1 [expr {$channel_x - 0.5}] [expr {$y0 + 1.0}]]
     set trunks [rows::channel $channel_x \
-        {tail dio vref fb nbias vin vss} {out1} {gate vr ua ut pbias nbias vref fb vin vss}]
+        {tail dio vref fb nbias vin vss} {out1} {vss gate vr ua ut pbias nbias vref fb vin}]
     set channel_end [dict get $trunks end]
     set right_rows [rows::column $stage2 [expr {$channel_end + 0.5}] [expr {$y0 + 1.0}]]
 

@@ -452,6 +452,47 @@ proc rows::mirror {spec drain_a drain_b source gate units count} {
     return $specs
 }
 
+# Segments of one row of a common-centroid array, from a pattern of device
+# letters such as aabaa. devices maps each letter to a dict of name, w, l,
+# source, drain and gate. Every run of one letter gets its own diffusion,
+# sources first, mirrored right of the middle.
+proc rows::pattern {devices pattern tag} {
+    set letters [split $pattern ""]
+    set count [llength $letters]
+    set segments {}
+    set start 0
+    while {$start < $count} {
+        set letter [lindex $letters $start]
+        set end $start
+        while {$end + 1 < $count && [lindex $letters [expr {$end + 1}]] eq $letter} {
+            incr end
+        }
+        set device [dict get $devices $letter]
+        set nf [expr {$end - $start + 1}]
+        set strips {}
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend strips [dict get $device [expr {$k % 2 ? "drain" : "source"}]]
+        }
+        if {$start + $end > $count - 1} {
+            set strips [lreverse $strips]
+        }
+        lappend segments [dict create name [dict get $device name]_${tag}_$start \
+            w [dict get $device w] l [dict get $device l] strips $strips \
+            gates [lrepeat $nf [dict get $device gate]]]
+        set start [expr {$end + 1}]
+    }
+    return $segments
+}
+
+# Fingers of each letter in an array's patterns
+proc rows::tally {patterns} {
+    set counts [dict create]
+    foreach letter [split [join $patterns ""] ""] {
+        dict incr counts $letter
+    }
+    return $counts
+}
+
 # Rows stacked upwards from y, their channel-side edges on edge; a gap is
 # left where the well changes
 proc rows::column {specs edge y} {
