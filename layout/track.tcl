@@ -36,7 +36,7 @@ proc track::rect {layer x1 y1 x2 y2} {
 # One via level, with both metals grown around the cut for their enclosure
 proc track::via {level x1 y1 x2 y2} {
     set cut [lindex {- via1 via2 via3 via4} $level]
-    set grow [expr {$level == 4 ? 0.2 : 0.1}]
+    set grow [expr {$level == 4 ? 0.32 : 0.1}]
     foreach metal [list m$level m[expr {$level + 1}]] {
         rect $metal [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
     }
@@ -142,6 +142,7 @@ proc track::pieces {device metal} {
     set layers [dict get {
         m1 {metal1 viali via1}
         m4 {metal4 via3 mimcapcontact via4}
+        m5 {metal5 via4 mimcap2contact}
     } $metal]
     set pieces {}
     foreach layer $layers {
@@ -266,13 +267,15 @@ proc draw_track {x0 y0} {
     track::rect m2 $dx1 [expr {$y0 + 0.5}] [expr {$dx1 + 0.6}] $dy2
     track::stack 2 4 [expr {$dx1 + 0.05}] [expr {$y0 + 0.6}] [expr {$dx1 + 0.55}] [expr {$y0 + $bus - 0.6}]
 
-    # Cc unit, drawn once to learn its plate (GATE) and its bottom plate
-    # contact strip (x), then repeated at the generator's own 1.2 um spacing
+    # Cc unit, drawn once to learn its met5 plate (GATE) and its bottom plate
+    # pickup strip (x), then repeated at the generator's own 1.2 um spacing.
+    # The units are met4-met5 MIMs, since a met4 bottom plate has a third less
+    # capacitance to the substrate than a met3 one.
     set array_x [expr {$trunk_x + $trunk + $gap}]
     set array_y [expr {$y0 + $bus + $gap}]
-    set unit [track::place sky130_fd_pr__cap_mim_m3_1 track_cc_0 $array_x $array_y \
+    set unit [track::place sky130_fd_pr__cap_mim_m3_2 track_cc_0 $array_x $array_y \
         [list w $Cc_W l $Cc_L nx 1 ny 1]]
-    foreach piece [track::pieces $unit m4] {
+    foreach piece [track::pieces $unit m5] {
         if {[track::width $piece] > $Cc_W / 2.0} {
             set plate [track::shift $piece -$array_x -$array_y]
         } else {
@@ -285,6 +288,11 @@ proc draw_track {x0 y0} {
     set array_top [expr {$array_y + $rows * $pitch_y - 1.2}]
     set gate_bus [expr {$array_top + $gap}]
     set right [expr {$array_x + $columns * $pitch_x - 1.2}]
+
+    # buses and the GATE trunk, drawn first so that the via4 cuts stay
+    track::rect m4 [expr {$bx - 0.4}] $y0 $right [expr {$y0 + $bus}]
+    track::rect m4 $trunk_x $gate_y [expr {$trunk_x + $trunk}] [expr {$gate_bus + $bus}]
+    track::rect m4 $trunk_x $gate_bus $right [expr {$gate_bus + $bus}]
 
     set n 0
     for {set column 0} {$column < $columns} {incr column} {
@@ -300,18 +308,17 @@ proc draw_track {x0 y0} {
             }
             incr n
         }
-        # top plates joined up to the GATE bus, bottom plates down to the x bus
+        # top plates joined on met5 up to the GATE bus, pickups down to the x bus
         set plate_x [expr {$x + [track::middle $plate]}]
-        track::rect m4 [expr {$plate_x - 2.5}] [expr {$array_y + [lindex $plate 1]}] [expr {$plate_x + 2.5}] $gate_bus
-        track::rect m4 [expr {$x + [lindex $contact 0]}] [expr {$y0 + $bus}] \
+        track::rect m5 [expr {$plate_x - 2.5}] [expr {$array_y + [lindex $plate 1]}] \
+            [expr {$plate_x + 2.5}] [expr {$gate_bus + $bus}]
+        track::via 4 [expr {$plate_x - 1.8}] [expr {$gate_bus + 0.6}] [expr {$plate_x + 1.8}] [expr {$gate_bus + $bus - 0.6}]
+        set contact_x [expr {$x + [track::middle $contact]}]
+        track::rect m5 [expr {$x + [lindex $contact 0]}] $y0 \
             [expr {$x + [lindex $contact 2]}] [expr {$array_y + ($rows - 1) * $pitch_y + [lindex $contact 3]}]
+        track::via 4 [expr {$contact_x - 0.6}] [expr {$y0 + 0.6}] [expr {$contact_x + 0.6}] [expr {$y0 + $bus - 0.6}]
     }
     select clear
-
-    # buses and the GATE trunk
-    track::rect m4 [expr {$bx - 0.4}] $y0 $right [expr {$y0 + $bus}]
-    track::rect m4 $trunk_x $gate_y [expr {$trunk_x + $trunk}] [expr {$gate_bus + $bus}]
-    track::rect m4 $trunk_x $gate_bus $right [expr {$gate_bus + $bus}]
 
     # Cc bottom plate, for the benches that probe it
     box values [track::snap $array_x]um [track::snap $y0]um [track::snap [expr {$array_x + 1}]]um [track::snap [expr {$y0 + $bus}]]um

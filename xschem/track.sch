@@ -10,7 +10,8 @@ Wide units in series keep W/L and cut the Vt sigma of Mc.
 N = 400 sits under the 450 to 600 budget: five units (N = 500)
 raise fu and leave 50.1 deg at ff_cold.} 80 -340 0 0 0.2 0.2 {}
 T {Cc = 300 x 30x30 um, about 560 pF, top plate on GATE: more Cc adds
-bottom plate at GATE and costs low-load phase margin at ff_cold} 80 140 0 0 0.2 0.2 {}
+bottom plate at GATE and costs low-load phase margin at ff_cold.
+met4-met5 units: a met4 bottom plate has less capacitance to substrate} 80 140 0 0 0.2 0.2 {}
 T {r2 across Mc bounds Rc at no load: 0.2 MOhm, below the 0.25 to 0.5
 budget, since 0.3 MOhm leaves 48 deg at ff_cold, 0.3 mA} -340 40 0 0 0.2 0.2 {}
 C {iopin.sym} -260 -360 0 0 {name=p1 lab=vin}
@@ -71,11 +72,11 @@ C {lab_pin.sym} 20 -30 0 0 {name=l13 lab=m3}
 C {lab_pin.sym} -20 0 0 0 {name=l14 lab=gate}
 C {lab_pin.sym} 20 0 0 0 {name=l15 lab=vin}
 C {lab_pin.sym} 20 30 0 0 {name=l16 lab=x}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=Cc
+C {sky130_fd_pr/cap_mim_m3_2.sym} 0 200 0 0 {name=Cc
 W=30
 L=30
 MF=300
-model=cap_mim_m3_1
+model=cap_mim_m3_2
 spiceprefix=X
 }
 C {lab_pin.sym} 0 170 0 0 {name=l17 lab=gate}
