@@ -2,13 +2,16 @@ Design review
 =============
 
 The plan of ventrack was reviewed twice before any circuit was simulated. The
-first review found DR1 to DR10, the second two more cases (R1 and R2). The
+first review found DR1 to DR10, the second two more cases (R1 and R2). A third
+round, after the first sign-off on the schematic, found DR11 to DR18. The
 table gives each failing case as it stood in the plan, what the circuit does
 about it, and the run that covers it now.
 
 Every figure below comes from ``signoff run signoff/ventrack.toml`` of
-2026-12-24 on the schematic netlists (no layout is drawn yet), unless the line
-names another run. Corner names are those of ``signoff/ventrack.limits.toml``.
+2026-12-25, in which the core is Magic's extraction of ``build/core.gds``
+(capacitance only) and the pass device and divider are their schematics,
+unless the line names another run. Corner names are those of
+``signoff/ventrack.limits.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -26,29 +29,30 @@ names another run. Corner names are those of ``signoff/ventrack.limits.toml``.
      - serious
      - Pass device of 2 mm (100 fingers of W = 20, L = 0.5), Cc of 300 MIM
        units (about 560 pF) and N = 400 (Mc is four pass fingers in series).
-       From 0.1 to 20 mA the crossover lies between 55 kHz (ss_hot) and
-       327 kHz (ff_cold).
-     - loop bench, ``pm_20ma_deg`` at every corner: 56.9 (ss_cold) to 67.0
-       (ff_hot) degrees, with ``zc_20ma_khz`` of 50 to 71 kHz. Met.
+       From 0.1 to 20 mA the least crossover is 57.5 kHz (ss_hot).
+     - loop bench, ``pm_20ma_deg`` at every corner: 55.9 (ss_cold) to 67.2
+       (ff_hot) degrees, with ``zc_20ma_khz`` of 47.8 to 67.2 kHz. Met.
    * - DR2
      - Phase margin at no load, ss_hot. The gate pole falls to 0.3 to 0.5 fu
        with a 17 uA divider, and the Cc bottom plate adds to cpar.
      - serious
      - Divider of three 12 kOhm units (about 50 uA at tt); r2 is a
-       res_high_po of 0.2 MOhm across Mc; the bottom plate (3.24 pF, from the
-       met3 area capacitance) is on the Mc side in the schematic. See
-       ``doc/notes/ff-cold-low-load-phase-margin.md``.
-     - loop bench, ``pm_0ma_deg`` 77.7 degrees at ss_hot; least margin over
-       every load and corner 55.5 degrees (ff_cold, 0.3 mA). Met on the
-       schematic; the extracted run waits for the core layout (pending
-       ``core_layout``).
+       res_high_po of 0.2 MOhm across Mc; Cc is drawn in met4-met5 MIM units,
+       whose bottom plate (on the Mc side) extracts at 2.99 pF. See
+       ``doc/notes/ff-cold-low-load-phase-margin.md`` and
+       ``doc/notes/extracted-bottom-plate-phase-margin.md``.
+     - loop bench, ``pm_0ma_deg`` 77.2 degrees at ss_hot; least margin over
+       every load and corner 53.96 degrees (ff_cold, 0.2 mA). Met.
    * - DR3
      - PSRR at 1 kHz is about β·A1, so an A1 of 40 dB gave 36.5 dB.
      - serious
-     - Stage 1 mirror at L = 4 and pair at L = 2, so A1 is 50.7 dB or more.
-     - psrr bench, ``psrr_1k_db`` 47.1 (ss_hot) to 52.6 (tt) dB, printed
-       with ``a1_intrinsic_db`` (50.7 at ss_hot, 57.5 at tt), ``gm1_us``,
-       ``gds1_us`` and ``gds4_us``. Met.
+     - Stage 1 mirror at L = 4 and pair at L = 2, so the intrinsic gain
+       gm1/(gds2 + gds4), which sets the PSRR, is 48 dB or more. The loaded
+       A1 is below the plan's 46 dB, since Rl sets G. See
+       ``doc/notes/stage1-gain-below-budget.md``.
+     - psrr bench, ``psrr_1k_db`` 47.0 (ss_hot) to 55.3 (ff_cold) dB. Met.
+       Core row ``a1`` (``signoff/core.toml``): 35.16 dB at ss_hot on the
+       extracted core, against 46. Pending after three recorded attempts.
    * - DR4
      - Start-up overshoot. GATE has to rise about 0.8 V through Cc once VOUT
        reaches 1.8 V, and the class-A load alone let VOUT peak at 2.2 to
@@ -57,7 +61,7 @@ names another run. Corner names are those of ``signoff/ventrack.limits.toml``.
      - GATE slew assist: an offset pair compares FB with VREF and, when
        VOUT is about 30 mV high, turns on a 40 um pull-up that draws nothing
        at rest. See ``doc/notes/startup-overshoot-assist.md``.
-     - startup bench, ``vout_peak_v`` 1.862 (ff_hot) to 1.884 V (ss_cold)
+     - startup bench, ``vout_peak_v`` 1.832 (ss_cold) to 1.866 V (ff_hot)
        against 1.764 to 1.89 V. Met.
    * - DR5
      - Load step at ss_hot. A class-A stage 2 at large overdrive gave only
@@ -67,26 +71,26 @@ names another run. Corner names are those of ``signoff/ventrack.limits.toml``.
      - Stage 2 device in weak inversion (W = 10, L = 2 at 5 uA), whose
        pull-down grows exponentially with OUT1. The pull-up direction has the
        assist of DR4.
-     - loadstep bench, ``undershoot_mv`` 4.5 to 11.0 mV, ``settle_us`` 5.0 us
-       at worst (ss_hot), printed with ``stage2_ua`` (3.1 to 7.5 uA) and
-       ``gate_slope_v_per_us`` (-0.69 at ss_cold). Met.
+     - loadstep bench, ``undershoot_mv`` 4.5 to 11.2 mV, ``settle_us`` 5.4 us
+       at worst (ss_hot), printed with ``pulldown_ua`` (31.5 to 49.2 uA, the
+       rise of the core's ground current) and ``gate_slope_v_per_us`` (-0.67
+       at ss_cold). Met.
    * - DR6
      - Benches after a start-up read an overshoot that decays only through
        the divider.
      - serious
      - Regulation starts into 2 mA and steps 20, 2, 0.1 and 0 mA; iq starts
        into 0.1 mA and reads once VOUT is within 1%.
-     - regulation bench, ``verr_mv`` 0.55 to 5.9 mV with VOUT printed at each
-       reading; iq bench, ``iq_ua`` 79.6 uA at tt with ``vout_v`` 1.8034 V.
-       Met.
+     - regulation bench, ``verr_mv`` 0.06 to 4.7 mV; iq bench, ``iq_ua``
+       82.2 uA at tt with VOUT 0.15% from 1.8 V. Met.
    * - DR7
      - The planted bias start-up fault might pass, since a fast ramp can
        start a beta multiplier with no start-up device.
      - minor
      - The bias bench takes the lesser current of a 10 ms ramp and a start
        from the zero-current state at full VIN.
-     - fault ``bias_startup_open``: caught by ``bias_start`` at three of the
-       five corners (1.4e-6 uA at ss_cold, at least 2). Met.
+     - fault ``bias_startup_open``: caught by ``bias_start`` at all five
+       corners (1.3e-6 uA at ss_cold, at least 2). Met.
    * - DR8
      - A crossover taken over all nine loads would include 0 and 0.01 mA.
      - minor
@@ -127,5 +131,78 @@ names another run. Corner names are those of ``signoff/ventrack.limits.toml``.
        1.75 um² in the plan), and the loop bench runs 20 fixed-seed mismatch
        samples at tt.
      - project rows ``pm_mismatch``, ``ugf_min_mismatch`` and
-       ``ugf_ratio_mismatch``: least margin 60.8 degrees, least crossover
-       88.1 kHz, largest ratio 2.14 over the 20 samples. Met.
+       ``ugf_ratio_mismatch``: least margin 60.9 degrees, least crossover
+       106.6 kHz, largest ratio 2.08 over the 20 samples. Met.
+   * - DR11
+     - Crossover floor under mismatch. At ss_hot 20 samples gave 46.8 to
+       62.1 kHz (limit 50). fu followed the tail and stage 2 currents sample by
+       sample, because the W = 10, L = 2 mirrors that set them ran in weak
+       inversion at 5 uA.
+     - serious
+     - Mirrors that set gm1 and gm2, and the bias mirrors behind them, in
+       strong inversion with area sized from the kit's 8.2 and 12 mV·um. See
+       ``doc/notes/mismatch-sizing.md``.
+     - project row ``ugf_min_mismatch_ss_hot``: least 56.1 kHz of 20 samples
+       (mean less 3σ 53.8, stretch). Met.
+   * - DR12
+     - Phase margin under mismatch at ff_cold: 50.6 degrees least of 20
+       samples (σ 2.8).
+     - serious
+     - The mirror sizing of DR11, and Cc in met4-met5 units so that its
+       bottom plate adds less to the GATE node. See
+       ``doc/notes/extracted-bottom-plate-phase-margin.md``.
+     - project row ``pm_mismatch_ff_cold``: least 50.43 degrees of 20
+       samples. Met. Its mean less 3σ, 49.74 degrees, is a stretch row and is
+       missed.
+   * - DR13
+     - Start-up peak under mismatch at ss_cold: 1.862 to 1.910 V against
+       1.89 V. The assist's node ua adds delay with every femtofarad.
+     - serious
+     - Assist threshold set at 0.3 of its tail; M10 to M15 drawn together
+       beside stage 2, ua 30 fF of wiring in the extraction. See
+       ``doc/notes/assist-threshold-ratio.md``.
+     - project row ``startup_mismatch_ss_cold``: 1.824 to 1.848 V over 20
+       samples. Met.
+   * - DR14
+     - The least margin at ff_cold lay between the loop bench's loads.
+     - minor
+     - The loop bench takes 14 loads: 0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2,
+       0.3, 0.5, 1, 2, 5, 10 and 20 mA.
+     - loop bench at ff_cold: least margin 53.96 degrees at 0.2 mA, between
+       54.33 at 0.15 mA and 54.02 at 0.3 mA. Met.
+   * - DR15
+     - With the layout key set, device reads (``@m...``) in the loadstep and
+       psrr benches name devices that extraction renumbers, and inner nets
+       are reachable only by label.
+     - serious
+     - No bench reads a device by path. The loadstep bench reads the core's
+       ground current through a source; the bias bench instantiates core,
+       pass and divider at the top of its deck. ``xea_out1``, ``xea_ua``,
+       ``xbias_su``, ``xtrack_x``, ``nbias`` and ``pbias`` are labelled in the
+       core. See ``doc/notes/nested-probes-extracted-core.md``.
+     - every row of ``signoff/ventrack.toml`` runs on the extracted core.
+       Met.
+   * - DR16
+     - The bias fault patched ``bias.sch`` only, so with the layout key it
+       never reached the extracted run.
+     - serious
+     - ``tests/faults/bias_startup_open.patch`` patches ``layout/bias.tcl``
+       as well.
+     - fault ``bias_startup_open`` on the extracted core: caught at all five
+       corners. Met.
+   * - DR17
+     - OUT1 crossing the Cc array over the GATE plate would add Miller
+       capacitance across stage 2 (3 to 9 degrees at ff_cold per 100 um).
+     - serious
+     - Stage 2 beside stage 1 in ``layout/ea.tcl``; only GATE reaches the
+       array.
+     - extraction: OUT1 carries 34 fF of wiring, 0.8 fF of it to GATE. Core
+       row ``out1_pole`` (``signoff/core.toml``): 1420 kHz at ss_hot, at
+       least 1000. Met.
+   * - DR18
+     - Reported that the kit has no threshold mismatch for the 5 V devices.
+     - none
+     - The finding is wrong for the models simulated here: the continuous
+       model set carries 8.2 mV·um (nfet_g5v0d10v5) and 12 mV·um
+       (pfet_g5v0d10v5) on delvto, and the mismatch rows use it.
+     - none needed

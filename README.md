@@ -23,42 +23,50 @@ A rise of VOUT raises FB, which lowers OUT1 and raises GATE, so the pass device 
 | Cell | Source | Contents | Ports |
 |---|---|---|---|
 | ea | `xschem/ea.sch` | stage 1 (NMOS pair, PMOS mirror, NMOS tail), stage 2 (CS NMOS, PMOS load) and the GATE slew assist | vin vref fb gate nbias pbias vss |
-| track | `xschem/track.sch` | Mc (four W = 20, L = 0.5 units in series), Cc (300 cap_mim_m3_1 units, about 560 pF), r2 across Mc | vin gate |
+| track | `xschem/track.sch` | Mc (four W = 20, L = 0.5 units in series), Cc (300 cap_mim_m3_2 units, about 560 pF), r2 across Mc | vin gate |
 | bias | `xschem/bias.sch` | beta multiplier on res_high_po, about 5 uA a branch, with its start-up device | vin nbias pbias vss |
 | pass | `xschem/pass.sch` | pass PMOS, 100 fingers of W = 20, L = 0.5 | vin gate vout |
 | divider | `xschem/divider.sch` | three res_high_po units, 1.8 V to 1.2 V, about 50 uA | vout fb vss |
-| core | `spice/core.spice` | ea, track and bias: the part that will be drawn | vin vref fb gate vss |
+| core | `spice/core.spice`, drawn by `layout/core.tcl` | ea, track and bias | vin vref fb gate vss |
 | ventrack | `spice/ventrack.spice` | core, pass and divider | vin vref vout vss |
 
 The 1.2 V reference comes from outside through a source resistance (10 kOhm on the benches).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ventrack.toml` of 2026-12-24, run on the schematic netlists (no layout is drawn yet). The worst figure is over the five corners of `signoff/ventrack.limits.toml`, unless the row is held at one corner only.
+Every figure below comes from `signoff run signoff/ventrack.toml` of 2026-12-25. In that run the core is Magic's extraction of the drawn layout (`build/core.gds`, capacitance only) and the pass device and divider are their schematics, with their estimated wire loads. signoff's own table labels each row "on the schematic" for that reason, since two of the three cells have no layout. The worst figure is over the five corners of `signoff/ventrack.limits.toml`, unless the row is held at one corner only.
 
 | Row | Limit | tt | Worst | Worst at | Status |
 |---|---|---|---|---|---|
-| Phase margin over 0 to 20 mA | ≥ 50 deg | 64.1 | 55.5 | ff_cold | met |
-| Unity-gain frequency, least over 0.1 to 20 mA | ≥ 50 kHz | 107.5 | 55.2 | ss_hot | met |
-| Unity-gain frequency ratio, 0.1 to 20 mA | ≤ 4 | 2.12 | 2.66 | ff_hot | met |
-| DC loop gain at 20 mA | ≥ 55 dB | | 84.9 | ss_hot only | met |
+| Phase margin over 0 to 20 mA | ≥ 50 deg | 63.4 | 53.96 | ff_cold | met |
+| Unity-gain frequency, least over 0.1 to 20 mA | ≥ 50 kHz | 109.9 | 57.5 | ss_hot | met |
+| Unity-gain frequency ratio, 0.1 to 20 mA | ≤ 4 | 2.06 | 2.61 | ff_hot | met |
+| DC loop gain at 20 mA | ≥ 55 dB | | 94.2 | ss_hot only | met |
 | Dropout at 20 mA | ≤ 300 mV | | 170 | ss_hot only | met |
-| Load step undershoot, 0.1 to 20 mA in 1 us | ≤ 100 mV | 6.3 | 11.0 | ss_hot | met |
-| Load step settling to 10 mV | ≤ 20 us | 0 | 5.0 | ss_hot | met |
-| PSRR at 1 kHz, 20 mA | ≥ 40 dB | 52.6 | 47.1 | ss_hot | met |
-| Quiescent current at no load | ≤ 120 uA | 79.6 | | tt only | met |
-| Output noise, 10 Hz to 100 kHz (stretch) | ≤ 100 uVrms | 23.4 | 28.4 | ss_hot | met |
-| Phase margin over 0 to 20 mA (stretch) | ≥ 70 deg | 64.1 | 55.5 | ff_cold | missed |
-| VOUT error at 0, 0.1, 2 and 20 mA | ≤ 36 mV | 3.4 | 5.9 | ff_hot | met |
-| VOUT at 2 mA, mean ± 3 sigma of 20 mismatch samples | 1.764 to 1.836 V | 1.815 | | tt only | met |
-| VOUT peak during a 1 ms VIN ramp | 1.764 to 1.89 V | 1.873 | 1.884 | ss_cold | met |
-| Bias current at start-up | ≥ 2 uA | 5.10 | 3.19 | ss_cold | met |
-| Phase margin, 20 mismatch samples | ≥ 50 deg | 60.8 | | tt only | met |
-| Unity-gain frequency, 20 mismatch samples | ≥ 50 kHz | 88.1 | | tt only | met |
-| Unity-gain frequency ratio, 20 mismatch samples | ≤ 4 | 2.14 | | tt only | met |
+| Load step undershoot, 0.1 to 20 mA in 1 us | ≤ 100 mV | 6.5 | 11.2 | ss_hot | met |
+| Load step settling to 10 mV | ≤ 20 us | 0 | 5.4 | ss_hot | met |
+| PSRR at 1 kHz, 20 mA | ≥ 40 dB | 53.8 | 47.0 | ss_hot | met |
+| Quiescent current at no load | ≤ 120 uA | 82.2 | | tt only | met |
+| Output noise, 10 Hz to 100 kHz (stretch) | ≤ 100 uVrms | 23.5 | 28.3 | ss_hot | met |
+| Phase margin over 0 to 20 mA (stretch) | ≥ 70 deg | 63.4 | 53.96 | ff_cold | missed |
+| VOUT error at 0, 0.1, 2 and 20 mA | ≤ 36 mV | 2.7 | 4.7 | ff_hot | met |
+| VOUT at 2 mA, mean ± 3 sigma of 20 mismatch samples | 1.764 to 1.836 V | 1.793 to 1.813 | | tt only | met |
+| VOUT peak during a 1 ms VIN ramp | 1.764 to 1.89 V | 1.842 | 1.866 | ff_hot | met |
+| Bias current at start-up | ≥ 2 uA | 5.11 | 2.99 | ss_cold | met |
+| Phase margin, 20 mismatch samples | ≥ 50 deg | 60.9 | | tt only | met |
+| Unity-gain frequency, 20 mismatch samples | ≥ 50 kHz | 106.6 | | tt only | met |
+| Unity-gain frequency ratio, 20 mismatch samples | ≤ 4 | 2.08 | | tt only | met |
+| Phase margin, 20 mismatch samples at ff_cold | ≥ 50 deg | | 50.43 | ff_cold only | met |
+| Unity-gain frequency, 20 mismatch samples at ss_hot | ≥ 50 kHz | | 56.1 | ss_hot only | met |
+| VOUT peak during a VIN ramp, 20 mismatch samples at ss_cold | 1.764 to 1.89 V | | 1.848 | ss_cold only | met |
+| The three rows above as mean less 3 sigma (stretch) | as above | | 49.74 deg, 53.8 kHz, 1.850 V | | phase margin missed |
 | Model against transistors, unity-gain frequency | ≤ 20% | | | | not built |
 
-The last three rows above the model are the project's own and hold the loop under mismatch of Mc against the pass device. The run's verdict is SIGNOFF OPEN, because the loop model has no bench yet. Only SIGNOFF PASS is signed off.
+The six mismatch rows are the project's own. The first three hold the loop under mismatch of Mc against the pass device, the next three hold every sample at the corner where each figure is weakest. The run's verdict is SIGNOFF OPEN, because the loop model has no bench yet. Only SIGNOFF PASS is signed off.
+
+The same benches on the schematic alone, with no wire loads on the core, give 67.6 degrees at ff_cold (`signoff sim signoff/ventrack.toml loop --corner ff_cold --schematic`). Most of the difference is the Cc bottom plate, which extraction puts at 2.99 pF to the substrate (see `doc/notes/extracted-bottom-plate-phase-margin.md`).
+
+`make crossings` runs the loop, startup and bias benches at eleven crossings of process, supply, temperature and the passives, outside CI. Its run of 2026-12-25 met every row at each of them (`doc/crossings.rst`).
 
 ## Layout
 
@@ -66,9 +74,9 @@ The core is drawn by Magic scripts in `layout/`, one block a file, with the kit'
 
 ![core layout](doc/core_layout.png)
 
-The Cc array (300 units of 30 x 30 um in 20 columns) takes most of the area. Its top plates are joined on met4 up to the GATE bus along its top edge, and its bottom plates down to the bus along its bottom edge, on the side where Mc and r2 (Rp) sit beside the GATE trunk. The plot is redrawn by `make layout-png`, with a Python that has KLayout's module (`PYTHON_EXE`).
+The core measures 586,350 um² (`core.area_um2`), and the Cc array (300 met4-met5 MIM units of 30 x 30 um in 20 columns) takes most of it. Its top plates are joined on met5 up to the GATE bus along its top edge, and its bottom plates on met4 are picked up on met5 down to the x bus along its bottom edge, on the side where Mc and r2 (Rp) sit beside the GATE trunk. The met4 bottom plate was chosen over met3 for its lower capacitance to the substrate, which sets the phase margin at ff_cold. Stage 2 and the slew assist sit beside stage 1, so OUT1 never reaches the array. The plot is redrawn by `make layout-png`, with a Python that has KLayout's module (`PYTHON_EXE`).
 
-`signoff run signoff/core.toml` checks the drawn core alone: DRC in Magic and KLayout, LVS, extraction and the stage 1 gain on the extracted core. The inner nets that benches probe are labelled with their flat schematic names (`xea_out1`, `xea_ua`, `xbias_su`, `xtrack_x`, and `nbias`, `pbias` in the core). A bench reaches them on the extracted core only through a core instance at the top of its deck, as in the loop bench (see `doc/notes/nested-probes-extracted-core.md`).
+`signoff run signoff/core.toml` checks the drawn core alone: DRC in Magic and KLayout, LVS, extraction, and two rows on the extracted core at tt, ss_hot and ff_cold, with GATE loaded by the pass device and the loop closed at 20 mA. The OUT1 pole is 1420 kHz at least (ss_hot, limit 1000) and is met. The stage 1 gain is 35.16 dB at ss_hot against the 46 dB of the plan's budget and stays open after three recorded attempts (`doc/notes/stage1-gain-below-budget.md`). The planted layout fault `tests/faults/crossquad_miswire.patch` wires one quadrant of the input cross-quad to the other pair device, and LVS catches it. Its run of 2026-12-25 ended SIGNOFF OPEN on the stage 1 gain alone. The inner nets that benches probe are labelled with their flat schematic names (`xea_out1`, `xea_ua`, `xbias_su`, `xtrack_x`, and `nbias`, `pbias` in the core). A bench reaches them on the extracted core only through a core instance at the top of its deck, as in the loop bench (see `doc/notes/nested-probes-extracted-core.md`).
 
 ## Running
 
@@ -89,12 +97,13 @@ While working on one bench, `signoff sim signoff/ventrack.toml loop --corner ff_
 |---|---|
 | `xschem/` | the five leaf schematics, with the reason for each size beside the device |
 | `layout/` | the Magic scripts that draw the core |
+| `crossings/` | the configuration of `make crossings` and the script that tabulates its logs |
 | `spice/` | hand-written netlists above the leaves |
 | `benches/` | one ngspice deck for each bench, and `loopgain.py`, which turns the loop bench's probe runs into phase margin and unity-gain frequency |
 | `signoff/` | the sign-off configurations (`ventrack.toml` for every row, `core.toml` for the drawn core), the locked limits and the pending list |
 | `tests/` | pytest tests of `loopgain.py`, their cases, and the planted faults |
-| `doc/` | the design review table, notes on each design failure met, and the core layout plot with its script |
+| `doc/` | the design review table, the crossings record, notes on each design failure met, and the core layout plot with its script |
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built: the core layout and its fault, the Python loop model and the circuit fault that must move it, the datasheet and the port note. The 70 degree stretch row of phase margin is missed (55.5 degrees at ff_cold) and gates nothing.
+`signoff/pending` lists what is not met or not built: the stage 1 gain row of the core (out of reach after three attempts, with its best figure), the Python loop model and the circuit fault that must move it, the datasheet and the port note. The 70 degree stretch row of phase margin is missed (53.96 degrees at ff_cold) and gates nothing, as is the mean less 3 sigma of the ff_cold margin (49.74 degrees).
