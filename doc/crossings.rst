@@ -11,8 +11,9 @@ The corners are those of ``crossings/ventrack.toml`` (ss_cold comes from the
 sign-off set). It runs ``signoff sim`` on that configuration, which includes
 ``signoff/ventrack.toml``, so the core is Magic's extraction of
 ``build/core.gds`` and every row of those benches is judged at each crossing,
-the mismatch rows with their 20 fixed-seed samples. It takes a few minutes on
-8 cores and is not part of CI.
+the mismatch rows with their 20 fixed-seed samples. The run below took 12
+minutes on 8 cores, which it shared with other simulations, and it is not part
+of CI.
 
 The table below was written by ``crossings/table.py`` from the logs of
 ``make crossings`` run on 2026-12-25, on the core with Cc in cap_mim_m3_2
