@@ -80,7 +80,7 @@ The core measures 586,350 um² (`core.area_um2`), and the Cc array (300 met4-met
 
 ## Running
 
-The project needs these tools, all present on the chip machine: `signoff` (the sign-off command, which judges every row), ngspice 45, xschem, Magic 8.3 and KLayout, the sky130A kit under `PDK_ROOT` (default `/opt/pdk`), GNU make and Python 3 with numpy. Two commands do all the set-up on a fresh machine:
+The project needs these tools, all present on the chip machine: `signoff` (the sign-off command, which judges every row), ngspice 45, xschem, Magic 8.3, Netgen and KLayout, the sky130A kit under `PDK_ROOT` (default `/opt/pdk`), GNU make and Python 3 with numpy. Two commands do all the set-up on a fresh machine:
 
 ```
 .ci/run demo    # builds the netlists, starts the regulator from a VIN ramp at tt and prints its figures
