@@ -54,13 +54,8 @@ proc draw_bias {x0 y0} {
     set devices [dict create \
         a [dict create name Mn1 w [expr {double($Mn1_W) / $Mn1_nf}] l $Mn1_L source vss drain nbias gate nbias] \
         b [dict create name Mn2 w [expr {double($Mn2_W) / $Mn2_nf}] l $Mn2_L source rs drain pbias gate nbias]]
-    set pair {}
-    set k 0
-    foreach pattern $Mn_array {
-        lappend pair [dict create kind nfet rail vss dummies 1 side right prefix bias_ \
-            segments [rows::pattern $devices $pattern $k]]
-        incr k
-    }
+    set pair [rows::array $devices $Mn_array \
+        [dict create kind nfet rail vss dummies 1 side right prefix bias_]]
 
     set mirror [dict create kind pfet rail vin dummies 1 side right prefix bias_ \
         name Mp1Mp2 w [expr {double($Mp1_W) / $Mp_units}] l $Mp1_L]

@@ -136,13 +136,8 @@ proc draw_ea {x0 y0} {
         a [dict create name M7 w [expr {double($M7_W) / $M7_nf}] l $M7_L source vin drain gate gate pbias] \
         b [dict create name M9 w [expr {double($M9_W) / $M9_nf}] l $M9_L source vin drain vr gate pbias] \
         c [dict create name M13 w [expr {double($M13_W) / $M13_nf}] l $M13_L source vin drain ua gate pbias]]
-    set pbias_rows {}
-    set k 0
-    foreach pattern $pbias_array {
-        lappend pbias_rows [dict create kind pfet rail vin dummies 1 side left prefix ea_ \
-            segments [rows::pattern $devices $pattern $k]]
-        incr k
-    }
+    set pbias_rows [rows::array $devices $pbias_array \
+        [dict create kind pfet rail vin dummies 1 side left prefix ea_]]
 
     set m15_strips [list gate]
     for {set k 0} {$k < $M15_count} {incr k} {

@@ -484,6 +484,17 @@ proc rows::pattern {devices pattern tag} {
     return $segments
 }
 
+# One row spec for each pattern of an array, on the settings in row
+proc rows::array {devices patterns row} {
+    set specs {}
+    set k 0
+    foreach pattern $patterns {
+        lappend specs [dict merge $row [dict create segments [pattern $devices $pattern $k]]]
+        incr k
+    }
+    return $specs
+}
+
 # Fingers of each letter in an array's patterns
 proc rows::tally {patterns} {
     set counts [dict create]
