@@ -74,7 +74,7 @@ The core is drawn by Magic scripts in `layout/`, one block a file, with the kit'
 
 ![core layout](doc/core_layout.png)
 
-The core measures 586,350 um² (`core.area_um2`), and the Cc array (300 met4-met5 MIM units of 30 x 30 um in 20 columns) takes most of it. Its top plates are joined on met5 up to the GATE bus along its top edge, and its bottom plates on met4 are picked up on met5 down to the x bus along its bottom edge, on the side where Mc and r2 (Rp) sit beside the GATE trunk. The met4 bottom plate was chosen over met3 for its lower capacitance to the substrate, which sets the phase margin at ff_cold. Stage 2 and the slew assist sit beside stage 1, so OUT1 never reaches the array. The plot is redrawn by `make layout-png`, with a Python that has KLayout's module (`PYTHON_EXE`).
+The core measures 586,350 um² (`core.area_um2` of `signoff run signoff/core.toml`, 2026-12-25), and the Cc array (300 met4-met5 MIM units of 30 x 30 um in 20 columns) takes most of it. Its top plates are joined on met5 up to the GATE bus along its top edge, and its bottom plates on met4 are picked up on met5 down to the x bus along its bottom edge, on the side where Mc and r2 (Rp) sit beside the GATE trunk. The met4 bottom plate was chosen over met3 for its lower capacitance to the substrate, which sets the phase margin at ff_cold. Stage 2 and the slew assist sit beside stage 1, so OUT1 never reaches the array. The plot is redrawn by `make layout-png`, with a Python that has KLayout's module (`PYTHON_EXE`).
 
 `signoff run signoff/core.toml` checks the drawn core alone: DRC in Magic and KLayout, LVS, extraction, and two rows on the extracted core at tt, ss_hot and ff_cold, with GATE loaded by the pass device and the loop closed at 20 mA. The OUT1 pole is 1420 kHz at least (ss_hot, limit 1000) and is met. The stage 1 gain is 35.16 dB at ss_hot against the 46 dB of the plan's budget and stays open after three recorded attempts (`doc/notes/stage1-gain-below-budget.md`). The planted layout fault `tests/faults/crossquad_miswire.patch` wires one quadrant of the input cross-quad to the other pair device, and LVS catches it. Its run of 2026-12-25 ended SIGNOFF OPEN on the stage 1 gain alone. The inner nets that benches probe are labelled with their flat schematic names (`xea_out1`, `xea_ua`, `xbias_su`, `xtrack_x`, and `nbias`, `pbias` in the core). A bench reaches them on the extracted core only through a core instance at the top of its deck, as in the loop bench (see `doc/notes/nested-probes-extracted-core.md`).
 
