@@ -7,4 +7,4 @@ Once Cc was drawn in cap_mim_m3_2 units, LVS of the core (`signoff run signoff/c
 The via4 was painted 0.8 um wide, the size of the cut itself. Magic's via4 is a contact area from which the cuts are generated on output, and an area narrower than 1.18 um (the cut with its met4 enclosure on both sides) yields no cut. Magic paints it without complaint, so only the extraction shows the open.
 
 ## Fix
-The x bus via4 in `layout/track.tcl` is 1.2 um wide. The GATE bus vias were already wide enough. The buses are now drawn before the columns, so that no later paint crosses a via. LVS then matches, and DRC is clean in Magic and KLayout.
+The x bus via4 in `layout/track.tcl` is 1.2 um wide. The GATE bus vias were already wide enough. The buses were also moved ahead of the columns while the open was looked for, although the width alone was the cause. LVS then matches, and DRC is clean in Magic and KLayout.
