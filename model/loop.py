@@ -1,0 +1,86 @@
+"""Small-signal loop of ventrack, broken at FB, from the parameters of its blocks."""
+
+from dataclasses import dataclass, fields
+
+import numpy as np
+from scipy.optimize import brentq
+
+# on the benches
+CO = 1e-6
+ESR = 10e-3
+
+
+@dataclass
+class Blocks:
+    """Block parameters at one load's operating point, in SI units."""
+
+    load: float      # A
+    a1: float        # stage 1 gain, FB to OUT1
+    p1: float        # OUT1 pole, Hz
+    gm2: float       # stage 2, OUT1 to GATE current
+    r2: float        # GATE to ground, core alone
+    c2: float        # GATE to ground, core alone, Cc left out
+    cc: float        # Cc
+    rc: float        # Mc with Rp across it
+    cbp: float       # Cc bottom plate and Mc's channel
+    gmp: float       # pass device
+    ro: float
+    cgs: float       # pass gate to VIN
+    cgd: float       # pass gate to VOUT
+    cdb: float       # pass drain to VIN
+    beta: float      # divider
+    rdiv: float
+    cdiv: float      # divider's own wire load at VOUT
+    vout: float      # operating point, V
+    vgate: float
+
+    def check(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if not np.isfinite(value):
+                raise ValueError(f"block parameter {field.name} is {value} at {self.load * 1e3:g} mA")
+
+
+def loop_gain(p, frequency):
+    """T(s) = beta * A1(s) * gm2 * Z2(s) * (gmp - s Cgd) * Zo(s), positive at DC."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+
+    a1 = p.a1 / (1 + s / (2 * np.pi * p.p1))
+
+    # GATE: r2 and c2 of the core, the branch Rc || Cbp then Cc, the pass gate
+    branch = 1 / (1 / (s * p.cc) + 1 / (1 / p.rc + s * p.cbp))
+    y_gate = 1 / p.r2 + s * (p.c2 + p.cgs) + branch
+
+    # VOUT: pass device, divider, Co with its ESR
+    y_out = 1 / p.ro + 1 / p.rdiv + s * (p.cdb + p.cdiv) + 1 / (ESR + 1 / (s * CO))
+
+    # Cgd couples the two nodes, so they are solved together
+    zo = 1 / (y_out + s * p.cgd)
+    z2 = 1 / (y_gate + s * p.cgd * (1 + (p.gmp - s * p.cgd) * zo))
+
+    return p.beta * a1 * p.gm2 * z2 * (p.gmp - s * p.cgd) * zo
+
+
+def dc_loop_gain(p):
+    """T0 = beta * A1 * gm2 * r2 * gmp * (ro || Rdiv)."""
+    return p.beta * p.a1 * p.gm2 * p.r2 * p.gmp / (1 / p.ro + 1 / p.rdiv)
+
+
+def unity_gain(p, frequency=np.logspace(0, 8, 801)):
+    """fu, where |T| first falls through 1, and the phase margin there."""
+    t = loop_gain(p, frequency)
+    phase = np.unwrap(np.angle(t))
+    if abs(phase[0]) >= np.pi / 2:
+        raise ValueError(f"T has phase {np.degrees(phase[0]):.1f} deg at {frequency[0]:g} Hz, not near positive real")
+
+    below = np.nonzero(np.abs(t) <= 1)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError(f"|T| does not fall through 1 between {frequency[0]:g} and {frequency[-1]:g} Hz")
+    k = below[0]
+
+    def log_gain(log_f):
+        return np.log(abs(loop_gain(p, [10 ** log_f])[0]))
+
+    fu = 10 ** brentq(log_gain, np.log10(frequency[k - 1]), np.log10(frequency[k]), xtol=1e-9)
+    step = np.angle(loop_gain(p, [fu])[0] / t[k - 1])
+    return fu, 180 + np.degrees(phase[k - 1] + step)
