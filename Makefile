@@ -15,7 +15,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout-png test signoff pytest demo crossings clean
+.PHONY: all netlists layout-png test signoff pytest demo crossings lambda lambda-png clean
 
 all: netlists build/core.gds
 
@@ -69,6 +69,24 @@ crossings: all
 	  done; \
 	done
 	python3 crossings/table.py > build/crossings/table.rst
+
+# the pass device and Mc against load at the five corners, outside CI.
+# Each sim empties the bench's run folder, so its log is copied before the next corner.
+LAMBDA_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+LAMBDA_RUNS := build/signoff/ventrack.sim.lambda/spec/lambda
+
+lambda: netlists
+	@mkdir -p build/lambda
+	@for corner in $(LAMBDA_CORNERS); do \
+	  signoff sim datasheet/ventrack.toml lambda --corner $$corner > build/lambda/$$corner.out 2>&1; \
+	  grep -q "^lambda $$corner:" build/lambda/$$corner.out || { echo "lambda: no figures at $$corner"; tail -20 build/lambda/$$corner.out; exit 1; }; \
+	  cp $(LAMBDA_RUNS)/$$corner/run.log build/lambda/$$corner.log; \
+	done
+	python3 datasheet/lambda_table.py > build/lambda/table.md
+	@cat build/lambda/table.md
+
+lambda-png:
+	python3 doc/port_note_lambda.py doc/port_note_lambda.png
 
 clean:
 	rm -rf build

@@ -68,6 +68,8 @@ The same benches on the schematic alone, with no wire loads on the core, give 67
 
 `make crossings` runs the loop, startup and bias benches at eleven crossings of process, supply, temperature and the passives, outside CI. Its run of 2026-12-25 met every row at each of them (`doc/crossings.rst`).
 
+`make lambda` runs the lambda bench (`datasheet/lambda.spice`) at the five corners, also outside CI, and prints r_o, gmp, λ and K = Rc/r_o of the pass device and Mc against load. `doc/port_note.md` explains from its run how the tracking moved from the paper's 0.35 um process to the 5 V devices.
+
 ## Layout
 
 The core is drawn by Magic scripts in `layout/`, one block a file, with the kit's own device generators: `ea.tcl`, `bias.tcl` and `track.tcl` each draw their block into the current cell and return where its ports land, and `core.tcl` places the three side by side and joins them through a channel of met2 tracks. `make` runs them in Magic and writes `build/core.gds`; only the scripts are kept.
@@ -102,8 +104,9 @@ While working on one bench, `signoff sim signoff/ventrack.toml loop --corner ff_
 | `benches/` | one ngspice deck for each bench, and `loopgain.py`, which turns the loop bench's probe runs into phase margin and unity-gain frequency |
 | `signoff/` | the sign-off configurations (`ventrack.toml` for every row, `core.toml` for the drawn core), the locked limits and the pending list |
 | `tests/` | pytest tests of `loopgain.py`, their cases, and the planted faults |
-| `doc/` | the design review table, the crossings record, notes on each design failure met, and the core layout plot with its script |
+| `datasheet/` | the configuration of the datasheet benches, the lambda bench and the script that tabulates its logs |
+| `doc/` | the design review table, the crossings record, the port note with its plot, notes on each design failure met, and the core layout plot with its script |
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built: the stage 1 gain row of the core (out of reach after three attempts, with its best figure), the Python loop model and the circuit fault that must move it, the datasheet and the port note. The 70 degree stretch row of phase margin is missed (53.96 degrees at ff_cold) and gates nothing, as is the mean less 3 sigma of the ff_cold margin (49.74 degrees).
+`signoff/pending` lists what is not met or not built: the stage 1 gain row of the core (out of reach after three attempts, with its best figure), the Python loop model and the circuit fault that must move it, and the datasheet. The 70 degree stretch row of phase margin is missed (53.96 degrees at ff_cold) and gates nothing, as is the mean less 3 sigma of the ff_cold margin (49.74 degrees).
