@@ -15,7 +15,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout-png test signoff pytest demo crossings clean
+.PHONY: all netlists layout-png test signoff pytest demo crossings datasheet clean
 
 all: netlists build/core.gds
 
@@ -69,6 +69,22 @@ crossings: all
 	  done; \
 	done
 	python3 crossings/table.py > build/crossings/table.rst
+
+# the datasheet's curves on the extracted core, outside CI: each bench at its corners,
+# three simulations at a time, then the plots in doc/datasheet/
+DATASHEET_BENCHES := supply_rejection load_transient line_transient startup_ramps \
+	dropout_recovery line_regulation noise_density
+DATASHEET_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
+
+datasheet: all
+	@mkdir -p build/datasheet
+	@for bench in $(DATASHEET_BENCHES); do \
+	  log=build/datasheet/$$bench.log; \
+	  signoff sim datasheet/ventrack.toml $$bench --corner $(DATASHEET_CORNERS) -j 3 --samples 0 \
+	    --out build/datasheet/$$bench > $$log 2>&1 || { echo "datasheet: $$bench failed"; tail -20 $$log; exit 1; }; \
+	  grep "^$$bench " $$log | cut -c1-400; \
+	done
+	python3 doc/datasheet/plot.py build/datasheet doc/datasheet
 
 clean:
 	rm -rf build

@@ -1,0 +1,277 @@
+# Generates the PNGs in doc/datasheet/ from the runs of make datasheet: python3 doc/datasheet/plot.py [RUNS [PNGS]]
+import datetime
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+from PIL import Image
+
+RUNS = sys.argv[1] if len(sys.argv) > 1 else "build/datasheet"
+PNGS = sys.argv[2] if len(sys.argv) > 2 else "doc/datasheet"
+CONFIG = "datasheet/ventrack.toml"
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+COLORS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
+RAMPS = ["10us", "100us", "1ms", "10ms"]
+RAMP_LABELS = {"10us": "10 us", "100us": "100 us", "1ms": "1 ms", "10ms": "10 ms"}
+RAMP_SECONDS = {"10us": 10e-6, "100us": 100e-6, "1ms": 1e-3, "10ms": 10e-3}
+STARTUP_WINDOWS = {"10us": 150e-6, "100us": 300e-6, "1ms": 1.5e-3, "10ms": 12e-3}
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
+plt.rcParams.update({
+    "font.size": 8,
+    "axes.titlesize": 8,
+    "legend.fontsize": 7,
+    "lines.linewidth": 1.0,
+    "axes.grid": True,
+    "grid.alpha": 0.3,
+})
+
+
+def folder(bench, corner):
+    path = os.path.join(RUNS, bench, "spec", bench, corner)
+    if not os.path.isdir(path):
+        sys.exit(f"plot: no run of {bench} at {corner} in {path}; run make datasheet")
+    return path
+
+
+def waveform(bench, corner, name):
+    """Columns of one wrdata file: the scale first, then each vector."""
+    path = os.path.join(folder(bench, corner), name)
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2:
+        sys.exit(f"plot: {path} holds no waveform")
+    return data.T
+
+
+def figures(bench, corner):
+    """The last value printed under each name in the run's log."""
+    values = {}
+    with open(os.path.join(folder(bench, corner), "run.log")) as log:
+        for line in log:
+            match = FIGURE.match(line)
+            if match:
+                values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def caption(bench, corners):
+    """The run that made a plot: command, date of its log, and the core it simulated."""
+    dates = set()
+    cores = set()
+    for corner in corners:
+        path = folder(bench, corner)
+        dates.add(datetime.date.fromtimestamp(os.path.getmtime(os.path.join(path, "run.log"))).isoformat())
+        with open(os.path.join(path, "cells.spice")) as cells:
+            cores.add("extracted core" if "core, extracted by Magic" in cells.read() else "schematic core")
+    return f"signoff sim {CONFIG} {bench}, {', '.join(sorted(dates))}, {', '.join(sorted(cores))}"
+
+
+def new_figure(title, bench, corners, columns=1, rows=1):
+    figure, axes = plt.subplots(rows, columns, figsize=(6.4, 4.0), dpi=100, squeeze=False)
+    figure.suptitle(f"{title}\n{caption(bench, corners)}", fontsize=8)
+    return figure, axes.ravel()
+
+
+def corner_legend(figure):
+    """One legend of the corners under every panel, for plots of more than one panel."""
+    lines = [plt.Line2D([], [], color=COLORS[corner]) for corner in CORNERS]
+    figure.legend(lines, CORNERS, loc="lower center", ncol=len(CORNERS), frameon=False)
+
+
+def typical_and_worst(bench, name, unit, worst=max, digits=1):
+    """A panel's figure at tt and at its worst corner, as text."""
+    values = {corner: figures(bench, corner)[name] for corner in CORNERS}
+    corner = worst(values, key=values.get)
+    return f"{values['tt']:.{digits}f} {unit} at tt, {values[corner]:.{digits}f} at {corner}"
+
+
+def save(figure, name, legend_space=0.0):
+    figure.tight_layout(rect=(0, legend_space, 1, 1))
+    path = os.path.join(PNGS, name)
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+    # a 64-color palette keeps each plot small
+    with Image.open(path) as image:
+        image.convert("RGB").quantize(colors=64).save(path, optimize=True)
+    print(f"plot: {path}, {os.path.getsize(path) // 1024} kB")
+
+
+def supply_rejection():
+    bench = "supply_rejection"
+    figure, (axis,) = new_figure("PSRR at 20 mA", bench, CORNERS)
+    for corner in CORNERS:
+        frequency, psrr = waveform(bench, corner, "supply_rejection.dat")
+        at_1k = figures(bench, corner)["psrr_1k_db"]
+        axis.semilogx(frequency, psrr, color=COLORS[corner], label=f"{corner}, {at_1k:.1f} dB at 1 kHz")
+    axis.axhline(40, color="grey", linestyle="--", linewidth=0.8, label="40 dB at 1 kHz (limit)")
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("PSRR (dB)")
+    axis.legend(loc="lower left")
+    save(figure, "psrr.png")
+
+
+def load_step():
+    bench = "load_transient"
+    figure, (rise, fall) = new_figure("Load step 0.1 to 20 mA at 10 us and back at 60 us, 1 us edges",
+                                      bench, CORNERS, columns=2)
+    for corner in CORNERS:
+        time, vout = waveform(bench, corner, "load_transient.dat")
+        window = time <= 60e-6
+        rise.plot(time[window] * 1e6, vout[window], color=COLORS[corner])
+        window = (time >= 50e-6) & (time <= 1.5e-3)
+        fall.plot(time[window] * 1e6, vout[window], color=COLORS[corner])
+    rise.set_title("0.1 to 20 mA, undershoot\n" + typical_and_worst(bench, "undershoot_mv", "mV"))
+    fall.set_title("20 to 0.1 mA, overshoot\n" + typical_and_worst(bench, "overshoot_mv", "mV")
+                   + "\nrecovery to 10 mV " + typical_and_worst(bench, "recovery_us", "us", digits=0))
+    for axis in (rise, fall):
+        axis.set_xlabel("Time (us)")
+        axis.set_ylabel("VOUT (V)")
+    corner_legend(figure)
+    save(figure, "load_step.png", legend_space=0.05)
+
+
+def load_release():
+    bench = "load_transient"
+    figure, (axis,) = new_figure("Load released from 20 mA to no load at 1.55 ms, 1 us edge", bench, CORNERS)
+    for corner in CORNERS:
+        time, vout = waveform(bench, corner, "load_transient.dat")
+        values = figures(bench, corner)
+        window = time >= 1.54e-3
+        axis.plot(time[window] * 1e3, vout[window], color=COLORS[corner],
+                  label=f"{corner}, +{values['overshoot_noload_mv']:.1f} mV, "
+                        f"{values['recovery_noload_us']:.0f} us to 10 mV")
+    axis.set_xlabel("Time (ms)")
+    axis.set_ylabel("VOUT (V)")
+    axis.legend(loc="upper right")
+    save(figure, "load_release.png")
+
+
+def line_step():
+    bench = "line_transient"
+    figure, axes = new_figure("Line step, VIN 2.3 to 3.6 V at 300 us and back at 600 us, 1 us edges",
+                              bench, CORNERS, columns=2, rows=2)
+    for row, (load, suffix) in enumerate((("20 mA", "20ma"), ("0.1 mA", "0p1ma"))):
+        up, down = axes[2 * row], axes[2 * row + 1]
+        for corner in CORNERS:
+            time, vout, vin = waveform(bench, corner, f"line_transient_{suffix}.dat")
+            window = (time >= 290e-6) & (time <= 400e-6)
+            up.plot(time[window] * 1e6, vout[window], color=COLORS[corner])
+            window = (time >= 590e-6) & (time <= 700e-6)
+            down.plot(time[window] * 1e6, vout[window], color=COLORS[corner])
+        up.set_title(f"{load}, up: " + typical_and_worst(bench, f"up_peak_{suffix}_mv", "mV"))
+        down.set_title(f"{load}, down: " + typical_and_worst(bench, f"down_peak_{suffix}_mv", "mV", worst=min))
+        for axis in (up, down):
+            axis.set_ylabel("VOUT (V)")
+    for axis in axes[2:]:
+        axis.set_xlabel("Time (us)")
+    corner_legend(figure)
+    save(figure, "line_step.png", legend_space=0.05)
+
+
+def startup():
+    bench = "startup_ramps"
+    figure, axes = new_figure("Start-up into 900 Ohm (2 mA), VIN ramped from 0 to the corner's VIN",
+                              bench, CORNERS, columns=2, rows=2)
+    for axis, ramp in zip(axes, RAMPS):
+        end = STARTUP_WINDOWS[ramp]
+        scale, unit = (1e6, "us") if end < 1e-3 else (1e3, "ms")
+        for corner in CORNERS:
+            time, vout, vin = waveform(bench, corner, f"startup_ramps_{ramp}.dat")
+            window = time <= end
+            axis.plot(time[window] * scale, vout[window], color=COLORS[corner])
+        axis.set_title(f"{RAMP_LABELS[ramp]} ramp, peak "
+                       + typical_and_worst(bench, f"vout_peak_{ramp}_v", "V", digits=3))
+        axis.set_xlabel(f"Time ({unit})")
+        axis.set_ylabel("VOUT (V)")
+        axis.set_ylim(0, 2.1)
+    corner_legend(figure)
+    save(figure, "startup.png", legend_space=0.05)
+
+
+def startup_peak():
+    bench = "startup_ramps"
+    figure, (axis,) = new_figure("Highest VOUT during start-up against VIN ramp time, 900 Ohm (2 mA)",
+                                 bench, CORNERS)
+    ramp_times = [RAMP_SECONDS[ramp] for ramp in RAMPS]
+    for corner in CORNERS:
+        values = figures(bench, corner)
+        peaks = [values[f"vout_peak_{ramp}_v"] for ramp in RAMPS]
+        axis.semilogx(ramp_times, peaks, "o-", color=COLORS[corner], label=corner)
+    axis.axhline(1.89, color="grey", linestyle="--", linewidth=0.8, label="1.89 V (limit at a 1 ms ramp)")
+    axis.set_xlabel("VIN ramp time, 0 to the corner's VIN (s)")
+    axis.set_ylabel("Peak VOUT (V)")
+    axis.legend(loc="upper right")
+    save(figure, "startup_peak.png")
+
+
+def dropout_recovery():
+    bench = "dropout_recovery"
+    figure, (whole, zoom) = new_figure("Dropout recovery at 20 mA, VIN at 1.9 V from 21 to 300 us, "
+                                       "then back to the corner's VIN in 1 us", bench, CORNERS, columns=2)
+    for corner in CORNERS:
+        time, vout, vin, gate = waveform(bench, corner, "dropout_recovery.dat")
+        whole.plot(time * 1e6, vout, color=COLORS[corner])
+        window = (time >= 290e-6) & (time <= 340e-6)
+        zoom.plot(time[window] * 1e6, vout[window], color=COLORS[corner])
+    whole.set_title("VOUT, 0 to 1 ms")
+    zoom.set_title("VIN step back, overshoot\n" + typical_and_worst(bench, "overshoot_mv", "mV")
+                   + "\nrecovery to 10 mV " + typical_and_worst(bench, "recovery_us", "us"))
+    for axis in (whole, zoom):
+        axis.set_xlabel("Time (us)")
+        axis.set_ylabel("VOUT (V)")
+    corner_legend(figure)
+    save(figure, "dropout_recovery.png", legend_space=0.05)
+
+
+def line_regulation():
+    bench = "line_regulation"
+    figure, (whole, zoom) = new_figure("VOUT against VIN at 20 mA (DC sweep of VIN from 3.6 V down)",
+                                       bench, CORNERS, columns=2)
+    for corner in CORNERS:
+        sweep, vout, vin = waveform(bench, corner, "line_regulation.dat")
+        whole.plot(vin, vout, color=COLORS[corner])
+        window = vin >= 1.8
+        zoom.plot(vin[window], vout[window], color=COLORS[corner])
+    whole.set_title("0 to 3.6 V")
+    zoom.set_title("1.8 to 3.6 V, 2.3 to 3.6 V slope\n"
+                   + typical_and_worst(bench, "line_reg_mv_per_v", "mV/V"))
+    zoom.set_ylim(1.76, 1.82)
+    for axis in (whole, zoom):
+        axis.set_xlabel("VIN (V)")
+        axis.set_ylabel("VOUT (V)")
+    corner_legend(figure)
+    save(figure, "line_regulation.png", legend_space=0.05)
+
+
+def noise():
+    bench = "noise_density"
+    figure, (axis,) = new_figure("Output noise density at 20 mA", bench, CORNERS)
+    for corner in CORNERS:
+        frequency, density = waveform(bench, corner, "noise_density.dat")
+        total = figures(bench, corner)["vn_100k_uvrms"]
+        axis.loglog(frequency, density * 1e9, color=COLORS[corner],
+                    label=f"{corner}, {total:.1f} uVrms (10 Hz to 100 kHz)")
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Noise density (nV/sqrt(Hz))")
+    axis.legend(loc="lower left")
+    save(figure, "noise.png")
+
+
+os.makedirs(PNGS, exist_ok=True)
+supply_rejection()
+load_step()
+load_release()
+line_step()
+startup()
+startup_peak()
+dropout_recovery()
+line_regulation()
+noise()

@@ -80,7 +80,7 @@ The core measures 586,350 um² (`core.area_um2` of `signoff run signoff/core.tom
 
 ## Running
 
-The project needs these tools, all present on the chip machine: `signoff` (the sign-off command, which judges every row), ngspice 45, xschem, Magic 8.3, Netgen and KLayout, the sky130A kit under `PDK_ROOT` (default `/opt/pdk`), GNU make and Python 3 with numpy. Two commands do all the set-up on a fresh machine:
+The project needs these tools, all present on the chip machine: `signoff` (the sign-off command, which judges every row), ngspice 45, xschem, Magic 8.3, Netgen and KLayout, the sky130A kit under `PDK_ROOT` (default `/opt/pdk`), GNU make and Python 3 with numpy (and matplotlib for `make datasheet`). Two commands do all the set-up on a fresh machine:
 
 ```
 .ci/run demo    # builds the netlists, starts the regulator from a VIN ramp at tt and prints its figures
@@ -91,6 +91,8 @@ The project needs these tools, all present on the chip machine: `signoff` (the s
 
 While working on one bench, `signoff sim signoff/ventrack.toml loop --corner ff_cold` runs it at one corner and prints every figure.
 
+`make datasheet` runs the benches of `datasheet/` at the five corners on the extracted core, outside CI, and `doc/datasheet/plot.py` draws the datasheet's curves from their waveforms into `doc/datasheet/`. Its run of 2026-12-25 took 3 min 19 s with three simulations at a time, and its figures are in `doc/datasheet_curves.md`.
+
 ## Files
 
 | Path | Contents |
@@ -98,6 +100,7 @@ While working on one bench, `signoff sim signoff/ventrack.toml loop --corner ff_
 | `xschem/` | the five leaf schematics, with the reason for each size beside the device |
 | `layout/` | the Magic scripts that draw the core |
 | `crossings/` | the configuration of `make crossings` and the script that tabulates its logs |
+| `datasheet/` | the configuration and decks of `make datasheet`, one deck for each group of curves |
 | `spice/` | hand-written netlists above the leaves |
 | `benches/` | one ngspice deck for each bench, and `loopgain.py`, which turns the loop bench's probe runs into phase margin and unity-gain frequency |
 | `signoff/` | the sign-off configurations (`ventrack.toml` for every row, `core.toml` for the drawn core), the locked limits and the pending list |
