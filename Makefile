@@ -91,7 +91,7 @@ lambda-png:
 # the datasheet's curves on the extracted core, outside CI: each bench at its corners,
 # three simulations at a time, then the plots in doc/datasheet/
 DATASHEET_BENCHES := supply_rejection load_transient line_transient startup_ramps \
-	dropout_recovery line_regulation noise_density
+	dropout_recovery line_regulation noise_density model_sweep
 DATASHEET_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 
 datasheet: all
@@ -102,7 +102,16 @@ datasheet: all
 	    --out build/datasheet/$$bench > $$log 2>&1 || { echo "datasheet: $$bench failed"; tail -20 $$log; exit 1; }; \
 	  grep "^$$bench " $$log | cut -c1-400; \
 	done
+	python3 model/sweep.py build/datasheet > doc/model_sweep.md
 	python3 doc/datasheet/plot.py build/datasheet doc/datasheet
+
+# the loop model and the transistor loop on a fine load grid at the five corners, outside CI
+model-sweep: all
+	@mkdir -p build/datasheet
+	signoff sim datasheet/ventrack.toml model_sweep --corner $(DATASHEET_CORNERS) -j 3 --samples 0 \
+	  --out build/datasheet/model_sweep > build/datasheet/model_sweep.log 2>&1 || \
+	  { echo "model-sweep failed"; tail -20 build/datasheet/model_sweep.log; exit 1; }
+	python3 model/sweep.py build/datasheet > doc/model_sweep.md
 
 clean:
 	rm -rf build

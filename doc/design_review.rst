@@ -184,12 +184,17 @@ unless the line names another run. Corner names are those of
        Met.
    * - DR16
      - The bias fault patched ``bias.sch`` only, so with the layout key it
-       never reached the extracted run.
+       never reached the extracted run. The model's Mc fault had the same
+       hole.
      - serious
      - ``tests/faults/bias_startup_open.patch`` patches ``layout/bias.tcl``
-       as well.
+       as well. ``tests/faults/mc_gate_vss.patch`` patches ``track.sch``,
+       ``spice/core.spice``, ``layout/track.tcl`` and ``layout/core.tcl``.
      - fault ``bias_startup_open`` on the extracted core: caught at all five
-       corners. Met.
+       corners. Fault ``mc_gate_vss``: the model bench on the patched,
+       extracted core predicts 2.7 degrees of least phase margin at tt
+       (``signoff sim`` on a patched copy, 2026-12-25), so row
+       ``model_pm_min`` fails. Met.
    * - DR17
      - OUT1 crossing the Cc array over the GATE plate would add Miller
        capacitance across stage 2 (3 to 9 degrees at ff_cold per 100 um).
@@ -205,4 +210,8 @@ unless the line names another run. Corner names are those of
      - The finding is wrong for the models simulated here: the continuous
        model set carries 8.2 mV·um (nfet_g5v0d10v5) and 12 mV·um
        (pfet_g5v0d10v5) on delvto, and the mismatch rows use it.
-     - none needed
+     - The model bench steps delvto of each transistor of the extracted core
+       by 1 mV and reads VOUT: σ of VOUT 2.07 mV from the transistors, 2.72
+       mV from the divider's resistors, 3.42 mV together, against 3.28 mV
+       over the 20 tt mismatch samples (``signoff sim signoff/ventrack.toml
+       model --corner tt``, 2026-12-25).

@@ -4,12 +4,19 @@ import os
 import re
 import sys
 
+import csv
+from pathlib import Path
+
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 from PIL import Image
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "model"))
+import loop  # noqa: E402
+from measure import read_spectra, transistor_loop  # noqa: E402
 
 RUNS = sys.argv[1] if len(sys.argv) > 1 else "build/datasheet"
 PNGS = sys.argv[2] if len(sys.argv) > 2 else "doc/datasheet"
@@ -67,7 +74,8 @@ def caption(bench, corners):
     cores = set()
     for corner in corners:
         path = folder(bench, corner)
-        dates.add(datetime.date.fromtimestamp(os.path.getmtime(os.path.join(path, "run.log"))).isoformat())
+        log = "run.log" if os.path.exists(os.path.join(path, "run.log")) else "command.log"
+        dates.add(datetime.date.fromtimestamp(os.path.getmtime(os.path.join(path, log))).isoformat())
         with open(os.path.join(path, "cells.spice")) as cells:
             cores.add("extracted core" if "core, extracted by Magic" in cells.read() else "schematic core")
     return f"signoff sim {CONFIG} {bench}, {', '.join(sorted(dates))}, {', '.join(sorted(cores))}"
@@ -265,7 +273,69 @@ def noise():
     save(figure, "noise.png")
 
 
+def model_rows(corner):
+    with open(os.path.join(folder("model_sweep", corner), "model_parameters.csv")) as table:
+        return [{key: (value if key == "corner" else float(value)) for key, value in row.items()}
+                for row in csv.DictReader(table)]
+
+
+def loop_gain():
+    bench = "model_sweep"
+    corner = "tt"
+    figure, (magnitude, phase) = new_figure(f"Loop gain at {corner}: transistors (solid) and the model (dashed)",
+                                            bench, [corner], columns=2)
+    rows = model_rows(corner)
+    fields = [field for field in loop.Blocks.__dataclass_fields__]
+    for load_ma, color in ((0.1, "tab:blue"), (2, "tab:green"), (20, "tab:red")):
+        index = next(k for k, row in enumerate(rows) if abs(row["load"] - load_ma * 1e-3) < 1e-9)
+        path = folder(bench, corner)
+        blocks = read_spectra(os.path.join(path, f"model_{index}_blocks.dat"), ["fb_probe", "i_probe"] + [
+            "out1", "i_stage", "i_gate", "i_plate", "i_branch", "i_pass_gate", "i_pass_drain", "i_pass_out",
+            "fb_divider", "i_divider"])
+        probe = read_spectra(os.path.join(path, f"model_{index}_probe.dat"), ["fb_probe", "i_probe"])
+        frequency = blocks["frequency"]
+        transistors = transistor_loop({"fb_probe": blocks["fb_probe"], "i_probe": blocks["i_probe"],
+                                       "fb_probe2": probe["fb_probe"], "i_probe2": probe["i_probe"]})
+        model = loop.loop_gain(loop.Blocks(**{name: rows[index][name] for name in fields}), frequency)
+        label = f"{load_ma:g} mA"
+        for t, style in ((transistors, "-"), (model, "--")):
+            magnitude.semilogx(frequency, 20 * np.log10(np.abs(t)), style, color=color, label=label)
+            phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(t))), style, color=color, label=label)
+            label = None
+    magnitude.set_ylim(-60, 130)
+    magnitude.set_xlabel("Frequency (Hz)")
+    magnitude.set_ylabel("|T| (dB)")
+    magnitude.legend(loc="lower left")
+    phase.set_ylim(-270, 10)
+    phase.set_xlabel("Frequency (Hz)")
+    phase.set_ylabel("Phase of T (deg)")
+    save(figure, "loop_gain.png")
+
+
+def unity_gain_against_load():
+    bench = "model_sweep"
+    figure, (frequency, margin) = new_figure("Unity-gain frequency and phase margin against load: "
+                                             "model (lines), transistors (dots)", bench, CORNERS, columns=2)
+    for corner in CORNERS:
+        rows = [row for row in model_rows(corner) if row["load"] > 0]
+        load = [row["load"] * 1e3 for row in rows]
+        frequency.semilogx(load, [row["ugf_khz"] for row in rows], color=COLORS[corner])
+        frequency.semilogx(load, [row["transistor_ugf_khz"] for row in rows], ".", color=COLORS[corner])
+        margin.semilogx(load, [row["pm_deg"] for row in rows], color=COLORS[corner])
+        margin.semilogx(load, [row["transistor_pm_deg"] for row in rows], ".", color=COLORS[corner])
+    frequency.hlines(50, 0.1, 20, color="grey", linestyle="--", linewidth=0.8)
+    frequency.set_xlabel("Load (mA)")
+    frequency.set_ylabel("fu (kHz)")
+    margin.axhline(50, color="grey", linestyle="--", linewidth=0.8)
+    margin.set_xlabel("Load (mA)")
+    margin.set_ylabel("Phase margin (deg)")
+    corner_legend(figure)
+    save(figure, "unity_gain.png", legend_space=0.06)
+
+
 os.makedirs(PNGS, exist_ok=True)
+loop_gain()
+unity_gain_against_load()
 supply_rejection()
 load_step()
 load_release()

@@ -60,15 +60,27 @@ Every figure below comes from `signoff run signoff/ventrack.toml` of 2026-12-25.
 | Unity-gain frequency, 20 mismatch samples at ss_hot | ≥ 50 kHz | | 56.1 | ss_hot only | met |
 | VOUT peak during a VIN ramp, 20 mismatch samples at ss_cold | 1.764 to 1.89 V | | 1.848 | ss_cold only | met |
 | The three rows above as mean less 3 sigma (stretch) | as above | | 49.74 deg, 53.8 kHz, 1.850 V | | phase margin missed |
-| Model against transistors, unity-gain frequency | ≤ 20% | | | | not built |
+| Model against transistors, unity-gain frequency | ≤ 20% | 0.62 | 1.72 | ff_cold | met |
+| Least phase margin that the model predicts, 0 to 20 mA | ≥ 50 deg | 63.8 | 55.1 | ff_cold | met |
+| Largest over least fu that the model predicts, 0.1 to 20 mA | ≤ 4 | 2.07 | 2.49 | ff_hot | met |
 
-The six mismatch rows are the project's own. The first three hold the loop under mismatch of Mc against the pass device, the next three hold every sample at the corner where each figure is weakest. The run's verdict is SIGNOFF OPEN, because the loop model has no bench yet. Only SIGNOFF PASS is signed off.
+The six mismatch rows and the two rows on the model's own figures are the project's own. The first three mismatch rows hold the loop under mismatch of Mc against the pass device, the next three hold every sample at the corner where each figure is weakest. The run's verdict is SIGNOFF OPEN, because the core's stage 1 gain row (below) stays open. Only SIGNOFF PASS is signed off.
+
+Two circuit faults are planted, each a patch that the run applies to a copy. `tests/faults/bias_startup_open.patch` leaves the bias start-up device's drain open, and row `bias_start` catches it. `tests/faults/mc_gate_vss.patch` ties Mc's gate to VSS in the schematic and the layout, so Rc no longer tracks the load. The model's block runs see Mc fully on and predict 2.7 degrees of least phase margin at tt, so row `model_pm_min` catches it.
 
 The same benches on the schematic alone, with no wire loads on the core, give 67.6 degrees at ff_cold (`signoff sim signoff/ventrack.toml loop --corner ff_cold --schematic`). Most of the difference is the Cc bottom plate, which extraction puts at 2.99 pF to the substrate (see `doc/notes/extracted-bottom-plate-phase-margin.md`).
 
 `make crossings` runs the loop, startup and bias benches at eleven crossings of process, supply, temperature and the passives, outside CI. Its run of 2026-12-25 met every row at each of them (`doc/crossings.rst`).
 
 `make lambda` runs the lambda bench (`datasheet/lambda.spice`) at the five corners, also outside CI, and prints r_o, gmp, λ and K = Rc/r_o of the pass device and Mc against load. `doc/port_note.md` explains from its run how the tracking moved from the paper's 0.35 um process to the 5 V devices.
+
+## Loop model
+
+`model/loop.py` writes the loop, broken at FB, as T(s) = β · A1(s) · gm2 · Z2(s) · (gmp − s·Cgd) · Zo(s). Z2 is the GATE node: the core's own r2 and capacitance, the pass device's gate, and the branch of Cc in series with Mc (Rp across it) and the Cc bottom plate. Zo is the pass device's ro, the divider and the 1 uF with its ESR. The pass device's Cgd ties the two nodes, so they are solved together. The block runs show why the OUT1 pole, Cgd and the Cc bottom plate are kept: at ff_cold and 0.1 mA, where the margin is least, the model loses 4.9, 2.3 and 12.9 degrees to them (the model with each one left out in turn, on the parameters of `signoff sim signoff/ventrack.toml model --corner ff_cold`, 2026-12-25).
+
+The model bench (`model/bench.py`, bench `model` of `signoff/ventrack.toml`) takes every parameter from block runs at its corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the core it characterises is the extracted one. At each load it closes the loop with the loop bench's probe to find the operating point, then holds copies of the core, the pass device and the divider at that point and drives each one alone: FB of the core with GATE held (A1, the OUT1 pole, gm2), GATE with the Cc bottom plate held (r2, the core's GATE capacitance, Cc), the Cc bottom plate with GATE held (Rc, the bottom plate), the pass device's gate and drain (gmp, Cgs, Cgd, ro), and the divider (β). The same run gives the transistor loop at 0.1, 2 and 20 mA, and the bench prints the largest fu error (`ugf_error_pct`), the model's fu and phase margin at each load, the untrimmed DC output against load, and the output error before trim. That error comes from stepping each transistor's threshold by 1 mV and each divider resistor by 1% in the closed loop, weighted by the kit's mismatch coefficients, and at tt it is printed beside the spread of 20 mismatch samples of VOUT that the bench also runs.
+
+The datasheet (`doc/datasheet.md`) gives the pins, the operating conditions, the electrical characteristics over the corners and mismatch, and the curves. The port note (`doc/port_note.md`) describes how the technique moved to the 5 V devices of this kit.
 
 ## Layout
 
@@ -82,18 +94,18 @@ The core measures 586,350 um² (`core.area_um2` of `signoff run signoff/core.tom
 
 ## Running
 
-The project needs these tools, all present on the chip machine: `signoff` (the sign-off command, which judges every row), ngspice 45, xschem, Magic 8.3, Netgen and KLayout, the sky130A kit under `PDK_ROOT` (default `/opt/pdk`), GNU make and Python 3 with numpy (and matplotlib for `make datasheet`). Two commands do all the set-up on a fresh machine:
+The project needs these tools, all present on the chip machine: `signoff` (the sign-off command, which judges every row; only its last line SIGNOFF PASS means signed off), ngspice 45, xschem, Magic 8.3, Netgen and KLayout, the sky130A kit under `PDK_ROOT` (default `/opt/pdk`), GNU make and Python 3 with numpy and scipy (and matplotlib for `make datasheet`). Two commands do all the set-up on a fresh machine:
 
 ```
 .ci/run demo    # builds the netlists, starts the regulator from a VIN ramp at tt and prints its figures
 .ci/run         # builds and runs the tests: make test
 ```
 
-`make test` runs `signoff run` whole on each configuration in `signoff/`, then the pytest tests of the loop measurement code, and prints `signoff/pending`. Its last signoff line is the verdict. A whole CI run (`.ci/run`) from a clean clone with an empty HOME took 2 min 15 s on 8 cores on 2026-12-25 (`make test` 134 s). Most of it is the spec check of `signoff/ventrack.toml` on the extracted core (100 s), and the core's own sign-off, DRC and LVS included, takes about 30 s.
+`make test` runs `signoff run` whole on each configuration in `signoff/`, then the pytest tests of the loop measurement code and the model, and prints `signoff/pending`. Its last signoff line is the verdict. A whole CI run (`.ci/run`) from a clean clone with an empty HOME took 2 min 15 s on 8 cores on 2026-12-25 (`make test` 134 s). Most of it is the spec check of `signoff/ventrack.toml` on the extracted core (100 s), and the core's own sign-off, DRC and LVS included, takes about 30 s.
 
 While working on one bench, `signoff sim signoff/ventrack.toml loop --corner ff_cold` runs it at one corner and prints every figure.
 
-`make datasheet` runs the benches of `datasheet/` at the five corners on the extracted core, outside CI, and `doc/datasheet/plot.py` draws the datasheet's curves from their waveforms into `doc/datasheet/`. Its run of 2026-12-25 took 3 min 19 s with three simulations at a time, and its figures are in `doc/datasheet_curves.md`.
+Three targets make records that are too long for CI, on the extracted core at the five corners. `make model-sweep` runs the model bench on a fine grid of 19 loads and writes `doc/model_sweep.md` (about 1 minute). `make datasheet` runs the benches of `datasheet/` and the model sweep, then `doc/datasheet/plot.py` draws the datasheet's curves into `doc/datasheet/`. `make lambda` runs the port note's bench of the pass device and Mc and prints its tables.
 
 ## Files
 
@@ -102,14 +114,14 @@ While working on one bench, `signoff sim signoff/ventrack.toml loop --corner ff_
 | `xschem/` | the five leaf schematics, with the reason for each size beside the device |
 | `layout/` | the Magic scripts that draw the core |
 | `crossings/` | the configuration of `make crossings` and the script that tabulates its logs |
-| `datasheet/` | the configuration and decks of `make datasheet`, one deck for each group of curves |
 | `spice/` | hand-written netlists above the leaves |
 | `benches/` | one ngspice deck for each bench, and `loopgain.py`, which turns the loop bench's probe runs into phase margin and unity-gain frequency |
 | `signoff/` | the sign-off configurations (`ventrack.toml` for every row, `core.toml` for the drawn core), the locked limits and the pending list |
-| `tests/` | pytest tests of `loopgain.py`, their cases, and the planted faults |
-| `datasheet/` | the configuration of the datasheet benches, the lambda bench and the script that tabulates its logs |
-| `doc/` | the design review table, the crossings record, the port note with its plot, notes on each design failure met, and the core layout plot with its script |
+| `model/` | the loop model (`loop.py`), the block runs that give its parameters (`blocks.py`), its measurements (`measure.py`), the model bench (`bench.py`) and the sweep's table (`sweep.py`) |
+| `tests/` | pytest tests of `loopgain.py` and the model, their cases, and the planted faults |
+| `datasheet/` | the configuration and decks of `make datasheet`, one deck for each group of curves, the lambda bench and the script that tabulates its logs |
+| `doc/` | the datasheet with its plots and their script, the port note with its plot, the model sweep record, the design review table, the crossings record, notes on each design failure met, and the core layout plot with its script |
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built: the stage 1 gain row of the core (out of reach after three attempts, with its best figure), the Python loop model and the circuit fault that must move it, and the datasheet. The 70 degree stretch row of phase margin is missed (53.96 degrees at ff_cold) and gates nothing, as is the mean less 3 sigma of the ff_cold margin (49.74 degrees).
+`signoff/pending` lists what is not met: the stage 1 gain row of the core, out of reach after three recorded attempts, with its best figure (35.16 dB at ss_hot against 46). The 70 degree stretch row of phase margin is missed (53.96 degrees at ff_cold) and gates nothing, as is the mean less 3 sigma of the ff_cold margin (49.74 degrees). Every part of the specification is built.

@@ -10,7 +10,7 @@ The paper simulates its regulator from 0 uA to 100 mA (section 3 and the abstrac
 
 ventrack splits its range in two. The phase margin must hold from 0 to 20 mA, while the unity-gain frequency (fu) rows, at least 50 kHz and a largest-to-least ratio of at most 4, cover 0.1 to 20 mA. In the sign-off run the ratio is 2.06 at tt and 2.61 at worst (ff_hot), and the least phase margin is 53.96 degrees (ff_cold, at 0.2 mA according to `signoff/pending`).
 
-The no-load end is where tracking breaks down. The pass current never falls below the divider current, which the lambda bench measures at 41.6 uA (ss_hot) to 59.3 uA (ff_cold). At that floor the pass device runs at 0.55 to 1.05 V of VSG, in weak to moderate inversion, with gmp/I_D of 15 to 24 per volt. At 20 mA gmp/I_D is down to 2.6 to 5.0 per volt, so gmp rises only 70 to 91 times from the floor to 20 mA. The architecture estimated about 200 times.
+The no-load end is where tracking breaks down. The pass current never falls below the divider current, which the lambda bench measures at 41.6 uA (ss_hot) to 59.3 uA (ff_cold). At that floor the pass device runs at 0.55 to 1.05 V of VSG, in weak to moderate inversion, with gmp/I_D of 15 to 24 per volt. At 20 mA gmp/I_D is down to 2.6 to 5.0 per volt, so gmp rises only 70 to 91 times from the floor to 20 mA, less than the 200 times that a weak-inversion floor and a square law above it would suggest.
 
 | Corner | Divider floor (uA) | gmp, 20 mA over floor |
 |---|---|---|
@@ -20,9 +20,9 @@ The no-load end is where tracking breaks down. The pass current never falls belo
 | ff_cold | 59.3 | 71 |
 | ff_hot | 54.4 | 91 |
 
-Rc follows 1/gmp. Mc alone would reach 300 to 700 kOhm at the floor, and the gate pole 1/(2π·Rc·cpar) would fall onto the crossover. Rp (res_high_po, W = 0.35, L = 200, about 0.2 MOhm, the r2 of the README and the architecture) is placed across Mc to bound the branch at 125 to 156 kOhm. Below about 0.1 to 0.2 mA of pass current Rp carries more of the branch current than Mc, and the zero stops following the pole.
+Rc follows 1/gmp. Mc alone would reach 300 to 700 kOhm at the floor, and the gate pole 1/(2π·Rc·cpar) would fall onto the crossover. Rp (res_high_po, W = 0.35, L = 200, about 0.2 MOhm) is placed across Mc to bound the branch at 125 to 156 kOhm. Below about 0.1 to 0.2 mA of pass current Rp carries more of the branch current than Mc, and the zero stops following the pole.
 
-Above the output pole and the zero, the loop gain is about G·(Rc ‖ Rp)·gmp/(s·Co) (architecture, "Loop"), so fu follows the product (Rc ‖ Rp)·gmp in the table under K below. At tt that product is 424 to 546 from 2 to 20 mA and 143 at the floor. The loop bench at tt gives the same shape: fu is 58.1 kHz at no load, 109.9 kHz at 0.1 mA, 226 kHz at 2 mA and 188 kHz at 20 mA. A regulator at no load only has to be stable, so the phase margin row runs to 0 mA while the fu rows start at 0.1 mA.
+Above the output pole and the zero, the loop gain is about G·(Rc ‖ Rp)·gmp/(s·Co), with G = β·A1·gm2, so fu follows the product (Rc ‖ Rp)·gmp in the table under K below. At tt that product is 424 to 546 from 2 to 20 mA and 143 at the floor. The loop bench at tt gives the same shape: fu is 58.1 kHz at no load, 109.9 kHz at 0.1 mA, 226 kHz at 2 mA and 188 kHz at 20 mA. A regulator at no load only has to be stable, so the phase margin row runs to 0 mA while the fu rows start at 0.1 mA.
 
 ## Device voltage
 
@@ -40,7 +40,7 @@ A 1.8 V design was not simulated. Its costs follow from the ratings:
 
 ## K in Rc = K·r_o
 
-The paper cancels the output pole exactly. With Rc = K·r_o and Cc = Co/K (section 3, equations 6 and 7), the zero lands on the pole at every load. ventrack keeps the tracking law but not the exact cancellation, for the reason given in the architecture's "Loop" section. With Co = 1 uF and Cc of about 560 pF (300 cap_mim_m3_2 units), Co/Cc is about 1790, and Rc would have to be 1790·r_o. That is 0.50 MOhm at 20 mA and tt, where r_o is 278 Ohm. With the 4 pF budget for cpar at GATE, the gate pole would then sit near 80 kHz, below the 188 kHz crossover that the loop bench measures at 20 mA and tt.
+The paper cancels the output pole exactly. With Rc = K·r_o and Cc = Co/K (section 3, equations 6 and 7), the zero lands on the pole at every load. ventrack keeps the tracking law but not the exact cancellation. With Co = 1 uF and Cc of about 560 pF (300 cap_mim_m3_2 units), Co/Cc is about 1790, and Rc would have to be 1790·r_o. That is 0.50 MOhm at 20 mA and tt, where r_o is 278 Ohm. With the 4 pF budget for cpar at GATE, the gate pole would then sit near 80 kHz, below the 188 kHz crossover that the loop bench measures at 20 mA and tt.
 
 As built, Mc is four units of W = 20, L = 0.5 in series (W/L = 10) and the pass device is 100 fingers of W = 20, L = 0.5 (W/L = 4000), so N = 400. The design sets N, and K is whatever follows from it. The measured values of Rc and K are given below, for Mc alone and with Rp across it.
 
@@ -97,6 +97,8 @@ Rc·gmp, Mc alone / with Rp
 | 5 mA | 573 / 539 | 421 / 400 | 420 / 403 | 649 / 606 | 616 / 570 |
 | 10 mA | 511 / 491 | 366 / 353 | 371 / 361 | 567 / 544 | 557 / 529 |
 | 20 mA | 435 / 424 | 280 / 274 | 310 / 304 | 481 / 467 | 470 / 455 |
+
+The loop model measures the same quantities inside the closed loop, on the extracted core, and `doc/model_sweep.md` lists them from the run of `make model-sweep` of 2026-12-25. There K = Rc/ro with Rp is 3.5 at no load, 13.4 at 2 mA and 19.0 at 20 mA at tt, and 68 at 20 mA at ss_hot, within a few percent of the lambda bench.
 
 The product with Rp is the one that sets fu. It is lowest at ss_hot at every load, which is one reason why the least fu of the sign-off run (57.5 kHz) is at ss_hot.
 

@@ -1,8 +1,82 @@
-# Typical performance curves
+# ventrack datasheet
 
-The curves below were made by `make datasheet` on 2026-12-25. It runs `signoff sim datasheet/ventrack.toml BENCH` for each bench of `datasheet/` at the five sign-off corners (tt, ss_hot, ss_cold, ff_cold and ff_hot), then `doc/datasheet/plot.py` draws the plots from the waveforms of those runs. The core is Magic's extraction of `build/core.gds` (capacitance only), and the pass device and divider are their schematics. Every bench has the 1 uF output capacitor with 10 mOhm of ESR, VIN from a source with 50 mOhm, and VREF = 1.2 V through 10 kOhm. VIN is the corner's supply (3.3 V at tt, 2.3 V at ss, 3.6 V at ff) unless a curve says otherwise. The whole run took 3 min 19 s with three simulations at a time.
+ventrack is a 1.8 V, 20 mA low-dropout regulator for the supply of a PLL and its clock tree, built from the SKY130 5 V devices. It regulates from a VIN of 2.3 to 3.6 V at -40 to 125 C into an off-chip 1 uF ceramic capacitor. The loop is compensated by pole-zero tracking: a triode PMOS (Mc) that shares the pass device's gate sets the resistance of a series RC at the second stage's output, so the loop's unity-gain frequency stays within a factor of 2.7 from 0.1 to 20 mA at every corner. The 1.2 V reference comes from outside. The output is untrimmed.
 
-## Supply rejection
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vin | supply | input supply, 2.3 to 3.6 V, also the supply of the error amplifier and bias |
+| vref | input | 1.2 V reference; the input is the gate of the error amplifier's pair, and it is characterised with 10 kOhm of source resistance |
+| vout | output | 1.8 V output; the 1 uF output capacitor goes from vout to vss |
+| vss | ground | ground of the regulator, the divider and the output capacitor |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit | Note |
+|---|---|---|---|---|---|
+| VIN | 2.3 | 3.3 | 3.6 | V | |
+| Junction temperature | -40 | 27 | 125 | C | |
+| Load current | 0 | | 20 | mA | stable from 0 mA; the unity-gain frequency is held from 0.1 mA |
+| Output capacitor | | 1 | | uF | ceramic, characterised at 1 uF only |
+| Output capacitor ESR | | 10 | | mOhm | characterised at 10 mOhm only |
+| VREF | | 1.2 | | V | through 10 kOhm on every bench |
+| VIN ramp time from 0 V at start-up | 1 | | 10 | ms | characterised from 10 us to 10 ms; faster ramps overshoot (see Start-up) |
+
+The loop was characterised with the output capacitor and ESR above only. Its phase margin depends on both, so another capacitor or a larger ESR must be checked with the loop bench before use.
+
+## Electrical characteristics
+
+Min and max are over the five sign-off corners, which hold process, VIN and temperature together (tt: 3.3 V, 27 C; ss_hot and ss_cold: slow, 2.3 V, 125 C and -40 C; ff_cold and ff_hot: fast, 3.6 V, -40 C and 125 C). Typ is tt. Rows marked "mismatch" are over 20 fixed-seed mismatch samples at the corner named. The output capacitor is 1 uF with 10 mOhm.
+
+Each figure names its run. A is `signoff run signoff/ventrack.toml` of 2026-12-25, whose rows all run on Magic's extraction of the core (capacitance only) with the pass device and divider as schematics. B is `make datasheet` of 2026-12-25 on the same netlists. M is the model bench (`signoff sim signoff/ventrack.toml model`, 2026-12-25, at each corner), whose figures come from the loop model built from block runs on the same netlists.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Run |
+|---|---|---|---|---|---|---|
+| Output voltage, untrimmed | 2 mA, mean ± 3σ of 20 mismatch samples at tt | 1.7932 | 1.8027 | 1.8128 | V | A, M |
+| Output voltage error | 0, 0.1, 2 and 20 mA after start-up | 0.06 | 2.73 | 4.70 | mV | A |
+| Output offset before trim, 3σ | pair, mirrors and every transistor of the core, referred to VOUT | 6.01 | 6.22 | 6.51 | mV | M |
+| Output error before trim, σ | transistors and divider resistors; tt samples give 3.28 mV | 3.37 | 3.42 | 3.48 | mV | M |
+| Load regulation | VOUT change from 0 to 20 mA | -0.054 | -0.024 | -0.017 | mV | M |
+| Line regulation | VIN 2.3 to 3.6 V, 20 mA | 2.0 | 2.4 | 3.0 | mV/V | B |
+| Dropout voltage | 20 mA, VOUT 1% below its no-load value, ss_hot | | | 170 | mV | A |
+| Quiescent current | no load, tt | | 82.2 | | uA | A |
+| PSRR | 1 kHz, 20 mA | 47.0 | 53.8 | 55.3 | dB | A |
+| PSRR, least | 10 Hz to 10 MHz, 20 mA | 30.5 | 44.3 | 45.6 | dB | B |
+| Output noise | 10 Hz to 100 kHz, 20 mA, from .noise | 19.9 | 23.5 | 28.3 | uVrms | A |
+| Phase margin | least over 0 to 20 mA | 53.96 | 63.4 | 63.4 | deg | A |
+| Phase margin, mismatch | least over 0 to 20 mA, 20 samples at ff_cold | 50.43 | | | deg | A |
+| Unity-gain frequency | least over 0.1 to 20 mA | 57.5 | 109.9 | 165.4 | kHz | A |
+| Unity-gain frequency, mismatch | least over 0.1 to 20 mA, 20 samples at ss_hot | 56.1 | | | kHz | A |
+| Unity-gain frequency ratio | largest over least, 0.1 to 20 mA | 1.72 | 2.06 | 2.61 | | A |
+| DC loop gain | 20 mA, ss_hot | 94.2 | | | dB | A |
+| Load step undershoot | 0.1 to 20 mA, 1 us edge | 4.5 | 6.5 | 11.2 | mV | A |
+| Load step settling | to 10 mV, 0.1 to 20 mA | 0 | 0 | 5.4 | us | A |
+| Load release overshoot | 20 to 0.1 mA, 1 us edge | 35.5 | 44.8 | 62.4 | mV | B |
+| Start-up peak | VIN ramp 0 to full in 1 ms, 2 mA | 1.832 | 1.842 | 1.866 | V | A |
+| Start-up peak, mismatch | as above, 20 samples at ss_cold | 1.824 | | 1.848 | V | A |
+| Bias current at start-up | lesser of a 10 ms ramp and a start from zero current | 2.99 | 5.11 | 9.16 | uA | A |
+| Model against transistors | largest fu error at 0.1, 2 and 20 mA | 0.19 | 0.62 | 1.72 | % | M |
+
+The sign-off command labels every row of run A "on the schematic", because the pass device and the divider have no layout. The core in that run is extracted.
+
+The output error before trim has two parts of about the same size. The transistors of the core give σ = 2.07 mV at tt, found by stepping the threshold (delvto) of each transistor of the extracted core by 1 mV in the closed loop and weighting each step by the kit's mismatch coefficient for its area. The divider's resistors give 2.72 mV in the same way. Together they give 3.42 mV, against 3.28 mV over the 20 mismatch samples of the model bench at tt, which draw every mismatch parameter of the kit at once. The systematic part (+2.7 mV at tt, +4.7 mV at ff_hot, near zero at the 2.3 V corners) grows with VIN. OUT1 sits a fixed voltage above ground while the diode side of the mirror sits a fixed VSG below VIN, so the drain voltages of the pair, and with them its currents, differ by more at a higher VIN.
+
+## Loop
+
+The loop model (`model/`) builds T(s) from block runs at each corner and load: stage 1's gain and OUT1 pole, stage 2's transconductance, the GATE node of the core (r2, its own capacitance, Cc and the Mc branch with the Cc bottom plate), the pass device's gmp, ro and gate capacitances, and the divider. It agrees with the transistor loop within 1.72% on fu at every corner, and the table of `doc/model_sweep.md` gives fu, phase margin, T0, gmp, ro, Rc and K against load at every corner from the run of `make model-sweep` of 2026-12-25.
+
+![loop gain at tt](datasheet/loop_gain.png)
+
+![fu and phase margin against load](datasheet/unity_gain.png)
+
+At 0 mA the pass device carries only the divider's current and fu falls to 29 to 94 kHz over the corners. It stays at 1.7 to 2.6 times its least value over 0.1 to 20 mA. The least phase margin is at ff_cold near 0.2 mA (54.0 degrees), where the gate pole approaches fu, and at the slow corners at 20 mA (55.9 degrees at ss_cold), where the tracking zero approaches fu.
+
+## Typical performance curves
+
+The curves below were made by `make datasheet` on 2026-12-25. It runs `signoff sim datasheet/ventrack.toml BENCH` for each bench of `datasheet/` at the five sign-off corners (tt, ss_hot, ss_cold, ff_cold and ff_hot), then `doc/datasheet/plot.py` draws the plots from the waveforms of those runs. The core is Magic's extraction of `build/core.gds` (capacitance only), and the pass device and divider are their schematics. Every bench has the 1 uF output capacitor with 10 mOhm of ESR, VIN from a source with 50 mOhm, and VREF = 1.2 V through 10 kOhm. VIN is the corner's supply (3.3 V at tt, 2.3 V at ss, 3.6 V at ff) unless a curve says otherwise. The whole run, the model sweep included, took 4 min 21 s with three simulations at a time.
+
+### Supply rejection
 
 PSRR is flat up to a few kHz. It has a dip between 60 and 250 kHz, near the loop's unity-gain frequency, where the loop gain is gone and the output capacitor has not yet taken over. The dip is deepest at the slow corners, where the crossover is lowest. Above 1 MHz the output capacitor sets the rejection, which rises to about 60 dB at 10 MHz.
 
@@ -18,7 +92,7 @@ PSRR is flat up to a few kHz. It has a dip between 60 and 250 kHz, near the loop
 
 `signoff sim datasheet/ventrack.toml supply_rejection`, 2026-12-25, extracted core. The specification holds 40 dB at 1 kHz only. The rejection falls below 40 dB from 16 to 250 kHz at ss_hot (30.5 dB at 63 kHz) and from 32 to 224 kHz at ss_cold. Where the PLL needs 40 dB in that band, the ripple must be filtered ahead of VIN.
 
-## Load step
+### Load step
 
 The load is stepped from 0.1 to 20 mA and back with 1 us edges. On the rising step the undershoot is 6.5 mV at tt and 11.2 mV at ss_hot, which is the only corner that needs time to settle within 10 mV (5.3 us). The falling step is the harder one. The regulator cannot sink current, so once the pass device is turned off the overshoot decays only through the 0.1 mA load and the divider (about 150 uA together, or 0.15 mV/us on 1 uF). Recovery is counted from the falling edge until VOUT stays within 10 mV of its settled 0.1 mA value.
 
@@ -34,7 +108,7 @@ The load is stepped from 0.1 to 20 mA and back with 1 us edges. On the rising st
 
 `signoff sim datasheet/ventrack.toml load_transient`, 2026-12-25, extracted core. After the release VOUT rises above 1.836 V (1.8 V + 2%) at every corner, for 16 us at ff_cold and up to 205 us at ff_hot (read from the run's waveforms).
 
-## Load release to no load
+### Load release to no load
 
 The same bench then steps the load from 0.1 to 20 mA and releases it to no load with a 1 us edge. The overshoot is the same as for the release to 0.1 mA, but only the divider current (about 50 uA) discharges it, so recovery takes about three times as long.
 
@@ -50,7 +124,7 @@ The same bench then steps the load from 0.1 to 20 mA and releases it to no load 
 
 `signoff sim datasheet/ventrack.toml load_transient`, 2026-12-25, extracted core. The settled no-load VOUT equals the 0.1 mA value to within 0.1 mV at each corner, so no leakage holds VOUT up at ff_hot. This case is beyond the specification's rows. A load that can drop from 20 mA to nothing within 1 us will see VOUT up to 62.5 mV high (1.867 V at ff_hot). VOUT stays above 1.836 V for up to 622 us (ss_hot) and outside 10 mV of its settled value for up to 1.2 ms. Where that matters, the integrator must keep a minimum load on VOUT. With 0.1 mA left on, recovery is at most 365 us.
 
-## Line step
+### Line step
 
 VIN is moved slowly from the corner's supply to 2.3 V, then stepped to 3.6 V at 300 us and back to 2.3 V at 600 us, with 1 us edges (1.3 V/us). The bench runs at 20 mA and then at 0.1 mA. The peaks are taken from the settled VOUT before each step.
 
@@ -66,7 +140,7 @@ VIN is moved slowly from the corner's supply to 2.3 V, then stepped to 3.6 V at 
 
 `signoff sim datasheet/ventrack.toml line_transient`, 2026-12-25, extracted core. The step up at 20 mA gives the largest peak, 32.0 mV at ss_hot (1.833 V), and VOUT is within 2 mV of its new level 22 us after the edge (ss_hot) or sooner. At 0.1 mA the peaks stay within 5.5 mV. The specification has no line step row.
 
-## Start-up
+### Start-up
 
 VIN is ramped from 0 to the corner's supply in 10 us, 100 us, 1 ms and 10 ms into 900 Ohm (2 mA at 1.8 V). Each ramp is followed by 2 ms at full VIN, after which VOUT is at its regulated value at every corner. The overshoot comes from the GATE slew: while VIN ramps the loop is saturated, and when VOUT first reaches 1.8 V the GATE must be pulled up by the stage 2 load current across Cc.
 
@@ -84,7 +158,7 @@ VIN is ramped from 0 to the corner's supply in 10 us, 100 us, 1 ms and 10 ms int
 
 `signoff sim datasheet/ventrack.toml startup_ramps`, 2026-12-25, extracted core. The 1 ms ramp is the specification's row (1.764 to 1.89 V), and it is met at every corner, with 1.866 V at ff_hot. Faster ramps are beyond the specification. A 100 us ramp to 3.6 V peaks at 1.902 V at ff_hot, and a 10 us ramp peaks at 1.937 V at tt and 1.975 V (9.7% high) at ff_hot. The integrator must therefore ramp VIN from 0 to its final value in 1 ms or longer, which is at most 3.6 V/ms at the 3.6 V supply. Ramps between 100 us and 1 ms were not run.
 
-## Recovery from dropout
+### Recovery from dropout
 
 At 20 mA, VIN is dropped in 1 us from the corner's supply to 1.9 V and held there for 280 us, then returned to the corner's supply in 1 us. At 1.9 V the loop is saturated at every corner, with GATE between 4 and 25 mV. On the return, VOUT overshoots while GATE slews up from ground across Cc.
 
@@ -100,7 +174,7 @@ At 20 mA, VIN is dropped in 1 us from the corner's supply to 1.9 V and held ther
 
 `signoff sim datasheet/ventrack.toml dropout_recovery`, 2026-12-25, extracted core. Recovery from dropout is beyond the specification's rows. The overshoot is measured from the settled VOUT before the dip, and reaches 89.4 mV (1.894 V) at ff_hot, where VIN returns by 1.7 V in 1 us. VOUT is back within 10 mV in 8.1 us or less. A load on VOUT must tolerate that peak when VIN can fall into dropout and come back within a microsecond. Only the 1 us edge was run, so a slower return of VIN is not characterized here.
 
-## VOUT against VIN
+### VOUT against VIN
 
 VIN is swept by a DC sweep from 3.6 V down to 0 in 10 mV steps at 20 mA. The 20 mA sink on the bench gives way below about 0.1 V of VOUT, so that VOUT is not driven below ground once VIN is gone. The slope is taken between 2.3 and 3.6 V, and the dropout point is where VOUT is 1% below its value at 3.6 V.
 
@@ -116,7 +190,7 @@ VIN is swept by a DC sweep from 3.6 V down to 0 in 10 mV steps at 20 mA. The 20 
 
 `signoff sim datasheet/ventrack.toml line_regulation`, 2026-12-25, extracted core. Below the dropout point VOUT follows VIN down to about 1.6 V, then collapses between 1.6 and 1.2 V. The sweep runs downward from a regulating state, so it does not show how the bias starts on a rising VIN. That is shown by the start-up curves.
 
-## Output noise
+### Output noise
 
 The output noise density from `.noise` at 20 mA, from 10 Hz to 1 MHz, is flicker noise below a few kHz. The plateau near 100 kHz is the loop's crossover, and the output capacitor rolls the noise off above it.
 
@@ -131,3 +205,20 @@ The output noise density from `.noise` at 20 mA, from 10 Hz to 1 MHz, is flicker
 ![output noise density](datasheet/noise.png)
 
 `signoff sim datasheet/ventrack.toml noise_density`, 2026-12-25, extracted core. The 10 Hz to 100 kHz figures agree with the noise row of `signoff run signoff/ventrack.toml` (23.5 uVrms at tt, 28.3 at ss_hot).
+
+## Core layout
+
+The core (error amplifier, tracking network and bias) is drawn by the Magic scripts in `layout/` and measures 586,350 um², most of it the 300 units of Cc (`core.area_um2` of `signoff run signoff/core.toml`, 2026-12-25). The pass device and the divider are not drawn yet.
+
+![core layout](core_layout.png)
+
+## Use beyond the specification
+
+These cases were characterised beyond the specification's rows and need care from the integrator:
+
+| Case | Measured | What to do |
+|---|---|---|
+| VIN ramp faster than 1 ms | 1.902 V peak for a 100 us ramp and 1.975 V for a 10 us ramp (ff_hot) | ramp VIN from 0 to its final value in 1 ms or more (at most 3.6 V/ms) |
+| Load release from 20 mA to no load | 62.5 mV overshoot (ff_hot), up to 1.2 ms to settle within 10 mV (ss_hot) | keep a minimum load (0.1 mA cuts the settling to 365 us) |
+| Return from dropout | 89.4 mV overshoot, 1.894 V (ff_hot), back within 10 mV in 8.1 us | the load must stand 1.9 V for a few us if VIN can dip into dropout and return within 1 us |
+| Ripple near the crossover | PSRR under 40 dB from 16 to 250 kHz at ss_hot (30.5 dB at 63 kHz) | filter VIN ahead of the regulator where the PLL needs 40 dB in that band |
