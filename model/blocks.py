@@ -153,12 +153,8 @@ PROBE_VECTORS = ["fb_probe", "i_probe"]
 # echo prints six digits, so VOUT is written as its error from 1.8 V
 OP_HEADER = ["index", "load_ma", "vin", "gate", "fb", "vout_error", "x"]
 
-# VOUT against a small step of each mismatch parameter in turn, in the closed loop at 2 mA:
-# delvto of each transistor of the core, the sheet resistance of each divider resistor
-OFFSET_DECK = """\
-ventrack model: VOUT against each mismatch parameter, at 2 mA
-.include {header}
-.include {netlist}
+# the regulator closed at 2 mA, for the offset steps and the mismatch samples
+CLOSED_LOOP = """\
 vsupply vsupply 0 dc {{vdd}}
 rsupply vsupply vin 50m
 vreference vreference 0 dc 1.2
@@ -167,6 +163,15 @@ xcore vin vref fb gate 0 core
 xpass vin gate vout pass
 xdiv vout fb 0 divider
 iload vout 0 dc 2m
+"""
+
+# VOUT against a small step of each mismatch parameter in turn, in the closed loop at 2 mA:
+# delvto of each transistor of the core, the sheet resistance of each divider resistor
+OFFSET_DECK = """\
+ventrack model: VOUT against each mismatch parameter, at 2 mA
+.include {header}
+.include {netlist}
+""" + CLOSED_LOOP + """\
 .control
 set num_threads=1
 op
@@ -194,14 +199,7 @@ SAMPLE_DECK = """\
 ventrack model: VOUT at 2 mA, mismatch sample {seed}
 .include {header}
 .include {netlist}
-vsupply vsupply 0 dc {{vdd}}
-rsupply vsupply vin 50m
-vreference vreference 0 dc 1.2
-rreference vreference vref 10k
-xcore vin vref fb gate 0 core
-xpass vin gate vout pass
-xdiv vout fb 0 divider
-iload vout 0 dc 2m
+""" + CLOSED_LOOP + """\
 .control
 set num_threads=1
 op

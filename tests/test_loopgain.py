@@ -16,36 +16,8 @@ spec = importlib.util.spec_from_file_location("loopgain", SCRIPT)
 loopgain = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(loopgain)
 
-# same sweep as benches/loop.spice
-FREQUENCY = np.logspace(0, 8, 161)
-
-
-# known loops
-
-def response(a0, poles, zeros=(), frequency=FREQUENCY):
-    s = 1j * frequency
-    t = a0 * np.ones_like(s)
-    for pole in poles:
-        t = t / (1 + s / pole)
-    for zero in zeros:
-        t = t * (1 + s / zero)
-    return t
-
-
-def unity_frequency(a0, poles, zeros=()):
-    """Bisection in log f on |T| = 1, for loops whose |T| falls monotonically."""
-    low, high = 0.0, 9.0
-    for _ in range(200):
-        middle = (low + high) / 2
-        gain = abs(response(a0, poles, zeros, np.array([10 ** middle]))[0])
-        low, high = (middle, high) if gain > 1 else (low, middle)
-    return 10 ** low
-
-
-def margin(frequency, poles, zeros=()):
-    lag = sum(math.atan(frequency / pole) for pole in poles)
-    lead = sum(math.atan(frequency / zero) for zero in zeros)
-    return 180 - math.degrees(lag - lead)
+# known loops, on the same sweep as benches/loop.spice
+from known_loops import FREQUENCY, margin, response, unity_frequency  # noqa: E402
 
 
 def parallel(a, b):

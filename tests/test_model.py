@@ -16,35 +16,7 @@ from loop import CO, ESR, Blocks, dc_loop_gain, loop_gain  # noqa: E402
 from measure import (ModelError, block_parameters, largest_error_pct, one_pole, ratio, read_spectra,  # noqa: E402
                      read_table, unity_gain, vout_sigma)
 
-# ngspice's "ac dec 20 1 100meg", as in the block deck
-FREQUENCY = np.logspace(0, 8, 161)
-
-
-# known loops
-
-def response(a0, poles, zeros=(), frequency=FREQUENCY):
-    s = 1j * np.asarray(frequency, dtype=float)
-    t = a0 * np.ones_like(s)
-    for pole in poles:
-        t = t / (1 + s / pole)
-    for zero in zeros:
-        t = t * (1 + s / zero)
-    return t
-
-
-def exact_unity(a0, poles, zeros=()):
-    low, high = 0.0, 9.0
-    for _ in range(200):
-        middle = (low + high) / 2
-        gain = abs(response(a0, poles, zeros, [10 ** middle])[0])
-        low, high = (middle, high) if gain > 1 else (low, middle)
-    return 10 ** low
-
-
-def exact_margin(frequency, poles, zeros=()):
-    lag = sum(math.atan(frequency / pole) for pole in poles)
-    lead = sum(math.atan(frequency / zero) for zero in zeros)
-    return 180 - math.degrees(lag - lead)
+from known_loops import FREQUENCY, margin as exact_margin, response, unity_frequency as exact_unity  # noqa: E402
 
 
 # a loop of the regulator's shape: a low pole, a zero below fu, a pole above it

@@ -16,6 +16,7 @@ from PIL import Image
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "model"))
 import loop  # noqa: E402
+from blocks import BLOCK_VECTORS, PROBE_VECTORS  # noqa: E402
 from measure import read_spectra, transistor_loop  # noqa: E402
 
 RUNS = sys.argv[1] if len(sys.argv) > 1 else "build/datasheet"
@@ -289,10 +290,8 @@ def loop_gain():
     for load_ma, color in ((0.1, "tab:blue"), (2, "tab:green"), (20, "tab:red")):
         index = next(k for k, row in enumerate(rows) if abs(row["load"] - load_ma * 1e-3) < 1e-9)
         path = folder(bench, corner)
-        blocks = read_spectra(os.path.join(path, f"model_{index}_blocks.dat"), ["fb_probe", "i_probe"] + [
-            "out1", "i_stage", "i_gate", "i_plate", "i_branch", "i_pass_gate", "i_pass_drain", "i_pass_out",
-            "fb_divider", "i_divider"])
-        probe = read_spectra(os.path.join(path, f"model_{index}_probe.dat"), ["fb_probe", "i_probe"])
+        blocks = read_spectra(os.path.join(path, f"model_{index}_blocks.dat"), BLOCK_VECTORS)
+        probe = read_spectra(os.path.join(path, f"model_{index}_probe.dat"), PROBE_VECTORS)
         frequency = blocks["frequency"]
         transistors = transistor_loop({"fb_probe": blocks["fb_probe"], "i_probe": blocks["i_probe"],
                                        "fb_probe2": probe["fb_probe"], "i_probe2": probe["i_probe"]})
