@@ -192,9 +192,8 @@ unless the line names another run. Corner names are those of
        ``spice/core.spice``, ``layout/track.tcl`` and ``layout/core.tcl``.
      - fault ``bias_startup_open`` on the extracted core: caught at all five
        corners. Fault ``mc_gate_vss``: the model bench on the patched,
-       extracted core predicts 2.7 degrees of least phase margin at tt
-       (``signoff sim`` on a patched copy, 2026-12-25), so row
-       ``model_pm_min`` fails. Met.
+       extracted core predicts 2.4 to 4.0 degrees of least phase margin
+       over the five corners, so row ``model_pm_min`` fails. Met.
    * - DR17
      - OUT1 crossing the Cc array over the GATE plate would add Miller
        capacitance across stage 2 (3 to 9 degrees at ff_cold per 100 um).

@@ -64,9 +64,9 @@ Every figure below comes from `signoff run signoff/ventrack.toml` of 2026-12-25.
 | Least phase margin that the model predicts, 0 to 20 mA | ≥ 50 deg | 63.8 | 55.1 | ff_cold | met |
 | Largest over least fu that the model predicts, 0.1 to 20 mA | ≤ 4 | 2.07 | 2.49 | ff_hot | met |
 
-The six mismatch rows and the two rows on the model's own figures are the project's own. The first three mismatch rows hold the loop under mismatch of Mc against the pass device, the next three hold every sample at the corner where each figure is weakest. The run's verdict is SIGNOFF OPEN, because the core's stage 1 gain row (below) stays open. Only SIGNOFF PASS is signed off.
+The six mismatch rows and the two rows on the model's own figures are the project's own. The first three mismatch rows hold the loop under mismatch of Mc against the pass device, the next three hold every sample at the corner where each figure is weakest. The run's verdict is SIGNOFF PASS, the last line of `signoff run signoff/ventrack.toml`. The core's own configuration ends SIGNOFF OPEN on its stage 1 gain row (below), so the project as a whole is not signed off. Only SIGNOFF PASS is signed off.
 
-Two circuit faults are planted, each a patch that the run applies to a copy. `tests/faults/bias_startup_open.patch` leaves the bias start-up device's drain open, and row `bias_start` catches it. `tests/faults/mc_gate_vss.patch` ties Mc's gate to VSS in the schematic and the layout, so Rc no longer tracks the load. The model's block runs see Mc fully on and predict 2.7 degrees of least phase margin at tt, so row `model_pm_min` catches it.
+Two circuit faults are planted, each a patch that the run applies to a copy. `tests/faults/bias_startup_open.patch` leaves the bias start-up device's drain open, and row `bias_start` catches it. `tests/faults/mc_gate_vss.patch` ties Mc's gate to VSS in the schematic and the layout, so Rc no longer tracks the load. The model's block runs see Mc fully on and predict 2.4 to 4.0 degrees of least phase margin over the five corners, so row `model_pm_min` catches it (the fault check of the same run).
 
 The same benches on the schematic alone, with no wire loads on the core, give 67.6 degrees at ff_cold (`signoff sim signoff/ventrack.toml loop --corner ff_cold --schematic`). Most of the difference is the Cc bottom plate, which extraction puts at 2.99 pF to the substrate (see `doc/notes/extracted-bottom-plate-phase-margin.md`).
 
@@ -76,7 +76,7 @@ The same benches on the schematic alone, with no wire loads on the core, give 67
 
 ## Loop model
 
-`model/loop.py` writes the loop, broken at FB, as T(s) = β · A1(s) · gm2 · Z2(s) · (gmp − s·Cgd) · Zo(s). Z2 is the GATE node: the core's own r2 and capacitance, the pass device's gate, and the branch of Cc in series with Mc (Rp across it) and the Cc bottom plate. Zo is the pass device's ro, the divider and the 1 uF with its ESR. The pass device's Cgd ties the two nodes, so they are solved together. The block runs show why the OUT1 pole, Cgd and the Cc bottom plate are kept: at ff_cold and 0.1 mA, where the margin is least, the model loses 4.9, 2.3 and 12.9 degrees to them (the model with each one left out in turn, on the parameters of `signoff sim signoff/ventrack.toml model --corner ff_cold`, 2026-12-25).
+`model/loop.py` writes the loop, broken at FB, as T(s) = β · A1(s) · gm2 · Z2(s) · (gmp − s·Cgd) · Zo(s). Z2 is the GATE node: the core's own r2 and capacitance, the pass device's gate, and the branch of Cc in series with Mc (Rp across it) and the Cc bottom plate. Zo is the pass device's ro, the divider and the 1 uF with its ESR. The pass device's Cgd ties the two nodes, so they are solved together. The block runs show why the OUT1 pole, Cgd and the Cc bottom plate are kept: at ff_cold and 0.1 mA, near the load of least margin, the model loses 4.9, 2.3 and 12.9 degrees to them (the model with each one left out in turn, on the parameters of `signoff sim signoff/ventrack.toml model --corner ff_cold`, 2026-12-25).
 
 The model bench (`model/bench.py`, bench `model` of `signoff/ventrack.toml`) takes every parameter from block runs at its corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the core it characterises is the extracted one. At each load it closes the loop with the loop bench's probe to find the operating point, then holds copies of the core, the pass device and the divider at that point and drives each one alone: FB of the core with GATE held (A1, the OUT1 pole, gm2), GATE with the Cc bottom plate held (r2, the core's GATE capacitance, Cc), the Cc bottom plate with GATE held (Rc, the bottom plate), the pass device's gate and drain (gmp, Cgs, Cgd, ro), and the divider (β). The same run gives the transistor loop at 0.1, 2 and 20 mA, and the bench prints the largest fu error (`ugf_error_pct`), the model's fu and phase margin at each load, the untrimmed DC output against load, and the output error before trim. That error comes from stepping each transistor's threshold by 1 mV and each divider resistor by 1% in the closed loop, weighted by the kit's mismatch coefficients, and at tt it is printed beside the spread of 20 mismatch samples of VOUT that the bench also runs.
 
@@ -90,7 +90,7 @@ The core is drawn by Magic scripts in `layout/`, one block a file, with the kit'
 
 The core measures 586,350 um² (`core.area_um2` of `signoff run signoff/core.toml`, 2026-12-25), and the Cc array (300 met4-met5 MIM units of 30 x 30 um in 20 columns) takes most of it. Its top plates are joined on met5 up to the GATE bus along its top edge, and its bottom plates on met4 are picked up on met5 down to the x bus along its bottom edge, on the side where Mc and r2 (Rp) sit beside the GATE trunk. The met4 bottom plate was chosen over met3 for its lower capacitance to the substrate, which sets the phase margin at ff_cold. Stage 2 and the slew assist sit beside stage 1, so OUT1 never reaches the array. The plot is redrawn by `make layout-png`, with a Python that has KLayout's module (`PYTHON_EXE`).
 
-`signoff run signoff/core.toml` checks the drawn core alone: DRC in Magic and KLayout, LVS, extraction, and two rows on the extracted core at tt, ss_hot and ff_cold, with GATE loaded by the pass device and the loop closed at 20 mA. The OUT1 pole is 1420 kHz at least (ss_hot, limit 1000) and is met. The stage 1 gain is 35.16 dB at ss_hot against the 46 dB of the plan's budget and stays open after three recorded attempts (`doc/notes/stage1-gain-below-budget.md`). The planted layout fault `tests/faults/crossquad_miswire.patch` wires one quadrant of the input cross-quad to the other pair device, and LVS catches it. Its run of 2026-12-25 ended SIGNOFF OPEN on the stage 1 gain alone. The inner nets that benches probe are labelled with their flat schematic names (`xea_out1`, `xea_ua`, `xbias_su`, `xtrack_x`, and `nbias`, `pbias` in the core). A bench reaches them on the extracted core only through a core instance at the top of its deck, as in the loop bench (see `doc/notes/nested-probes-extracted-core.md`).
+`signoff run signoff/core.toml` checks the drawn core alone: DRC in Magic and KLayout, LVS, extraction, and two rows on the extracted core at tt, ss_hot and ff_cold, with GATE loaded by the pass device and the loop closed at 20 mA. The OUT1 pole is 1420 kHz at least (ss_hot, limit 1000) and is met. The stage 1 gain is 35.16 dB at ss_hot against the 46 dB of the plan's budget and stays open after three recorded attempts (`doc/notes/stage1-gain-attempt-1.md` to `-3.md`, summed up in `doc/notes/stage1-gain-below-budget.md`), which the row's `out_of_reach` names. The planted layout fault `tests/faults/crossquad_miswire.patch` wires one quadrant of the input cross-quad to the other pair device, and LVS catches it. Its run of 2026-12-25 ended SIGNOFF OPEN on the stage 1 gain alone. The inner nets that benches probe are labelled with their flat schematic names (`xea_out1`, `xea_ua`, `xbias_su`, `xtrack_x`, and `nbias`, `pbias` in the core). A bench reaches them on the extracted core only through a core instance at the top of its deck, as in the loop bench (see `doc/notes/nested-probes-extracted-core.md`).
 
 ## Running
 
@@ -101,7 +101,7 @@ The project needs these tools, all present on the chip machine: `signoff` (the s
 .ci/run         # builds and runs the tests: make test
 ```
 
-`make test` runs `signoff run` whole on each configuration in `signoff/`, then the pytest tests of the loop measurement code and the model, and prints `signoff/pending`. Its last signoff line is the verdict. A whole CI run (`.ci/run`) from a clean clone with an empty HOME took 2 min 15 s on 8 cores on 2026-12-25 (`make test` 134 s). Most of it is the spec check of `signoff/ventrack.toml` on the extracted core (100 s), and the core's own sign-off, DRC and LVS included, takes about 30 s.
+`make test` runs `signoff run` whole on each configuration in `signoff/`, then the pytest tests of the loop measurement code and the model, and prints `signoff/pending`. Its last signoff line is the verdict. A whole CI run (`.ci/run`) from a clean clone with an empty HOME took 2 min 56 s on 8 cores on 2026-12-25 (`make test` 175 s). Most of it is the spec check of `signoff/ventrack.toml` on the extracted core (113 s) and its two planted faults (39 s), and the core's own sign-off, DRC and LVS included, takes about 30 s.
 
 While working on one bench, `signoff sim signoff/ventrack.toml loop --corner ff_cold` runs it at one corner and prints every figure.
 

@@ -52,30 +52,7 @@ The last line runs every row at the five corners, with the 20 mismatch samples o
 | least PM, 20 samples at ff_cold (deg) | 67.17 | 54.11 | 57.31 |
 | least fu, 20 samples at ss_hot (kHz) | 56.22 | 60.72 (17 samples, 3 failed) | 57.06 |
 
-**Attempt 1** keeps M6 in weak inversion at 1 uA (M7 cut to two fingers, M6 W = 5) and lowers its gate 0.37 V below OUT1 through Rg (high_po, 140 squares) and a 2.7 uA sink M16. M17 returns the same current to OUT1, and Rr under M8 lifts the replica node to match. OUT1 then sits at 1.2 V, where M2's gds is low. Rl is res_xhigh_po, 420 squares, the tail is 30 uA and the mirror is W = 40, L = 6. Every locked row is met at the five corners, but the project's row ugf_min_mismatch_ss_hot is not measured: in samples 14, 17 and 19 at ss_hot the operating point settles at vr = -3090 V, where the voltage coefficient of the res_xhigh_po model has driven the resistor's value near zero. The attempt fails.
-
-**Attempt 2** is attempt 1 with Rl as res_high_po, 1900 squares (1.9 MOhm), and a 40 uA tail to pay for the 33 fF that Rl now puts on OUT1. Every row of `signoff/ventrack.toml` is met at the five corners on the schematic, the mismatch rows included, and only the rows in `signoff/pending` stay open. G = β·A1·gm2 is 2.98 mS at tt, 1.93 at ss_hot and 3.97 at ff_cold, against 2.70, 1.96 and 3.48 in the first cut, with gm2 at 13.6 to 19.8 uS. The margins are thin in three places:
-
-- A1 is 0.6 dB above the limit at ss_hot.
-- The OUT1 pole is 1.07 MHz on the schematic at ss_hot. The first cut lost a third of its pole to extraction, so the drawn core can fall near 0.8 MHz unless OUT1's wiring stays short.
-- Iq is 110.6 uA against 120.
-
-These are the device changes of attempt 2 from the first cut:
-
-| Device | First cut | Attempt 2 |
-|---|---|---|
-| M3, M4 | W = 10, L = 4, nf = 1 | W = 40, L = 6, nf = 2 |
-| M5a, M5b | W = 20, nf = 4 (L = 16) | W = 80, nf = 16 (L = 16) |
-| Rl | res_high_po W = 0.35, L = 720 | res_high_po W = 0.35, L = 1900 |
-| M6 | W = 10, L = 2, gate on out1 | W = 5, L = 2, gate on g6 |
-| M7 | W = 40, nf = 10 (L = 16) | W = 8, nf = 2 (L = 16) |
-| M8 | gate and drain on vr | gate and drain on r8 (W = 2, L = 2) |
-| Rg (new) | | res_high_po W = 0.35, L = 140, out1 to g6 |
-| Rr (new) | | res_high_po W = 0.35, L = 350, vr to r8 |
-| M16 (new) | | nfet W = 10, L = 16, nf = 2, g6 to vss, gate nbias |
-| M17 (new) | | pfet W = 20, L = 16, nf = 5, vin to out1, gate pbias |
-
-**Attempt 3** judges attempt 2 with the loads that extraction adds to the first cut: 2.99 pF from the Cc bottom plate (cap_mim_m3_2) to the substrate, 0.34 pF of GATE wiring and 34 fF of OUT1 wiring, written as capacitors into copies of the track and ea netlists and run through the loop bench on a scratch copy of `signoff/ventrack.toml` that lists them as the core's schematic (`signoff sim COPY loop --corner C --samples 0`). The same loads on the first cut give 53.98 degrees at ff_cold, against 53.96 on its extracted core, so the estimate stands in for a drawn layout. Attempt 2 then gives 42.7 degrees at ff_cold (limit 50), 50.8 at ss_cold and 54.9 at ss_hot. Its crossover at ff_cold is 12% higher than the first cut's and its OUT1 pole is half as high, so the loop lags more where the Cc bottom plate has already lowered the GATE pole. Shortening Rl to bring G back at ff_cold takes A1 at ss_hot below 46 dB again, and a larger tail to lift the OUT1 pole runs into the 120 uA limit on Iq.
+Each attempt has its own record: `doc/notes/stage1-gain-attempt-1.md` (M6 shifted below OUT1, Rl in res_xhigh_po: false operating points under mismatch), `doc/notes/stage1-gain-attempt-2.md` (Rl in res_high_po with a 40 uA tail: every row met on the schematic) and `doc/notes/stage1-gain-attempt-3.md` (attempt 2 with the loads of the drawn core: 42.7 degrees at ff_cold).
 
 ## Result
 The row stays open in `signoff/pending` with its best figure on the drawn core, 35.16 dB at ss_hot (36.90 at ff_cold), and the first cut of `xschem/ea.sch` is kept. The budget's reason is met: PSRR at 1 kHz is 47.0 dB at ss_hot against 40. A stage 1 that reaches 46 dB with its pole above 1 MHz and keeps the phase margin at ff_cold needs a smaller OUT1 node or more tail current than the Iq limit leaves, for example a cascoded stage 1 with a smaller pair.
