@@ -101,7 +101,7 @@ The project needs these tools, all present on the chip machine: `signoff` (the s
 .ci/run         # builds and runs the tests: make test
 ```
 
-`make test` runs `signoff run` whole on each configuration in `signoff/`, then the pytest tests of the loop measurement code and the model, and prints `signoff/pending`. Its last signoff line is the verdict. A whole CI run (`.ci/run`) from a clean clone with an empty HOME took 2 min 56 s on 8 cores on 2026-12-25 (`make test` 175 s). Most of it is the spec check of `signoff/ventrack.toml` on the extracted core (113 s) and its two planted faults (39 s), and the core's own sign-off, DRC and LVS included, takes about 30 s.
+`make test` runs `signoff run` whole on each configuration in `signoff/`, then the pytest tests of the loop measurement code and the model, and prints `signoff/pending`. Its last signoff line is the verdict. A whole CI run (`.ci/run`) from a clean clone with an empty HOME took 3 min 3 s on 8 cores on 2026-12-25 (`make test` 182 s). Most of it is the spec check of `signoff/ventrack.toml` on the extracted core (118 s) and its two planted faults (39 s), and the core's own sign-off, DRC and LVS included, takes about 30 s.
 
 While working on one bench, `signoff sim signoff/ventrack.toml loop --corner ff_cold` runs it at one corner and prints every figure.
 
