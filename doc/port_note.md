@@ -8,7 +8,7 @@ The figures for the pass device and Mc come from the lambda bench, `datasheet/la
 
 The paper simulates its regulator from 0 uA to 100 mA (section 3 and the abstract). Its loop bandwidth stays in the order of 1 kHz and varies 2.3 times over that range, with a DC gain of at least 72 dB and a phase margin of at least 86 degrees. Its measurements (section 4) step the load from 10 to 100 uA and from 10 to 100 mA. The paper's text does not say what current the pass device carries at the 0 uA end.
 
-ventrack splits its range in two. The phase margin must hold from 0 to 20 mA, while the unity-gain frequency (fu) rows, at least 50 kHz and a largest-to-least ratio of at most 4, cover 0.1 to 20 mA. In the sign-off run the ratio is 2.06 at tt and 2.61 at worst (ff_hot), and the least phase margin is 53.96 degrees (ff_cold, at 0.2 mA according to `signoff/pending`).
+ventrack splits its range in two. The phase margin must hold from 0 to 20 mA, while the unity-gain frequency (fu) rows, at least 50 kHz and a largest-to-least ratio of at most 4, cover 0.1 to 20 mA. In the sign-off run the ratio is 2.06 at tt and 2.61 at worst (ff_hot), and the least phase margin is 53.96 degrees (ff_cold, at 0.2 mA).
 
 The no-load end is where tracking breaks down. The pass current never falls below the divider current, which the lambda bench measures at 41.6 uA (ss_hot) to 59.3 uA (ff_cold). At that floor the pass device runs at 0.55 to 1.05 V of VSG, in weak to moderate inversion, with gmp/I_D of 15 to 24 per volt. At 20 mA gmp/I_D is down to 2.6 to 5.0 per volt, so gmp rises only 70 to 91 times from the floor to 20 mA, less than the 200 times that a weak-inversion floor and a square law above it would suggest.
 
