@@ -1,5 +1,6 @@
 # Generates doc/port_note_lambda.png from the logs of make lambda: python3 doc/port_note_lambda.py [PNG]
 import sys
+import time
 
 import matplotlib
 
@@ -8,7 +9,7 @@ import matplotlib.pyplot as plt
 from matplotlib.ticker import FixedLocator, ScalarFormatter
 
 sys.path.insert(0, "datasheet")
-from lambda_table import CORNERS, TAGS, read
+from lambda_table import CORNERS, LOGS, TAGS, read
 
 png = sys.argv[1] if len(sys.argv) > 1 else "doc/port_note_lambda.png"
 
@@ -31,5 +32,8 @@ for axes in (left, right):
     axes.set_xlabel("pass current (mA)")
     axes.grid(True, which="both", linewidth=0.3)
 left.legend(fontsize=7)
+dates = {time.strftime("%Y-%m-%d", time.gmtime((LOGS / f"{corner}.log").stat().st_mtime)) for corner in CORNERS}
+figure.suptitle(f"signoff sim datasheet/ventrack.toml lambda (make lambda), {', '.join(sorted(dates))}, "
+                "schematic pass device", fontsize=8)
 figure.tight_layout()
 figure.savefig(png)

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import loopgain  # noqa: E402
 from loopgain import LoopError, crossover, phase_margin, tian_return_ratio  # noqa: E402
 
 from loop import Blocks  # noqa: E402
@@ -20,12 +21,9 @@ class ModelError(Exception):
 
 def read_lines(path):
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise ModelError(f"{path}: {error.strerror}") from None
-    if not lines:
-        raise ModelError(f"{path}: empty file")
-    return lines
+        return loopgain.read_lines(Path(path))
+    except LoopError as error:
+        raise ModelError(str(error)) from None
 
 
 def read_numbers(path, header, lines):

@@ -4,7 +4,6 @@ import os
 import re
 import sys
 
-import csv
 from pathlib import Path
 
 import matplotlib
@@ -17,6 +16,7 @@ from PIL import Image
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "model"))
 import loop  # noqa: E402
 from blocks import BLOCK_VECTORS, PROBE_VECTORS  # noqa: E402
+from sweep import read_corner  # noqa: E402
 from measure import read_spectra, transistor_loop  # noqa: E402
 
 RUNS = sys.argv[1] if len(sys.argv) > 1 else "build/datasheet"
@@ -275,9 +275,8 @@ def noise():
 
 
 def model_rows(corner):
-    with open(os.path.join(folder("model_sweep", corner), "model_parameters.csv")) as table:
-        return [{key: (value if key == "corner" else float(value)) for key, value in row.items()}
-                for row in csv.DictReader(table)]
+    folder("model_sweep", corner)
+    return read_corner(RUNS, corner)[0]
 
 
 def loop_gain():

@@ -105,7 +105,7 @@ The project needs these tools, all present on the chip machine: `signoff` (the s
 
 While working on one bench, `signoff sim signoff/ventrack.toml loop --corner ff_cold` runs it at one corner and prints every figure.
 
-Three targets make records that are too long for CI, on the extracted core at the five corners. `make model-sweep` runs the model bench on a fine grid of 19 loads and writes `doc/model_sweep.md` (about 1 minute). `make datasheet` runs the benches of `datasheet/` and the model sweep, then `doc/datasheet/plot.py` draws the datasheet's curves into `doc/datasheet/`. `make lambda` runs the port note's bench of the pass device and Mc and prints its tables.
+Three targets make records that are too long for CI, on the extracted core at the five corners. `make model-sweep` runs the model bench on a fine grid of 19 loads and writes `doc/model_sweep.md` (54 s in its run of 2026-12-25). `make datasheet` runs the benches of `datasheet/` and the model sweep, then `doc/datasheet/plot.py` draws the datasheet's curves into `doc/datasheet/`. `make lambda` runs the port note's bench of the pass device and Mc and prints its tables.
 
 ## Files
 

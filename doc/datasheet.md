@@ -1,6 +1,6 @@
 # ventrack datasheet
 
-ventrack is a 1.8 V, 20 mA low-dropout regulator for the supply of a PLL and its clock tree, built from the SKY130 5 V devices. It regulates from a VIN of 2.3 to 3.6 V at -40 to 125 C into an off-chip 1 uF ceramic capacitor. The loop is compensated by pole-zero tracking: a triode PMOS (Mc) that shares the pass device's gate sets the resistance of a series RC at the second stage's output, so the loop's unity-gain frequency stays within a factor of 2.7 from 0.1 to 20 mA at every corner. The 1.2 V reference comes from outside. The output is untrimmed.
+ventrack is a 1.8 V, 20 mA low-dropout regulator for the supply of a PLL and its clock tree, built from the SKY130 5 V devices. It regulates from a VIN of 2.3 to 3.6 V at -40 to 125 C into an off-chip 1 uF ceramic capacitor. The loop is compensated by pole-zero tracking: a triode PMOS (Mc) that shares the pass device's gate sets the resistance of a series RC at the second stage's output, so the loop's unity-gain frequency stays within a factor of 2.7 from 0.1 to 20 mA at every corner (2.61 at worst, run A below). The 1.2 V reference comes from outside. The output is untrimmed.
 
 ## Pins
 
@@ -70,7 +70,7 @@ The loop model (`model/`) builds T(s) from block runs at each corner and load: s
 
 ![fu and phase margin against load](datasheet/unity_gain.png)
 
-At 0 mA the pass device carries only the divider's current and fu falls to 29 to 94 kHz over the corners. It stays at 1.7 to 2.6 times its least value over 0.1 to 20 mA. The least phase margin is at ff_cold near 0.2 mA (54.0 degrees), where the gate pole approaches fu, and at the slow corners at 20 mA (55.9 degrees at ss_cold), where the tracking zero approaches fu.
+In that sweep, at 0 mA the pass device carries only the divider's current and fu falls to 29 to 94 kHz over the corners. It stays at 1.7 to 2.6 times its least value over 0.1 to 20 mA. The least phase margin is at ff_cold near 0.2 mA (54.0 degrees), where the gate pole approaches fu, and at the slow corners at 20 mA (55.9 degrees at ss_cold), where the tracking zero approaches fu.
 
 ## Typical performance curves
 
@@ -214,7 +214,7 @@ The core (error amplifier, tracking network and bias) is drawn by the Magic scri
 
 ## Use beyond the specification
 
-These cases were characterised beyond the specification's rows and need care from the integrator:
+These cases were characterised beyond the specification's rows, in run B (`make datasheet`, 2026-12-25, extracted core), and need care from the integrator:
 
 | Case | Measured | What to do |
 |---|---|---|
