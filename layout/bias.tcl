@@ -37,8 +37,8 @@ proc draw_bias {x0 y0} {
         upvar #0 $size [namespace tail $size]
     }
 
-    set x0 [rows::snap $x0]
-    set y0 [rows::snap $y0]
+    set x0 [draw::snap $x0]
+    set y0 [draw::snap $y0]
 
     if {$Mp1_W != $Mp2_W || $Mp1_L != $Mp2_L || $Mn1_L != $Mn2_L
         || double($Mn1_W) / $Mn1_nf != double($Mn2_W) / $Mn2_nf} {
@@ -107,5 +107,5 @@ proc draw_bias {x0 y0} {
     set right_edge [expr {[lindex [rows::extent $right_rows] 2] + 1.0}]
     set top [dict get $landing top]
     dict unset landing top
-    return [dict merge [dict create bbox [list $x0 $y0 [rows::snap $right_edge] [rows::snap $top]]] $landing]
+    return [dict merge [dict create bbox [list $x0 $y0 [draw::snap $right_edge] [draw::snap $top]]] $landing]
 }

@@ -3,8 +3,8 @@
 # writes build/core.gds.
 
 set here [file dirname [info script]]
-foreach block {ea bias track} {
-    source [file join $here $block.tcl]
+foreach script {draw ea bias track} {
+    source [file join $here $script.tcl]
 }
 
 namespace eval core {
@@ -13,34 +13,19 @@ namespace eval core {
     variable gap 6.0
     variable wire 1.0
     variable pitch 2.5
-}
-
-proc core::snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc core::rect {layer x1 y1 x2 y2} {
-    box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
-        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
-    paint $layer
+    variable cut 0.6
 }
 
 proc core::metal {layer} {
     return [dict get {met2 metal2 met3 metal3 metal2 metal2 metal3 metal3 m2 metal2 m3 metal3} $layer]
 }
 
-# via2 with its met2 and met3 grown to meet the enclosure rules
-proc core::via2 {x y} {
-    rect metal2 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-    rect metal3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-    rect via2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-}
-
 # A met3 riser at x from y1 to a channel track at y2, with its via2
 proc core::rise {x y1 y2} {
     variable wire
-    rect metal3 [expr {$x - $wire / 2.0}] $y1 [expr {$x + $wire / 2.0}] [expr {$y2 + $wire / 2.0}]
-    via2 $x $y2
+    variable cut
+    draw::rect metal3 [expr {$x - $wire / 2.0}] $y1 [expr {$x + $wire / 2.0}] [expr {$y2 + $wire / 2.0}]
+    draw::via_at 2 $x $y2 $cut
 }
 
 proc core::draw {} {
@@ -49,6 +34,7 @@ proc core::draw {} {
     variable gap
     variable wire
     variable pitch
+    variable cut
 
     cellname create core
     load core
@@ -56,9 +42,9 @@ proc core::draw {} {
     # Blocks along the bottom. The tracking network leaves room on its left
     # for the two wires that come down to its landings.
     set bias [draw_bias 0 0]
-    set ea [draw_ea [snap [expr {[lindex [dict get $bias bbox] 2] + $gap}]] 0]
+    set ea [draw_ea [draw::snap [expr {[lindex [dict get $bias bbox] 2] + $gap}]] 0]
     set ea_right [lindex [dict get $ea bbox] 2]
-    set track [draw_track [snap [expr {$ea_right + 2 * $gap}]] 0]
+    set track [draw_track [draw::snap [expr {$ea_right + 2 * $gap}]] 0]
     set base [expr {max([lindex [dict get $ea bbox] 3], [lindex [dict get $bias bbox] 3]) + $gap}]
 
     # one channel track a net
@@ -84,7 +70,7 @@ proc core::draw {} {
             }
             set x [expr {($x1 + $x2) / 2.0}]
             if {[metal $layer] eq "metal2"} {
-                via2 $x [expr {($y1 + $y2) / 2.0}]
+                draw::via_at 2 $x [expr {($y1 + $y2) / 2.0}] $cut
             }
             rise $x [expr {($y1 + $y2) / 2.0}] [dict get $heights $net]
             dict lappend spans $net $x
@@ -98,10 +84,10 @@ proc core::draw {} {
         lassign [dict get $track $net] layer x1 y1 x2 y2
         set y [expr {($y1 + $y2) / 2.0}]
         rise $x $y [dict get $heights $net]
-        via2 $x $y
-        rect metal2 $x [expr {$y - $wire / 2.0}] [expr {($x1 + $x2) / 2.0}] [expr {$y + $wire / 2.0}]
+        draw::via_at 2 $x $y $cut
+        draw::rect metal2 $x [expr {$y - $wire / 2.0}] [expr {($x1 + $x2) / 2.0}] [expr {$y + $wire / 2.0}]
         if {[metal $layer] eq "metal3"} {
-            via2 [expr {($x1 + $x2) / 2.0}] $y
+            draw::via_at 2 [expr {($x1 + $x2) / 2.0}] $y $cut
         }
         dict lappend spans $net $x
         set x [expr {$x + $gap / 2.0}]
@@ -112,7 +98,7 @@ proc core::draw {} {
     }
     dict for {net xs} $spans {
         set y [dict get $heights $net]
-        rect metal2 [tcl::mathfunc::min {*}$xs] [expr {$y - $wire / 2.0}] \
+        draw::rect metal2 [tcl::mathfunc::min {*}$xs] [expr {$y - $wire / 2.0}] \
             [tcl::mathfunc::max {*}$xs] [expr {$y + $wire / 2.0}]
     }
 
@@ -120,7 +106,7 @@ proc core::draw {} {
     set index 1
     foreach net $ports {
         set y [dict get $heights $net]
-        rect metal2 $left [expr {$y - $wire / 2.0}] [expr {$left + 2}] [expr {$y + $wire / 2.0}]
+        draw::rect metal2 $left [expr {$y - $wire / 2.0}] [expr {$left + 2}] [expr {$y + $wire / 2.0}]
         label $net c metal2
         port make $index
         incr index
@@ -128,7 +114,7 @@ proc core::draw {} {
     foreach net $inner {
         set y [dict get $heights $net]
         set x [tcl::mathfunc::min {*}[dict get $spans $net]]
-        rect metal2 $x [expr {$y - $wire / 2.0}] [expr {$x + 1}] [expr {$y + $wire / 2.0}]
+        draw::rect metal2 $x [expr {$y - $wire / 2.0}] [expr {$x + 1}] [expr {$y + $wire / 2.0}]
         label $net c metal2
     }
 

@@ -63,8 +63,8 @@ proc draw_ea {x0 y0} {
         upvar #0 $size [namespace tail $size]
     }
 
-    set x0 [rows::snap $x0]
-    set y0 [rows::snap $y0]
+    set x0 [draw::snap $x0]
+    set y0 [draw::snap $y0]
 
     if {$M1_W != $M2_W || $M1_L != $M2_L || $M3_W != $M4_W || $M3_L != $M4_L
         || $M5a_W != $M5b_W || $M5a_L != $M5b_L || $M5a_nf != $M5b_nf || $M10_L != $M11_L} {
@@ -189,5 +189,5 @@ proc draw_ea {x0 y0} {
     set right_edge [expr {max($right_edge, [lindex $pad_xs end] + $rows::pad_size) + 1.0}]
     set top [dict get $landing top]
     dict unset landing top
-    return [dict merge [dict create bbox [list $x0 $y0 [rows::snap $right_edge] [rows::snap $top]]] $landing]
+    return [dict merge [dict create bbox [list $x0 $y0 [draw::snap $right_edge] [draw::snap $top]]] $landing]
 }

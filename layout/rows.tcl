@@ -1,7 +1,8 @@
 # Device rows, tracks and trunks for the ea and bias blocks
 
+source [file join [file dirname [info script]] draw.tcl]
+
 namespace eval rows {
-    variable grid 0.005
     variable track_width 0.4
     variable track_pitch 0.9
     variable trunk_width 0.5
@@ -14,37 +15,11 @@ namespace eval rows {
 
 # Geometry
 
-proc rows::snap {value} {
-    variable grid
-    return [expr {round($value / $grid) * $grid}]
-}
-
-proc rows::box_at {x1 y1 x2 y2} {
-    box values [format %.3fum [snap $x1]] [format %.3fum [snap $y1]] \
-        [format %.3fum [snap $x2]] [format %.3fum [snap $y2]]
-}
-
-proc rows::rect {layer x1 y1 x2 y2} {
-    box_at [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc rows::via1 {x y} {
-    box_at [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    sky130::via1_draw
-}
-
-proc rows::via2 {x y} {
-    box_at [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    sky130::via2_draw
-}
-
 # Horizontal met2 track at y from x1 to x2
 proc rows::track {y x1 x2} {
     variable track_width
     set half [expr {$track_width / 2.0}]
-    rect metal2 [expr {min($x1, $x2) - 0.2}] [expr {$y - $half}] \
+    draw::rect metal2 [expr {min($x1, $x2) - 0.2}] [expr {$y - $half}] \
         [expr {max($x1, $x2) + 0.2}] [expr {$y + $half}]
 }
 
@@ -77,7 +52,7 @@ proc rows::measure {cell {layer ""}} {
 # Place the cell so that its own point (0, 0) lands on (x, y)
 proc rows::place {cell instance x y} {
     lassign [measure $cell] x1 y1
-    box_at [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x1}] [expr {$y + $y1}]
+    draw::box_at [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x1}] [expr {$y + $y1}]
     getcell $cell
     identify $instance
     select clear
@@ -85,7 +60,7 @@ proc rows::place {cell instance x y} {
 
 proc rows::moved {bbox x y} {
     lassign $bbox x1 y1 x2 y2
-    return [list [snap [expr {$x1 + $x}]] [snap [expr {$y1 + $y}]] [snap [expr {$x2 + $x}]] [snap [expr {$y2 + $y}]]]
+    return [list [draw::snap [expr {$x1 + $x}]] [draw::snap [expr {$y1 + $y}]] [draw::snap [expr {$x2 + $x}]] [draw::snap [expr {$y2 + $y}]]]
 }
 
 # Devices
@@ -113,12 +88,12 @@ proc rows::transistor {cell instance kind l nf x y} {
     set space [expr {(($x2 - $x1) - $nf * $l) / ($nf + 1.0)}]
     set columns {}
     for {set k 0} {$k <= $nf} {incr k} {
-        lappend columns [snap [expr {$x1 + $space / 2.0 + $k * ($l + $space)}]]
+        lappend columns [draw::snap [expr {$x1 + $space / 2.0 + $k * ($l + $space)}]]
     }
     set fingers {}
     for {set k 0} {$k < $nf} {incr k} {
         set left [expr {$x1 + $space + $k * ($l + $space)}]
-        lappend fingers [list [snap $left] [snap [expr {$left + $l}]]]
+        lappend fingers [list [draw::snap $left] [draw::snap [expr {$left + $l}]]]
     }
     set pad [list [expr {[lindex $contact 1] - 0.03}] [expr {[lindex $contact 3] + 0.03}]]
     return [dict create diff $diff columns $columns fingers $fingers pad $pad]
@@ -134,11 +109,11 @@ proc rows::tap {kind x1 y1 x2 y2} {
         set contact mvnsc
     }
     set ym [expr {($y1 + $y2) / 2.0}]
-    rect $diffusion $x1 $y1 $x2 $y2
-    rect $contact [expr {$x1 + 0.12}] [expr {$ym - 0.085}] [expr {$x2 - 0.12}] [expr {$ym + 0.085}]
-    rect locali [expr {$x1 + 0.04}] [expr {$ym - 0.085}] [expr {$x2 - 0.04}] [expr {$ym + 0.085}]
-    rect mcon [expr {$x1 + 0.2}] [expr {$ym - 0.085}] [expr {$x2 - 0.2}] [expr {$ym + 0.085}]
-    rect metal1 [expr {$x1 + 0.14}] [expr {$ym - 0.145}] [expr {$x2 - 0.14}] [expr {$ym + 0.145}]
+    draw::rect $diffusion $x1 $y1 $x2 $y2
+    draw::rect $contact [expr {$x1 + 0.12}] [expr {$ym - 0.085}] [expr {$x2 - 0.12}] [expr {$ym + 0.085}]
+    draw::rect locali [expr {$x1 + 0.04}] [expr {$ym - 0.085}] [expr {$x2 - 0.04}] [expr {$ym + 0.085}]
+    draw::rect mcon [expr {$x1 + 0.2}] [expr {$ym - 0.085}] [expr {$x2 - 0.2}] [expr {$ym + 0.085}]
+    draw::rect metal1 [expr {$x1 + 0.14}] [expr {$ym - 0.145}] [expr {$x2 - 0.14}] [expr {$ym + 0.145}]
 }
 
 # Rows
@@ -255,7 +230,7 @@ proc rows::mos_row {spec edge y} {
     foreach tap_y $tapped {
         tap $well [expr {$x + 0.5}] [expr {$tap_y - $tap_height / 2.0}] \
             [expr {$right - 0.5}] [expr {$tap_y + $tap_height / 2.0}]
-        via1 $tap_via $tap_y
+        draw::small_via 1 $tap_via $tap_y
         dict lappend reach $rail [list $tap_y $tap_via]
     }
     set tap_y [lindex $tapped 0]
@@ -266,16 +241,16 @@ proc rows::mos_row {spec edge y} {
         set columns [dict get $device columns]
         foreach net [dict get $device strips] column $columns {
             if {$net eq $rail} {
-                rect metal1 [expr {$column - 0.115}] $tap_y [expr {$column + 0.115}] [expr {$y1 + 0.1}]
+                draw::rect metal1 [expr {$column - 0.115}] $tap_y [expr {$column + 0.115}] [expr {$y1 + 0.1}]
             } else {
                 set track [dict get $low_y $net]
-                rect metal1 [expr {$column - 0.115}] [expr {$track - 0.2}] [expr {$column + 0.115}] [expr {$y1 + 0.1}]
-                via1 $column $track
+                draw::rect metal1 [expr {$column - 0.115}] [expr {$track - 0.2}] [expr {$column + 0.115}] [expr {$y1 + 0.1}]
+                draw::small_via 1 $column $track
                 dict lappend reach $net [list $track $column]
             }
         }
         if {[dict get $device gates] eq "dummy"} {
-            rect metal1 [expr {[lindex $columns 0] - 0.115}] [expr {$y2 - 0.1}] \
+            draw::rect metal1 [expr {[lindex $columns 0] - 0.115}] [expr {$y2 - 0.1}] \
                 [expr {[lindex $columns 1] + 0.115}] $pad_high
             continue
         }
@@ -285,8 +260,8 @@ proc rows::mos_row {spec edge y} {
             lassign [lindex $fingers $k] g1 g2
             set center [expr {($g1 + $g2) / 2.0}]
             set track [dict get $high_y $net]
-            rect metal1 [expr {$center - 0.15}] $pad_low [expr {$center + 0.15}] [expr {$track + 0.2}]
-            via1 $center $track
+            draw::rect metal1 [expr {$center - 0.15}] $pad_low [expr {$center + 0.15}] [expr {$track + 0.2}]
+            draw::small_via 1 $center $track
             dict lappend reach $net [list $track $center]
             incr k
         }
@@ -312,7 +287,7 @@ proc rows::mos_row {spec edge y} {
     }
 
     if {$kind eq "pfet"} {
-        rect nwell $x $y $right $top
+        draw::rect nwell $x $y $right $top
     }
     return [dict create box [list $x $y $right $top] links $links]
 }
@@ -363,7 +338,7 @@ proc rows::resistor_row {spec edge y} {
     set pitch [expr {($x2 - $x1 - $w) / ($units + 1.0)}]
     set centers {}
     for {set k 0} {$k < $units + 2} {incr k} {
-        lappend centers [snap [expr {$x1 + $w / 2.0 + $k * $pitch}]]
+        lappend centers [draw::snap [expr {$x1 + $w / 2.0 + $k * $pitch}]]
     }
     set low [expr {($y1 + $b1) / 2.0}]
     set high [expr {($b2 + $y2) / 2.0}]
@@ -373,26 +348,26 @@ proc rows::resistor_row {spec edge y} {
         set here [lindex $centers $k]
         set next [lindex $centers [expr {$k + 1}]]
         set level [expr {$k % 2 ? $low : $high}]
-        rect metal1 [expr {$here - $w / 2.0}] [expr {$level - 0.3}] \
+        draw::rect metal1 [expr {$here - $w / 2.0}] [expr {$level - 0.3}] \
             [expr {$next + $w / 2.0}] [expr {$level + 0.3}]
     }
 
     # dummies, shorted and taken down to the tap
     foreach k [list 0 [expr {$units + 1}]] {
         set center [lindex $centers $k]
-        rect metal1 [expr {$center - 0.125}] $tap_y [expr {$center + 0.125}] $y2
+        draw::rect metal1 [expr {$center - 0.125}] $tap_y [expr {$center + 0.125}] $y2
     }
     tap psub [expr {$x + 0.5}] [expr {$tap_top - $tap_height}] [expr {$right - 0.5}] $tap_top
     set tap_via [expr {$side eq "right" ? $right - 0.8 : $x + 0.8}]
-    via1 $tap_via $tap_y
+    draw::small_via 1 $tap_via $tap_y
 
     # ends of the string
     set links [list [list $rail $tap_y $tap_via]]
     set track_y [expr {$y2 + 0.6 + $track_width / 2.0}]
     foreach net [list $first_net $last_net] k [list 1 $units] {
         set center [lindex $centers $k]
-        rect metal1 [expr {$center - 0.125}] $high [expr {$center + 0.125}] [expr {$track_y + 0.2}]
-        via1 $center $track_y
+        draw::rect metal1 [expr {$center - 0.125}] $high [expr {$center + 0.125}] [expr {$track_y + 0.2}]
+        draw::small_via 1 $center $track_y
         track $track_y $center $center
         lappend links [list $net $track_y $center]
         set track_y [expr {$track_y + $track_pitch}]
@@ -546,16 +521,16 @@ proc rows::channel {x left shared right} {
     set cursor [expr {$x + $trunk_pitch / 2.0}]
     set trunks [dict create left {} right {}]
     foreach net $left {
-        dict set trunks left $net [snap $cursor]
+        dict set trunks left $net [draw::snap $cursor]
         set cursor [expr {$cursor + $trunk_pitch}]
     }
     foreach net $shared {
-        dict set trunks left $net [snap $cursor]
-        dict set trunks right $net [snap $cursor]
+        dict set trunks left $net [draw::snap $cursor]
+        dict set trunks right $net [draw::snap $cursor]
         set cursor [expr {$cursor + $trunk_pitch}]
     }
     foreach net $right {
-        dict set trunks right $net [snap $cursor]
+        dict set trunks right $net [draw::snap $cursor]
         set cursor [expr {$cursor + $trunk_pitch}]
     }
     dict set trunks end [expr {$cursor - $trunk_pitch / 2.0}]
@@ -571,7 +546,7 @@ proc rows::reach {placed trunks side spansName} {
             lassign $link net y near
             set x [dict get $trunks $side $net]
             track $y $near $x
-            via2 $x $y
+            draw::small_via 2 $x $y
             dict lappend spans $x $y
         }
     }
@@ -581,7 +556,7 @@ proc rows::trunks {spans} {
     variable trunk_width
     set half [expr {$trunk_width / 2.0}]
     dict for {x ys} $spans {
-        rect metal3 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
+        draw::rect metal3 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
             [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     }
 }
@@ -606,13 +581,13 @@ proc rows::ports {ports trunks pad_xs y spansName} {
         set all [lsort -real -unique [concat $xs [list $middle]]]
         track $y [lindex $all 0] [lindex $all end]
         foreach x [lsort -real -unique $xs] {
-            via2 $x $y
+            draw::small_via 2 $x $y
             dict lappend spans $x $y
         }
-        via2 $middle $y
-        rect metal3 $pad [expr {$y - 0.3}] [expr {$pad + $pad_size}] $top
-        dict set landing $net [list met3 [snap $pad] [snap [expr {$top - $pad_size}]] \
-            [snap [expr {$pad + $pad_size}]] [snap $top]]
+        draw::small_via 2 $middle $y
+        draw::rect metal3 $pad [expr {$y - 0.3}] [expr {$pad + $pad_size}] $top
+        dict set landing $net [list met3 [draw::snap $pad] [draw::snap [expr {$top - $pad_size}]] \
+            [draw::snap [expr {$pad + $pad_size}]] [draw::snap $top]]
         set y [expr {$y + $track_pitch}]
     }
     return $landing
@@ -622,6 +597,6 @@ proc rows::ports {ports trunks pad_xs y spansName} {
 proc rows::label_trunk {text x spans} {
     set ys [dict get $spans $x]
     set y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
-    box_at [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    draw::box_at [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     label $text c metal3
 }

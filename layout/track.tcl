@@ -1,5 +1,7 @@
 # Tracking network: Rp and Mc beside the GATE trunk, the Cc array on its right
 
+source [file join [file dirname [info script]] draw.tcl]
+
 namespace eval track {
     # sizes, as in xschem/track.sch
     variable Mc_W 20
@@ -23,31 +25,6 @@ namespace eval track {
 }
 
 # Geometry
-
-proc track::snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc track::rect {layer x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-# One via level, with both metals grown around the cut for their enclosure
-proc track::via {level x1 y1 x2 y2} {
-    set cut [lindex {- via1 via2 via3 via4} $level]
-    set grow [expr {$level == 4 ? 0.32 : 0.1}]
-    foreach metal [list m$level m[expr {$level + 1}]] {
-        rect $metal [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
-    }
-    rect $cut $x1 $y1 $x2 $y2
-}
-
-proc track::stack {from to x1 y1 x2 y2} {
-    for {set level $from} {$level < $to} {incr level} {
-        via $level $x1 $y1 $x2 $y2
-    }
-}
 
 proc track::union {a b} {
     if {$a eq ""} {
@@ -100,10 +77,10 @@ proc track::place {device name x y parameters} {
 proc track::put {device x y} {
     lassign [dict get $device shapes bbox] x1 y1
     select cell [dict get $device name]
-    move to [snap $x]um [snap $y]um
+    move to [draw::snap $x]um [draw::snap $y]um
     select clear
-    dict set device dx [expr {[snap $x] - $x1}]
-    dict set device dy [expr {[snap $y] - $y1}]
+    dict set device dx [expr {[draw::snap $x] - $x1}]
+    dict set device dy [expr {[draw::snap $y] - $y1}]
     return $device
 }
 
@@ -227,45 +204,45 @@ proc draw_track {x0 y0} {
         set side [expr {$i % 2}]
         lassign [lindex $ends $i $side] jx1 jy1
         lassign [lindex $ends [expr {$i + 1}] $side] - - kx2 ky2
-        track::rect m1 $jx1 $jy1 $kx2 $ky2
+        draw::rect m1 $jx1 $jy1 $kx2 $ky2
     }
 
     # vin: top of Rp, Mc source and well tie, out to the landing on the left
     set top [lindex $ends 0 1]
     set tx [track::middle $top]
-    track::via 1 [expr {$tx - 0.15}] [expr {[lindex $top 1] + 0.2}] [expr {$tx + 0.15}] [expr {[lindex $top 3] - 0.2}]
-    track::rect m2 [expr {$tx - 0.25}] [lindex $top 1] [expr {$tx + 0.25}] [expr {$vin_y + $wire}]
+    draw::via 1 [expr {$tx - 0.15}] [expr {[lindex $top 1] + 0.2}] [expr {$tx + 0.15}] [expr {[lindex $top 3] - 0.2}]
+    draw::rect m2 [expr {$tx - 0.25}] [lindex $top 1] [expr {$tx + 0.25}] [expr {$vin_y + $wire}]
     lassign [lindex $strips 0] sx1 sy1 sx2 sy2
     set gx1 [lindex $guard 0]
-    track::rect m1 $gx1 $sy1 $sx2 $sy2
-    track::via 1 [expr {$gx1 + 0.1}] [expr {$sy1 + 0.1}] [expr {$sx2 - 0.1}] [expr {$sy2 - 0.1}]
-    track::rect m2 $gx1 $sy1 $sx2 [expr {$vin_y + $wire}]
-    track::rect m2 $x0 $vin_y $sx2 [expr {$vin_y + $wire}]
+    draw::rect m1 $gx1 $sy1 $sx2 $sy2
+    draw::via 1 [expr {$gx1 + 0.1}] [expr {$sy1 + 0.1}] [expr {$sx2 - 0.1}] [expr {$sy2 - 0.1}]
+    draw::rect m2 $gx1 $sy1 $sx2 [expr {$vin_y + $wire}]
+    draw::rect m2 $x0 $vin_y $sx2 [expr {$vin_y + $wire}]
     set vin_landing [list $x0 [expr {$vin_y + $wire - $landing}] [expr {$x0 + $landing}] [expr {$vin_y + $wire}]]
-    track::rect m2 {*}$vin_landing
+    draw::rect m2 {*}$vin_landing
 
     # GATE: finger contacts joined over the top, up to the GATE wire
     lassign [lindex $fingers 0] fx1 fy1
     lassign [lindex $fingers end] - - fx2 fy2
-    track::rect m1 $fx1 $fy1 $fx2 $fy2
+    draw::rect m1 $fx1 $fy1 $fx2 $fy2
     set fx [expr {($fx1 + $fx2) / 2.0}]
-    track::rect m1 [expr {$fx - 0.3}] $fy1 [expr {$fx + 0.3}] [expr {$gate_y + $wire}]
-    track::stack 1 3 [expr {$fx - 0.2}] [expr {$gate_y + 0.2}] [expr {$fx + 0.2}] [expr {$gate_y + $wire - 0.2}]
-    track::rect m3 $x0 $gate_y [expr {$trunk_x + $trunk}] [expr {$gate_y + $wire}]
-    track::stack 3 4 [expr {$trunk_x + 0.3}] [expr {$gate_y + 0.2}] [expr {$trunk_x + $trunk - 0.3}] [expr {$gate_y + $wire - 0.2}]
+    draw::rect m1 [expr {$fx - 0.3}] $fy1 [expr {$fx + 0.3}] [expr {$gate_y + $wire}]
+    draw::stack 1 3 [expr {$fx - 0.2}] [expr {$gate_y + 0.2}] [expr {$fx + 0.2}] [expr {$gate_y + $wire - 0.2}]
+    draw::rect m3 $x0 $gate_y [expr {$trunk_x + $trunk}] [expr {$gate_y + $wire}]
+    draw::stack 3 4 [expr {$trunk_x + 0.3}] [expr {$gate_y + 0.2}] [expr {$trunk_x + $trunk - 0.3}] [expr {$gate_y + $wire - 0.2}]
     set gate_landing [list $x0 $gate_y [expr {$x0 + $landing}] [expr {$gate_y + $landing}]]
-    track::rect m3 {*}$gate_landing
+    draw::rect m3 {*}$gate_landing
 
     # x: bottom of Rp and Mc drain, down to the bus under the array
     set bottom [lindex $ends end 0]
     set bx [track::middle $bottom]
-    track::via 1 [expr {$bx - 0.15}] [expr {[lindex $bottom 1] + 0.2}] [expr {$bx + 0.15}] [expr {[lindex $bottom 3] - 0.2}]
-    track::rect m2 [expr {$bx - 0.25}] [expr {$y0 + 0.5}] [expr {$bx + 0.25}] [lindex $bottom 3]
-    track::stack 2 4 [expr {$bx - 0.2}] [expr {$y0 + 0.6}] [expr {$bx + 0.2}] [expr {$y0 + $bus - 0.6}]
+    draw::via 1 [expr {$bx - 0.15}] [expr {[lindex $bottom 1] + 0.2}] [expr {$bx + 0.15}] [expr {[lindex $bottom 3] - 0.2}]
+    draw::rect m2 [expr {$bx - 0.25}] [expr {$y0 + 0.5}] [expr {$bx + 0.25}] [lindex $bottom 3]
+    draw::stack 2 4 [expr {$bx - 0.2}] [expr {$y0 + 0.6}] [expr {$bx + 0.2}] [expr {$y0 + $bus - 0.6}]
     lassign [lindex $strips end] dx1 dy1 dx2 dy2
-    track::via 1 [expr {$dx1 + 0.1}] [expr {$dy1 + 0.1}] [expr {$dx1 + 0.5}] [expr {$dy2 - 0.1}]
-    track::rect m2 $dx1 [expr {$y0 + 0.5}] [expr {$dx1 + 0.6}] $dy2
-    track::stack 2 4 [expr {$dx1 + 0.05}] [expr {$y0 + 0.6}] [expr {$dx1 + 0.55}] [expr {$y0 + $bus - 0.6}]
+    draw::via 1 [expr {$dx1 + 0.1}] [expr {$dy1 + 0.1}] [expr {$dx1 + 0.5}] [expr {$dy2 - 0.1}]
+    draw::rect m2 $dx1 [expr {$y0 + 0.5}] [expr {$dx1 + 0.6}] $dy2
+    draw::stack 2 4 [expr {$dx1 + 0.05}] [expr {$y0 + 0.6}] [expr {$dx1 + 0.55}] [expr {$y0 + $bus - 0.6}]
 
     # Cc unit, drawn once to learn its met5 plate (GATE) and its bottom plate
     # pickup strip (x), then repeated at the generator's own 1.2 um spacing.
@@ -290,9 +267,9 @@ proc draw_track {x0 y0} {
     set right [expr {$array_x + $columns * $pitch_x - 1.2}]
 
     # buses and the GATE trunk, drawn first so that the via4 cuts stay
-    track::rect m4 [expr {$bx - 0.4}] $y0 $right [expr {$y0 + $bus}]
-    track::rect m4 $trunk_x $gate_y [expr {$trunk_x + $trunk}] [expr {$gate_bus + $bus}]
-    track::rect m4 $trunk_x $gate_bus $right [expr {$gate_bus + $bus}]
+    draw::rect m4 [expr {$bx - 0.4}] $y0 $right [expr {$y0 + $bus}]
+    draw::rect m4 $trunk_x $gate_y [expr {$trunk_x + $trunk}] [expr {$gate_bus + $bus}]
+    draw::rect m4 $trunk_x $gate_bus $right [expr {$gate_bus + $bus}]
 
     set n 0
     for {set column 0} {$column < $columns} {incr column} {
@@ -300,32 +277,32 @@ proc draw_track {x0 y0} {
         for {set row 0} {$row < $rows} {incr row} {
             set y [expr {$array_y + $row * $pitch_y}]
             if {$n > 0} {
-                box values [track::snap $x]um [track::snap $y]um [track::snap $x]um [track::snap $y]um
+                draw::box_at $x $y $x $y
                 getcell [dict get $unit cell]
                 identify track_cc_$n
                 select cell track_cc_$n
-                move to [track::snap $x]um [track::snap $y]um
+                move to [draw::snap $x]um [draw::snap $y]um
             }
             incr n
         }
         # top plates joined on met5 up to the GATE bus, pickups down to the x bus
         set plate_x [expr {$x + [track::middle $plate]}]
-        track::rect m5 [expr {$plate_x - 2.5}] [expr {$array_y + [lindex $plate 1]}] \
+        draw::rect m5 [expr {$plate_x - 2.5}] [expr {$array_y + [lindex $plate 1]}] \
             [expr {$plate_x + 2.5}] [expr {$gate_bus + $bus}]
-        track::via 4 [expr {$plate_x - 1.8}] [expr {$gate_bus + 0.6}] [expr {$plate_x + 1.8}] [expr {$gate_bus + $bus - 0.6}]
+        draw::via 4 [expr {$plate_x - 1.8}] [expr {$gate_bus + 0.6}] [expr {$plate_x + 1.8}] [expr {$gate_bus + $bus - 0.6}]
         set contact_x [expr {$x + [track::middle $contact]}]
-        track::rect m5 [expr {$x + [lindex $contact 0]}] $y0 \
+        draw::rect m5 [expr {$x + [lindex $contact 0]}] $y0 \
             [expr {$x + [lindex $contact 2]}] [expr {$array_y + ($rows - 1) * $pitch_y + [lindex $contact 3]}]
-        track::via 4 [expr {$contact_x - 0.6}] [expr {$y0 + 0.6}] [expr {$contact_x + 0.6}] [expr {$y0 + $bus - 0.6}]
+        draw::via 4 [expr {$contact_x - 0.6}] [expr {$y0 + 0.6}] [expr {$contact_x + 0.6}] [expr {$y0 + $bus - 0.6}]
     }
     select clear
 
     # Cc bottom plate, for the benches that probe it
-    box values [track::snap $array_x]um [track::snap $y0]um [track::snap [expr {$array_x + 1}]]um [track::snap [expr {$y0 + $bus}]]um
+    draw::box_at $array_x $y0 [expr {$array_x + 1}] [expr {$y0 + $bus}]
     label xtrack_x c metal4
 
     return [dict create \
-        bbox [lmap v [list $x0 $y0 $right [expr {$gate_bus + $bus}]] {track::snap $v}] \
-        vin [list met2 {*}[lmap v $vin_landing {track::snap $v}]] \
-        gate [list met3 {*}[lmap v $gate_landing {track::snap $v}]]]
+        bbox [lmap v [list $x0 $y0 $right [expr {$gate_bus + $bus}]] {draw::snap $v}] \
+        vin [list met2 {*}[lmap v $vin_landing {draw::snap $v}]] \
+        gate [list met3 {*}[lmap v $gate_landing {draw::snap $v}]]]
 }
