@@ -15,9 +15,9 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout-png test signoff pytest demo crossings lambda lambda-png datasheet model-sweep clean
+.PHONY: all netlists logic layout-png test signoff pytest demo crossings lambda lambda-png datasheet model-sweep clean
 
-all: netlists build/core.gds
+all: netlists build/core.gds logic
 
 netlists: $(NETLISTS)
 
@@ -112,6 +112,21 @@ model-sweep: all
 	  --out build/datasheet/model_sweep > build/datasheet/model_sweep.log 2>&1 || \
 	  { echo "model-sweep failed"; tail -20 build/datasheet/model_sweep.log; exit 1; }
 	python3 model/sweep.py build/datasheet > doc/model_sweep.md
+
+# the trim logic: its Icarus build, which d_cosim loads in the benches, and the stock
+# OpenROAD flow under build/logic (flow.done is written last, after a clean run)
+LOGIC_RTL := logic/trim_ctrl.sv
+LOGIC_FLOW := $(LOGIC_RTL) logic/config.mk logic/constraint.sdc logic/pad.tcl logic/flow.sh
+
+logic: build/logic/trim_ctrl.vvp build/logic/flow.done
+
+build/logic/trim_ctrl.vvp: $(LOGIC_RTL)
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $<
+
+build/logic/flow.done: $(LOGIC_FLOW)
+	logic/flow.sh
+
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
 * ventrack bias start-up: 10 ms VIN ramp and a start from the zero-current state
+.include benches/trim_hold.spice
 * core, pass and divider at the top of the deck, as in spice/ventrack.spice, so that
 * the initial conditions reach the labelled nets of the extracted core
 
@@ -9,7 +10,7 @@ vref1 vrefs1 0 1.2
 rref1 vrefs1 vref1 10k
 xcore1 vin1 vref1 fb1 gate1 0 core
 xpass1 vin1 gate1 vout1 pass
-xdiv1 vout1 fb1 0 divider
+xdiv1 vout1 fb1 0 divider_held
 co1 vout1 cesr1 1u
 resr1 cesr1 0 10m
 rload1 vout1 0 18k
@@ -22,7 +23,7 @@ vref2 vrefs2 0 1.2
 rref2 vrefs2 vref2 10k
 xcore2 vin2 vref2 fb2 gate2 0 core
 xpass2 vin2 gate2 vout2 pass
-xdiv2 vout2 fb2 0 divider
+xdiv2 vout2 fb2 0 divider_held
 co2 vout2 cesr2 1u
 resr2 cesr2 0 10m
 rload2 vout2 0 18k

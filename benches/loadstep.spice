@@ -1,5 +1,5 @@
 * ventrack load step 0.1 mA to 20 mA and back, 1 us edges
-.include spice/ventrack.spice
+.include benches/trim_hold.spice
 
 vsup vsup 0 {vdd}
 rsup vsup vin 50m
@@ -8,7 +8,7 @@ rref vrefs vref 10k
 * the core's ground return runs through vcore, so its current shows the stage 2 pull-down
 xcore vin vref fb gate vsscore core
 xpass vin gate vout pass
-xdiv vout fb 0 divider
+xdiv vout fb 0 divider_held
 vcore vsscore 0 0
 co vout cesr 1u
 resr cesr 0 10m

@@ -1,4 +1,5 @@
 ventrack loop gain, two-injection probe at FB
+.include benches/trim_hold.spice
 
 * supply and reference
 vsupply vsupply 0 dc {vdd}
@@ -9,7 +10,7 @@ rreference vreference vref 10k
 * regulator, broken at FB
 xcore vin vref fbc gate 0 core
 xpass vin gate vout pass
-xdiv vout fbd 0 divider
+xdiv vout fbd 0 divider_held
 
 * probe
 vprobe fbc fbd dc 0 ac 1
@@ -62,6 +63,14 @@ while index < length(loads_ma)
   let zc_khz = zc/1e3
   if index = 0
     echo "zc_0ma_khz = $&zc_khz"
+  end
+
+  * capacitance of the core's FB input at 200 kHz, 0.2 mA, from the voltage injection
+  if index = 6
+    let c_fb = imag({$voltage_run}.i(vprobe)/{$voltage_run}.v(fbc))/(2*pi*frequency)
+    meas ac c_fb_200k find c_fb at=200k
+    let cfb_pf = c_fb_200k*1e12
+    echo "cfb_pf = $&cfb_pf"
   end
   if index = 13
     echo "zc_20ma_khz = $&zc_khz"

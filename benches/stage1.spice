@@ -1,6 +1,7 @@
 * ventrack core: stage 1 gain from FB to OUT1, loop closed at 20 mA
 .include build/pass.spice
 .include build/divider.spice
+.include benches/trim_hold.spice
 
 * supply and reference
 vsupply vsupply 0 dc {vdd}
@@ -11,7 +12,7 @@ rreference vreference vref 10k
 * regulator around the core, with the probe in series at FB
 xcore vin vref fbc gate 0 core
 xpass vin gate vout pass
-xdiv vout fbd 0 divider
+xdiv vout fbd 0 divider_held
 vprobe fbc fbd dc 0 ac 1
 
 * output capacitor and load

@@ -1,11 +1,12 @@
 * ventrack start-up from a 1 ms VIN ramp into 900 Ohm
 .include spice/ventrack.spice
+.include benches/trim_pins.spice
 
 vsup vsup 0 pwl(0 0 1m {vdd})
 rsup vsup vin 50m
 vrefs vrefs 0 1.2
 rref vrefs vref 10k
-xldo vin vref vout 0 ventrack
+xldo vin vref vout 0 vccd trim_clk trim_rst_n trim_we trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 ventrack
 co vout cesr 1u
 resr cesr 0 10m
 rload vout 0 900

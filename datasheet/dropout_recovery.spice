@@ -1,11 +1,11 @@
 * ventrack recovery from dropout at 20 mA: VIN held at 1.9 V, then back to the corner's VIN in 1 us
-.include spice/ventrack.spice
+.include benches/trim_hold.spice
 
 vsup vsup 0 pwl(0 {vdd} 20u {vdd} 21u 1.9 300u 1.9 301u {vdd} 1m {vdd})
 rsup vsup vin 50m
 vrefs vrefs 0 1.2
 rref vrefs vref 10k
-xldo vin vref vout 0 ventrack
+xldo vin vref vout 0 ventrack_held
 co vout cesr 1u
 resr cesr 0 10m
 iload vout 0 dc 20m

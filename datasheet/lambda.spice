@@ -1,4 +1,5 @@
 ventrack pass device and Mc against load: r_o, gmp, lambda and K = Rc/r_o
+.include benches/trim_hold.spice
 
 * supply
 vsupply vin 0 dc {vdd}
@@ -24,7 +25,7 @@ xrp vin xp vin sky130_fd_pr__res_high_po W=0.35 L=200 mult=1 m=1
 vrp xp 0 dc {vdd} ac 0
 
 * divider at 1.8 V, the pass current at no load
-xdiv vdiv fbdiv 0 divider
+xdiv vdiv fbdiv 0 divider_held
 vdiv vdiv 0 dc 1.8
 
 .control

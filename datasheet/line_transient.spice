@@ -1,12 +1,12 @@
 * ventrack line steps: VIN 2.3 to 3.6 V and back, 1 us edges, at 20 mA and 0.1 mA
-.include spice/ventrack.spice
+.include benches/trim_hold.spice
 
 * from the corner's VIN down to 2.3 V slowly, then the two steps
 vsup vsup 0 pwl(0 {vdd} 20u {vdd} 120u 2.3 300u 2.3 301u 3.6 600u 3.6 601u 2.3 900u 2.3)
 rsup vsup vin 50m
 vrefs vrefs 0 1.2
 rref vrefs vref 10k
-xldo vin vref vout 0 ventrack
+xldo vin vref vout 0 ventrack_held
 co vout cesr 1u
 resr cesr 0 10m
 iload vout 0 dc 20m

@@ -1,11 +1,11 @@
 * ventrack load transients: 0.1 to 20 mA and back, then 20 mA released to no load, 1 us edges
-.include spice/ventrack.spice
+.include benches/trim_hold.spice
 
 vsup vsup 0 {vdd}
 rsup vsup vin 50m
 vrefs vrefs 0 1.2
 rref vrefs vref 10k
-xldo vin vref vout 0 ventrack
+xldo vin vref vout 0 ventrack_held
 co vout cesr 1u
 resr cesr 0 10m
 iload vout 0 pwl(0 0.1m 10u 0.1m 11u 20m 60u 20m 61u 0.1m 1.5m 0.1m 1.501m 20m 1.55m 20m 1.551m 0)

@@ -1,11 +1,11 @@
 * ventrack output noise density at 20 mA
-.include spice/ventrack.spice
+.include benches/trim_hold.spice
 
 vsup vsup 0 dc {vdd} ac 1
 rsup vsup vin 50m
 vrefs vrefs 0 1.2
 rref vrefs vref 10k
-xldo vin vref vout 0 ventrack
+xldo vin vref vout 0 ventrack_held
 co vout cesr 1u
 resr cesr 0 10m
 iload vout 0 dc 20m

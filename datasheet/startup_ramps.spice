@@ -1,12 +1,12 @@
 * ventrack start-up from VIN ramps of 10 us to 10 ms into 900 Ohm
-.include spice/ventrack.spice
+.include benches/trim_hold.spice
 
 .param ramp=1m
 vsup vsup 0 pwl(0 0 {ramp} {vdd})
 rsup vsup vin 50m
 vrefs vrefs 0 1.2
 rref vrefs vref 10k
-xldo vin vref vout 0 ventrack
+xldo vin vref vout 0 ventrack_held
 co vout cesr 1u
 resr cesr 0 10m
 rload vout 0 900

@@ -20,11 +20,19 @@ KIT_RESISTOR = re.compile(r"sky130_fd_pr__res_high_po$")
 KIT_VT_MISMATCH = {"nfet": 8.2e-3, "pfet": 12e-3}
 KIT_RES_MISMATCH = {"body": 2.06e-2, "head": 6.3e-2}
 
+# the divider's tap gates, held at the reset code by the benches' trim_hold
+TAP_GATES = " ".join(f"sel_n{index}" for index in reversed(range(32)))
+HOLD = Path(__file__).resolve().parent.parent / "benches" / "trim_hold.spice"
+
 
 DECK = """\
 ventrack model: block runs and the loop at {loads_text} mA
 .include {header}
 .include {netlist}
+.include {hold}
+
+* tap gates at code 16, as after reset
+xhold {sels} trim_hold
 
 * closed loop with the loop bench's probe at FB
 vsupply vsupply 0 dc {{vdd}}
@@ -33,7 +41,7 @@ vreference vreference 0 dc 1.2
 rreference vreference vref 10k
 xcore vin vref fbc gate 0 core
 xpass vin gate vout pass
-xdiv vout fbd 0 divider
+xdiv vout fbd 0 {sels} divider
 vprobe fbc fbd dc 0 ac 0
 iprobe 0 fbc dc 0 ac 0
 cout vout esr 1u
@@ -71,9 +79,12 @@ xpass_drain vhold gate_pd vout_pd pass
 vgate_pd gate_pd 0 dc 1
 vout_pd vout_pd 0 dc 1.8 ac 1
 
-* divider: VOUT driven, FB open
-xdivider vout_dv fb_dv 0 divider
+* divider: VOUT driven with FB open, then FB driven with VOUT held
+xdivider vout_dv fb_dv 0 {sels} divider
 vout_dv vout_dv 0 dc 1.8 ac 1
+xdivider_fb vout_df fb_df 0 {sels} divider
+vout_df vout_df 0 dc 1.8
+vfb_df fb_df 0 dc 1.2 ac 1
 
 .control
 set num_threads=1
@@ -81,6 +92,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vin) v(gate) v(fbc) v(vout) v({x_loop}) i(vprobe) v({out1_stage}) i(vgate_stage)
 + i(vgate_gate) i(vx_gate) i(vx_branch) i(vgate_pg) i(vout_pg) i(vout_pd) v(fb_dv) i(vout_dv)
++ i(vfb_stage) i(vfb_df)
 
 compose loads_ma values {loads_text}
 echo index load_ma vin gate fb vout_error x > model_op.txt
@@ -114,6 +126,8 @@ while index < length(loads_ma)
   alter vout_pg dc = $&vout_op
   alter vout_pd dc = $&vout_op
   alter vout_dv dc = $&vout_op
+  alter vout_df dc = $&vout_op
+  alter vfb_df dc = $&fb_op
 
   * probe run 1 with every block driven, then probe run 2
   alter @vprobe[acmag] = 1
@@ -131,7 +145,9 @@ while index < length(loads_ma)
   let i_pass_out = i(vout_pd)
   let fb_divider = v(fb_dv)
   let i_divider = i(vout_dv)
-  wrdata model_{{$&index}}_blocks.dat fb_probe i_probe out1 i_stage i_gate i_plate i_branch i_pass_gate i_pass_drain i_pass_out fb_divider i_divider
+  let i_fb_core = i(vfb_stage)
+  let i_fb_divider = i(vfb_df)
+  wrdata model_{{$&index}}_blocks.dat fb_probe i_probe out1 i_stage i_gate i_plate i_branch i_pass_gate i_pass_drain i_pass_out fb_divider i_divider i_fb_core i_fb_divider
   alter @vprobe[acmag] = 0
   alter @iprobe[acmag] = 1
   {sweep}
@@ -148,7 +164,7 @@ end
 """
 
 BLOCK_VECTORS = ["fb_probe", "i_probe", "out1", "i_stage", "i_gate", "i_plate", "i_branch", "i_pass_gate",
-                 "i_pass_drain", "i_pass_out", "fb_divider", "i_divider"]
+                 "i_pass_drain", "i_pass_out", "fb_divider", "i_divider", "i_fb_core", "i_fb_divider"]
 PROBE_VECTORS = ["fb_probe", "i_probe"]
 # echo prints six digits, so VOUT is written as its error from 1.8 V
 OP_HEADER = ["index", "load_ma", "vin", "gate", "fb", "vout_error", "x"]
@@ -161,7 +177,8 @@ vreference vreference 0 dc 1.2
 rreference vreference vref 10k
 xcore vin vref fb gate 0 core
 xpass vin gate vout pass
-xdiv vout fb 0 divider
+xdiv vout fb 0 {sels} divider
+xhold {sels} trim_hold
 iload vout 0 dc 2m
 """
 
@@ -171,6 +188,7 @@ OFFSET_DECK = """\
 ventrack model: VOUT against each mismatch parameter, at 2 mA
 .include {header}
 .include {netlist}
+.include {hold}
 """ + CLOSED_LOOP + """\
 .control
 set num_threads=1
@@ -199,6 +217,7 @@ SAMPLE_DECK = """\
 ventrack model: VOUT at 2 mA, mismatch sample {seed}
 .include {header}
 .include {netlist}
+.include {hold}
 """ + CLOSED_LOOP + """\
 .control
 set num_threads=1
@@ -328,7 +347,7 @@ def characterise(header, netlist, loads_ma, folder, offset=True):
 
     loads_text = " ".join(f"{load:g}" for load in loads_ma)
     deck = DECK.format(
-        loads_text=loads_text, header=header, netlist=netlist, sweep=SWEEP,
+        loads_text=loads_text, header=header, netlist=netlist, hold=HOLD, sels=TAP_GATES, sweep=SWEEP,
         x_loop=f"xcore.{names['x']}", x_gate=f"xgate.{names['x']}", x_branch=f"xbranch.{names['x']}",
         out1_stage=f"xstage.{names['out1']}")
     run_ngspice(deck, folder, "model_blocks")
@@ -351,7 +370,7 @@ def characterise(header, netlist, loads_ma, folder, offset=True):
     shifts = None
     if offset:
         steps = mismatch_parameters(text, "core", "xcore") + mismatch_parameters(text, "divider", "xdiv")
-        deck = OFFSET_DECK.format(header=header, netlist=netlist, steps="".join(STEP.format(**step) for step in steps))
+        deck = OFFSET_DECK.format(header=header, netlist=netlist, hold=HOLD, sels=TAP_GATES, steps="".join(STEP.format(**step) for step in steps))
         run_ngspice(deck, folder, "model_offset")
         shifts = read_offsets(folder / "model_offset.txt", steps)
     return runs, shifts
@@ -392,7 +411,7 @@ def sample_vout(header, netlist, seeds, folder):
         sample = re.sub(r"seed=\d+", f"seed={seed}", sample)
         sample_header = Path(folder) / f"header_sample_{seed}.spice"
         sample_header.write_text(sample)
-        run_ngspice(SAMPLE_DECK.format(seed=seed, header=sample_header, netlist=netlist), folder, f"sample_{seed}")
+        run_ngspice(SAMPLE_DECK.format(seed=seed, header=sample_header, netlist=netlist, hold=HOLD, sels=TAP_GATES), folder, f"sample_{seed}")
         path = Path(folder) / f"sample_{seed}.txt"
         try:
             values.append(float(path.read_text().split()[0]))

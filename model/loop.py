@@ -31,6 +31,8 @@ class Blocks:
     beta: float      # divider
     rdiv: float
     cdiv: float      # divider's own wire load at VOUT
+    rfb: float       # divider seen from FB, tap switch included
+    cfb: float       # FB to ground: the core's input and the divider's own
     vout: float      # operating point, V
     vgate: float
 
@@ -42,7 +44,7 @@ class Blocks:
 
 
 def loop_gain(p, frequency):
-    """T(s) = beta * A1(s) * gm2 * Z2(s) * (gmp - s Cgd) * Zo(s), positive at DC."""
+    """T(s) = beta * A1(s) * gm2 * Z2(s) * (gmp - s Cgd) * Zo(s) / (1 + s Rfb Cfb), positive at DC."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
 
     a1 = p.a1 / (1 + s / (2 * np.pi * p.p1))
@@ -58,7 +60,10 @@ def loop_gain(p, frequency):
     zo = 1 / (y_out + s * p.cgd)
     z2 = 1 / (y_gate + s * p.cgd * (1 + (p.gmp - s * p.cgd) * zo))
 
-    return p.beta * a1 * p.gm2 * z2 * (p.gmp - s * p.cgd) * zo
+    # FB: the divider's source resistance into M2's Miller capacitance
+    fb = 1 / (1 + s * p.rfb * p.cfb)
+
+    return p.beta * fb * a1 * p.gm2 * z2 * (p.gmp - s * p.cgd) * zo
 
 
 def dc_loop_gain(p):

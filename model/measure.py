@@ -129,6 +129,7 @@ def block_parameters(op, run, cap_frequency):
     cgd = capacitance(f, drain, cap_frequency)
     y_out = -run["i_pass_out"]
     y_divider = -run["i_divider"]
+    y_fb_divider = -run["i_fb_divider"]
 
     blocks = Blocks(
         load=op["load_ma"] * 1e-3,
@@ -146,6 +147,8 @@ def block_parameters(op, run, cap_frequency):
         beta=float(np.real(run["fb_divider"][0])),
         rdiv=1 / conductance(y_divider),
         cdiv=capacitance(f, y_divider, cap_frequency),
+        rfb=1 / conductance(y_fb_divider),
+        cfb=capacitance(f, -run["i_fb_core"], cap_frequency) + capacitance(f, y_fb_divider, cap_frequency),
         vout=op["vout"], vgate=op["gate"])
 
     for name in ("a1", "p1", "gm2", "cc", "gmp", "beta"):

@@ -60,7 +60,7 @@ def tracked(**changes):
     """Blocks whose zero Rc Cc cancels the output pole (ro + ESR) Co exactly, with the far parasitics off."""
     values = dict(load=0.02, a1=65.0, p1=1e12, gm2=60e-6, r2=1e12, c2=0.0, cc=500e-12, rc=2e3, cbp=0.0,
                   gmp=0.08, ro=1e3, cgs=0.0, cgd=0.0, cdb=0.0, beta=2 / 3, rdiv=1e15, cdiv=0.0,
-                  vout=1.8, vgate=2.0)
+                  rfb=0.0, cfb=0.0, vout=1.8, vgate=2.0)
     values["ro"] = values["rc"] * values["cc"] / CO - ESR
     values.update(changes)
     return Blocks(**values)
@@ -122,6 +122,16 @@ def test_gate_pole_of_cpar_and_rc():
     assert abs(loop_gain(p, [high / 2])[0] / loop_gain(tracked(), [high / 2])[0]) > 0.85
 
 
+def test_fb_pole_takes_its_phase_at_fu():
+    p = tracked()
+    fu, pm = loop.unity_gain(p)
+    tau = 1 / (2 * np.pi * 10 * fu)
+    q = tracked(rfb=9e3, cfb=tau / 9e3)
+    fu_q, pm_q = loop.unity_gain(q)
+    assert fu_q == pytest.approx(fu, rel=0.01)
+    assert pm - pm_q == pytest.approx(np.degrees(np.arctan(0.1)), abs=0.05)
+
+
 def test_cgd_leaves_the_loop_alone_when_it_is_small():
     p = tracked()
     q = tracked(cgd=1e-18)
@@ -146,19 +156,21 @@ def copies(p, frequency=FREQUENCY):
         "i_pass_out": -(1 / p.ro + s * (p.cgd + p.cdb)),
         "fb_divider": p.beta * np.ones_like(s),
         "i_divider": -(1 / p.rdiv + s * p.cdiv),
+        "i_fb_core": -s * 0.75 * p.cfb,
+        "i_fb_divider": -(1 / p.rfb + s * 0.25 * p.cfb),
     }
 
 
 KNOWN = Blocks(load=0.002, a1=65.5, p1=1.59e6, gm2=61e-6, r2=9e6, c2=0.78e-12, cc=566e-12, rc=21e3,
                cbp=3.0e-12, gmp=0.026, ro=1584, cgs=0.6e-12, cgd=0.78e-12, cdb=0.3e-12, beta=2 / 3,
-               rdiv=36.2e3, cdiv=0.53e-12, vout=1.8027, vgate=2.254)
+               rdiv=36.2e3, cdiv=0.53e-12, rfb=9.1e3, cfb=1.6e-12, vout=1.8027, vgate=2.254)
 
 
 def test_block_parameters_come_back():
     op = {"load_ma": 2.0, "vout": KNOWN.vout, "gate": KNOWN.vgate}
     p = block_parameters(op, copies(KNOWN), 1e5)
     for name in ("a1", "gm2", "r2", "c2", "cc", "rc", "cbp", "gmp", "ro", "cgs", "cgd", "cdb", "beta", "rdiv",
-                 "cdiv"):
+                 "cdiv", "rfb", "cfb"):
         assert getattr(p, name) == pytest.approx(getattr(KNOWN, name), rel=1e-6, abs=1e-18), name
     # the -3 dB point is read between sweep points
     assert p.p1 == pytest.approx(KNOWN.p1, rel=0.01)
