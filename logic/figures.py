@@ -1,7 +1,4 @@
-"""Readers of the trim logic's tool outputs: the testbench's figure lines, OpenSTA's worst
-slack, the detailed router's violation count and the DEF's die area. Each raises
-FigureError when its line is missing, repeated or garbled, so a bench never prints 0 for
-a figure it could not read."""
+"""Readers of the trim logic's tool outputs, each raising FigureError on a missing or garbled line."""
 
 import math
 import re

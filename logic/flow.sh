@@ -1,7 +1,5 @@
 #!/bin/bash
-# The trim logic through the stock OpenROAD flow (ORFS) on sky130hd. Everything the flow
-# writes lands under build/logic/ (WORK_HOME); the routed design is
-# build/logic/results/sky130hd/trim_ctrl/base/6_final.{odb,v,spef,def,gds}.
+# trim_ctrl through the stock OpenROAD flow on sky130hd, into build/logic
 set -euo pipefail
 cd "$(dirname "$0")/.."
 

@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Bench 'flow': figures of the routed trim_ctrl under build/logic. Worst setup and hold
-slack at the slow and fast Liberty corners, each alone, from OpenSTA on the final netlist
-and its parasitics with a 5% derate; the violations left after detailed routing; the die
-area. Exits non-zero when a result is missing or a line can't be read."""
+"""Bench flow: slack at the slow and fast corners, routing violations and die area of trim_ctrl."""
 
 import os
 import subprocess

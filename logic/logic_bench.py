@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Bench 'logic': the testbench of trim_ctrl on the RTL and on the flow's final gate-level
-netlist with the kit's cell models. Prints failures and unknown_outputs, each summed over
-both runs. Exits non-zero if a netlist is missing or stale, or a run fails to compile or
-ends without its two figure lines."""
+"""Bench logic: the trim_ctrl testbench on the RTL and on the flow's gate-level netlist."""
 
 import os
 import subprocess

@@ -1,4 +1,5 @@
-# Generates the PNGs in doc/datasheet/ from the runs of make datasheet: python3 doc/datasheet/plot.py [RUNS [PNGS]]
+# Generates the PNGs in doc/datasheet/ from the runs of make datasheet: python3 doc/datasheet/plot.py [RUNS [PNGS [PLOT...]]]
+# PLOT names one of the functions listed in PLOTS (vin_dip, for one), to redraw only those plots.
 import datetime
 import os
 import re
@@ -107,9 +108,10 @@ def save(figure, name, legend_space=0.0):
     figure.savefig(path, dpi=100)
     plt.close(figure)
 
-    # a 64-color palette keeps each plot small
+    # A 64-color palette keeps each plot small. It is taken by octree, because median cut
+    # merged tab:red into tab:orange where the ss_hot lines were mostly hidden.
     with Image.open(path) as image:
-        image.convert("RGB").quantize(colors=64).save(path, optimize=True)
+        image.convert("RGB").quantize(colors=64, method=Image.Quantize.FASTOCTREE).save(path, optimize=True)
     print(f"plot: {path}, {os.path.getsize(path) // 1024} kB")
 
 
@@ -240,6 +242,33 @@ def dropout_recovery():
     save(figure, "dropout_recovery.png", legend_space=0.05)
 
 
+def vin_dip():
+    bench = "vin_dip_recovery"
+    figure, (whole, zoom) = new_figure("VIN dip to 1.4 V at 20 mA from 2 to 3 ms with 10 us edges, "
+                                       "after code 24 is written at 1.5 ms", bench, CORNERS, columns=2)
+    steps = []
+    shifts = []
+    for corner in CORNERS:
+        time, vout, vin, shift = waveform(bench, corner, "vin_dip.dat")
+        whole.plot(time * 1e3, vout, color=COLORS[corner])
+        whole.plot(time * 1e3, vin, color=COLORS[corner], linestyle="--")
+        window = time >= 1.3e-3
+        zoom.plot(time[window] * 1e3, shift[window], color=COLORS[corner])
+        values = figures(bench, corner)
+        steps.append((values["vout_written_v"] - values["vout_reset_v"]) * 1e3)
+        shifts.append(values["code_shift_mv"])
+    whole.set_title("VIN (dashed) and VOUT")
+    whole.set_ylabel("Voltage (V)")
+    zoom.set_ylim(-20, 5)
+    zoom.set_title(f"VOUT less its value at code 16\ncode 24 moves it {min(steps):.1f} to {max(steps):.1f} mV\n"
+                   f"shift after the dip {max(shifts) * 1e3:.1f} uV or less")
+    zoom.set_ylabel("VOUT - VOUT at code 16 (mV)")
+    for axis in (whole, zoom):
+        axis.set_xlabel("Time (ms)")
+    corner_legend(figure)
+    save(figure, "vin_dip.png", legend_space=0.05)
+
+
 def line_regulation():
     bench = "line_regulation"
     figure, (whole, zoom) = new_figure("VOUT against VIN at 20 mA (DC sweep of VIN from 3.6 V down)",
@@ -331,15 +360,16 @@ def unity_gain_against_load():
     save(figure, "unity_gain.png", legend_space=0.06)
 
 
+PLOTS = [loop_gain, unity_gain_against_load, supply_rejection, load_step, load_release, line_step,
+         startup, startup_peak, dropout_recovery, vin_dip, line_regulation, noise]
+
+chosen = sys.argv[3:] or [plot.__name__ for plot in PLOTS]
+unknown = set(chosen) - {plot.__name__ for plot in PLOTS}
+if unknown:
+    sys.exit(f"plot: no plot named {', '.join(sorted(unknown))}; the plots are "
+             + ", ".join(plot.__name__ for plot in PLOTS))
+
 os.makedirs(PNGS, exist_ok=True)
-loop_gain()
-unity_gain_against_load()
-supply_rejection()
-load_step()
-load_release()
-line_step()
-startup()
-startup_peak()
-dropout_recovery()
-line_regulation()
-noise()
+for plot in PLOTS:
+    if plot.__name__ in chosen:
+        plot()

@@ -1,0 +1,224 @@
+#!/usr/bin/env python3
+"""Command bench trim: the trim search of one sample at 27 C, 3.3 V and 2 mA, then its code at the corner."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from search import CODES, TrimError, range_pct, step_figures, trim_code, worst_error_mv  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+EDGE = 5e-9
+RELEASE = 1.2e-3
+
+# sweep: code 0 after the reset code, then one code every window. A step of the code
+# settles with a tail of about 2.5% of the step and some 50 us, so the big steps get 300 us.
+SWEEP_FIRST = 1.25e-3
+SWEEP_START = 1.65e-3
+SWEEP_WINDOW = 50e-6
+SWEEP_STOP = 3.2e-3
+
+# apply: codes 0 and 31, then the trimmed code, each written at these times
+APPLY_WRITES = (1.3e-3, 1.6e-3, 1.9e-3)
+APPLY_READS = {"reset": 1.3e-3, "top": 1.6e-3, "bottom": 1.9e-3, "2ma_first": 2.2e-3,
+               "20ma": 2.4e-3, "2ma": 2.7e-3, "0p1ma": 3.2e-3, "0ma": 3.5e-3}
+READ_BEFORE = 1e-6
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise TrimError(f"{name} is not set; the trim bench runs under signoff")
+    return value
+
+
+def pwl(level, changes):
+    """PWL points from a starting level and (time, level) changes, with 5 ns edges."""
+    points = [(0.0, level)]
+    for time, new in changes:
+        if time <= points[-1][0]:
+            raise TrimError(f"pin change at {time:g} s is not after the last one")
+        points += [(time, level), (time + EDGE, new)]
+        level = new
+    return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+
+
+def pin_sources(writes, vccd):
+    """The trim pins through 1 kOhm: reset held low until RELEASE, then a write of each
+    (time, code): code and we up, one clk pulse 100 ns later, we down after it."""
+    clock, enable = [], []
+    bits = {bit: [] for bit in range(5)}
+    code_now = 0
+    for time, code in writes:
+        for bit in range(5):
+            level = vccd * (code >> bit & 1)
+            if level != vccd * (code_now >> bit & 1):
+                bits[bit].append((time, level))
+        code_now = code
+        enable += [(time, vccd), (time + 200e-9, 0)]
+        clock += [(time + 100e-9, vccd), (time + 150e-9, 0)]
+
+    sources = {"vccd": None,
+               "trim_rst_n": pwl(vccd, [(20e-9, 0), (RELEASE, vccd)]),
+               "trim_clk": pwl(0, clock), "trim_we": pwl(0, enable)}
+    for bit in reversed(range(5)):
+        sources[f"trim_code{bit}"] = pwl(0, bits[bit])
+
+    lines = [f"vvccd vccd 0 {vccd:g}"]
+    for pin, points in sources.items():
+        if points is None:
+            continue
+        lines += [f"v{pin} {pin}_source 0 pwl({points})", f"r{pin} {pin}_source {pin} 1k"]
+    return "\n".join(lines) + "\n"
+
+
+def regulator_text():
+    """spice/ventrack.spice with its logic in line and $ROOT resolved, for d_cosim."""
+    text = (ROOT / "spice/ventrack.spice").read_text()
+    logic = (ROOT / "spice/trim_logic.spice").read_text().replace("$ROOT", str(ROOT))
+    vvp = ROOT / "build/logic/trim_ctrl.vvp"
+    if not vvp.is_file():
+        raise TrimError(f"{vvp} is missing; make builds it")
+    text, found = re.subn(r"^\.include spice/trim_logic\.spice\s*$", lambda match: logic, text, flags=re.M)
+    if found != 1:
+        raise TrimError("spice/ventrack.spice: no '.include spice/trim_logic.spice' line")
+    return text
+
+
+def trim_point_header(header):
+    """The sample's header at the trim point, 27 C and 3.3 V."""
+    text = Path(header).read_text()
+    for pattern, line in ((r"^\.temp\s+\S+\s*$", ".temp 27"), (r"^\.param vdd=\S+\s*$", ".param vdd=3.3")):
+        text, found = re.subn(pattern, line, text, flags=re.M)
+        if found != 1:
+            raise TrimError(f"{header}: no single '{line.split()[0]}' line to set the trim point")
+    return text
+
+
+def run(folder, name, header_text, netlist, writes, vccd, extra=""):
+    folder = Path(folder)
+    (folder / f"{name}_header.spice").write_text(header_text)
+    (folder / "setup.spice").write_text(
+        f".include {name}_header.spice\n.include {netlist}\n" + regulator_text())
+    (folder / "writes.spice").write_text(pin_sources(writes, vccd) + extra)
+    deck = folder / f"{name}.spice"
+    deck.write_text((ROOT / f"trim/{name}.spice").read_text())
+
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|no such vector", text, re.M):
+        lines = [line for line in text.splitlines() if "rror" in line or "aborted" in line][:5]
+        raise TrimError(f"ngspice failed on {deck} (exit {result.returncode}): " + " | ".join(lines))
+    return read_waveform(folder / f"{name}.dat")
+
+
+def read_waveform(path):
+    try:
+        lines = path.read_text().splitlines()
+    except OSError:
+        raise TrimError(f"{path}: ngspice wrote no data") from None
+    names = lines[0].split() if lines else []
+    if len(names) < 2 or names[0] != "time":
+        raise TrimError(f"{path}:1: expected a time column and vectors, got '{lines[0] if lines else ''}'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise TrimError(f"{path}:{number}: unreadable line '{line}'") from None
+        if len(row) != len(names):
+            raise TrimError(f"{path}:{number}: {len(row)} columns, expected {len(names)}")
+        rows.append(row)
+    data = np.array(rows)
+    if len(data) < 2 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise TrimError(f"{path}: too short, not a number, or time running back")
+    return names, data
+
+
+def value_at(waveform, column, time):
+    names, data = waveform
+    if time - READ_BEFORE < data[0, 0] or time - READ_BEFORE > data[-1, 0]:
+        raise TrimError(f"the run stopped at {data[-1, 0]:g} s, before the read at {time:g} s")
+    return float(np.interp(time - READ_BEFORE, data[:, 0], data[:, column]))
+
+
+def sweep(folder, header, netlist, vccd, at_corner=False):
+    writes = [(SWEEP_FIRST, 0)] + [(SWEEP_START + (code - 1) * SWEEP_WINDOW, code) for code in range(1, CODES)]
+    reads = [SWEEP_START] + [SWEEP_START + code * SWEEP_WINDOW for code in range(1, CODES)]
+    if abs(reads[-1] - SWEEP_STOP) > 1e-9:
+        raise TrimError("the sweep's last read is not at its end")
+    header_text = Path(header).read_text() if at_corner else trim_point_header(header)
+    waveform = run(folder, "sweep", header_text, netlist, writes, vccd)
+    table = {code: value_at(waveform, 1, time) for code, time in enumerate(reads)}
+    write_table(Path(folder) / "trim_table.txt", table)
+    return table
+
+
+def write_table(path, table):
+    path.write_text("code vout\n" + "".join(f"{code} {table[code]:.7f}\n" for code in sorted(table)))
+
+
+def apply(folder, header, netlist, vccd, code):
+    writes = [(APPLY_WRITES[0], 0), (APPLY_WRITES[1], CODES - 1), (APPLY_WRITES[2], code)]
+    waveform = run(folder, "apply", Path(header).read_text(), netlist, writes, vccd,
+                   extra=f".param trimmed_code={code}\n")
+    reads = {name: value_at(waveform, 1, time) for name, time in APPLY_READS.items()}
+    reads["gds"] = value_at(waveform, 2, APPLY_READS["2ma"])
+    return reads
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--sweep-at-corner", action="store_true",
+                        help="only step through the codes, at the corner's own VIN and temperature")
+    args = parser.parse_args()
+    try:
+        folder = environment("SIGNOFF_DIR")
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        vccd = float(environment("SIGNOFF_VCCD"))
+
+        table = sweep(folder, header, netlist, vccd, args.sweep_at_corner)
+        if args.sweep_at_corner:
+            lsb_pct, dnl_lsb = step_figures(table)
+            print(f"lsb_pct = {lsb_pct:.6g}\ndnl_lsb = {dnl_lsb:.6g}")
+            return 0
+        code, written = trim_code(table)
+        lsb_pct, dnl_lsb = step_figures(table)
+        reads = apply(folder, header, netlist, vccd, code)
+        if reads["gds"] <= 0:
+            raise TrimError(f"tap switch {code} has a conductance of {reads['gds']:g} S")
+        up_pct, down_pct = range_pct(reads["reset"], reads["top"], reads["bottom"])
+        loads = [reads[name] for name in ("2ma_first", "20ma", "2ma", "0p1ma", "0ma")]
+    except TrimError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+
+    print("trim search writes " + " ".join(map(str, written)) + f", code {code}")
+    figures = {
+        "code": code,
+        "error_mv": worst_error_mv(loads),
+        "untrimmed_error_mv": worst_error_mv([reads["reset"]]),
+        "trim_point_error_mv": worst_error_mv([table[code]]),
+        "range_up_pct": up_pct,
+        "range_down_pct": down_pct,
+        "lsb_pct": lsb_pct,
+        "dnl_lsb": dnl_lsb,
+        "switch_ron_ohm": 1 / reads["gds"],
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
