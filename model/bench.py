@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from blocks import CAP_FREQUENCY, characterise, sample_vout, tag
+from blocks import CAP_FREQUENCY, characterise, sample_vout, tag, trim_point_vout
 import loop
 from measure import (ModelError, block_parameters, largest_error_pct, ratio, transistor_loop,
                      unity_gain, vout_sigma)
@@ -104,6 +104,13 @@ def run(loads_ma, folder, corner, offset, samples):
         for row, value in zip(rows, vout):
             figures[f"vout_error_{tag(row['load_ma'])}_mv"] = (value - VOUT) * 1e3
             figures[f"transistor_vout_error_{tag(row['load_ma'])}_mv"] = (row["transistor_vout_v"] - VOUT) * 1e3
+
+        # after trim: the error at the trim point is taken out, to within half a step
+        trim_point = trim_point_vout(header, netlist, folder)
+        drift = [(value - trim_point) * 1e3 for value in vout]
+        for row, value in zip(rows, drift):
+            figures[f"trimmed_drift_{tag(row['load_ma'])}_mv"] = value
+        figures["trimmed_drift_max_mv"] = max(abs(value) for value in drift)
 
     # offset before trim: thresholds of the core, then the divider's resistors
     if shifts is not None:

@@ -339,6 +339,29 @@ def loop_gain():
     save(figure, "loop_gain.png")
 
 
+def trim_sweep():
+    bench = "trim_sweep"
+    figure, (level, steps) = new_figure("VOUT against trim code at 2 mA, at each corner's VIN and temperature",
+                                        bench, CORNERS, columns=2)
+    for corner in CORNERS:
+        path = os.path.join(folder(bench, corner), "trim_table.txt")
+        code, vout = np.loadtxt(path, skiprows=1, ndmin=2).T
+        if len(code) != 32:
+            sys.exit(f"plot: {path} holds {len(code)} codes, not 32")
+        level.plot(code, vout, ".-", color=COLORS[corner], markersize=3)
+        lsb = (vout[0] - vout[-1]) / 31
+        steps.plot(code[1:], -np.diff(vout) / lsb, ".-", color=COLORS[corner], markersize=3)
+    level.axhline(1.8, color="grey", linestyle="--", linewidth=0.8)
+    level.set_xlabel("Code")
+    level.set_ylabel("VOUT (V)")
+    steps.set_ylim(0.5, 1.5)
+    steps.set_title("Each step in LSB, from code n-1 to n")
+    steps.set_xlabel("Code")
+    steps.set_ylabel("Step (LSB)")
+    corner_legend(figure)
+    save(figure, "trim_sweep.png", legend_space=0.06)
+
+
 def unity_gain_against_load():
     bench = "model_sweep"
     figure, (frequency, margin) = new_figure("Unity-gain frequency and phase margin against load: "
@@ -361,7 +384,7 @@ def unity_gain_against_load():
 
 
 PLOTS = [loop_gain, unity_gain_against_load, supply_rejection, load_step, load_release, line_step,
-         startup, startup_peak, dropout_recovery, vin_dip, line_regulation, noise]
+         startup, startup_peak, dropout_recovery, vin_dip, trim_sweep, line_regulation, noise]
 
 chosen = sys.argv[3:] or [plot.__name__ for plot in PLOTS]
 unknown = set(chosen) - {plot.__name__ for plot in PLOTS}
