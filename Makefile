@@ -15,7 +15,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists logic layout-png test signoff pytest demo crossings lambda lambda-png datasheet model-sweep clean
+.PHONY: all netlists logic logic-timing layout-png test signoff pytest demo crossings lambda lambda-png datasheet model-sweep clean
 
 all: netlists build/core.gds logic
 
@@ -126,6 +126,16 @@ build/logic/trim_ctrl.vvp: $(LOGIC_RTL)
 
 build/logic/flow.done: $(LOGIC_FLOW)
 	logic/flow.sh
+
+# setup, hold and clock-to-output times at the trim pins, for the datasheet, outside CI
+LOGIC_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__
+LOGIC_RESULTS := build/logic/results/sky130hd/trim_ctrl/base
+
+logic-timing: build/logic/flow.done
+	@for corner in ss_100C_1v60 ff_n40C_1v95; do \
+	  echo "== $$corner"; \
+	  LIB=$(LOGIC_LIB)$$corner.lib RESULTS=$(LOGIC_RESULTS) sta -no_init -no_splash -exit logic/interface.tcl | grep '_ns ' || exit 1; \
+	done | tee build/logic/interface.txt
 
 
 clean:

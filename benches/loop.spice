@@ -1,4 +1,4 @@
-ventrack loop gain, two-injection probe at FB
+* ventrack loop gain, two-injection probe at FB
 .include benches/trim_hold.spice
 
 * supply and reference
