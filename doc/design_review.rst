@@ -3,14 +3,15 @@ Design review
 
 The plan of ventrack was reviewed twice before any circuit was simulated. The
 first review found DR1 to DR10, the second two more cases (R1 and R2). A third
-round, after the first sign-off on the schematic, found DR11 to DR18. The
-table gives each failing case as it stood in the plan, what the circuit does
-about it, and the run that covers it now.
+round, after the first sign-off on the schematic, found DR11 to DR18, and a
+fourth, on the plan of the trimmed output, found DR19 to DR26. The table
+gives each failing case as it stood in the plan, what the circuit does about
+it, and the run that covers it now.
 
 Every figure below comes from ``signoff run signoff/ventrack.toml`` of
-2026-12-25, in which the core is Magic's extraction of ``build/core.gds``
-(capacitance only) and the pass device and divider are their schematics,
-unless the line names another run. Corner names are those of
+2026-12-25 with the trim divider (9 min 38 s on 8 cores), in which the core
+is Magic's extraction of ``build/core.gds`` (capacitance only) and the pass
+device and divider are their schematics, unless the line names another run. Corner names are those of
 ``signoff/ventrack.limits.toml``.
 
 .. list-table::
@@ -42,7 +43,7 @@ unless the line names another run. Corner names are those of
        ``doc/notes/ff-cold-low-load-phase-margin.md`` and
        ``doc/notes/extracted-bottom-plate-phase-margin.md``.
      - loop bench, ``pm_0ma_deg`` 77.2 degrees at ss_hot; least margin over
-       every load and corner 53.96 degrees (ff_cold, 0.2 mA). Met.
+       every load and corner 53.73 degrees (ff_cold, 0.2 mA). Met.
    * - DR3
      - PSRR at 1 kHz is about β·A1, so an A1 of 40 dB gave 36.5 dB.
      - serious
@@ -61,7 +62,7 @@ unless the line names another run. Corner names are those of
      - GATE slew assist: an offset pair compares FB with VREF and, when
        VOUT is about 30 mV high, turns on a 40 um pull-up that draws nothing
        at rest. See ``doc/notes/startup-overshoot-assist.md``.
-     - startup bench, ``vout_peak_v`` 1.832 (ss_cold) to 1.866 V (ff_hot)
+     - startup bench, ``vout_peak_v`` 1.832 (ss_cold) to 1.865 V (ff_hot)
        against 1.764 to 1.89 V. Met.
    * - DR5
      - Load step at ss_hot. A class-A stage 2 at large overdrive gave only
@@ -81,7 +82,7 @@ unless the line names another run. Corner names are those of
      - serious
      - Regulation starts into 2 mA and steps 20, 2, 0.1 and 0 mA; iq starts
        into 0.1 mA and reads once VOUT is within 1%.
-     - regulation bench, ``verr_mv`` 0.06 to 4.7 mV; iq bench, ``iq_ua``
+     - regulation bench, ``verr_mv`` 0.08 to 4.37 mV; iq bench, ``iq_ua``
        82.2 uA at tt with VOUT 0.15% from 1.8 V. Met.
    * - DR7
      - The planted bias start-up fault might pass, since a fast ramp can
@@ -90,7 +91,7 @@ unless the line names another run. Corner names are those of
      - The bias bench takes the lesser current of a 10 ms ramp and a start
        from the zero-current state at full VIN.
      - fault ``bias_startup_open``: caught by ``bias_start`` at all five
-       corners (1.3e-6 uA at ss_cold, at least 2). Met.
+       corners (1.25e-6 uA at ss_cold, at least 2). Met.
    * - DR8
      - A crossover taken over all nine loads would include 0 and 0.01 mA.
      - minor
@@ -131,8 +132,8 @@ unless the line names another run. Corner names are those of
        1.75 um² in the plan), and the loop bench runs 20 fixed-seed mismatch
        samples at tt.
      - project rows ``pm_mismatch``, ``ugf_min_mismatch`` and
-       ``ugf_ratio_mismatch``: least margin 60.9 degrees, least crossover
-       106.6 kHz, largest ratio 2.08 over the 20 samples. Met.
+       ``ugf_ratio_mismatch``: least margin 60.69 degrees, least crossover
+       106.9 kHz, largest ratio 2.07 over the 20 samples. Met.
    * - DR11
      - Crossover floor under mismatch. At ss_hot 20 samples gave 46.8 to
        62.1 kHz (limit 50). fu followed the tail and stage 2 currents sample by
@@ -142,7 +143,7 @@ unless the line names another run. Corner names are those of
      - Mirrors that set gm1 and gm2, and the bias mirrors behind them, in
        strong inversion with area sized from the kit's 8.2 and 12 mV·um. See
        ``doc/notes/mismatch-sizing.md``.
-     - project row ``ugf_min_mismatch_ss_hot``: least 56.1 kHz of 20 samples
+     - project row ``ugf_min_mismatch_ss_hot``: least 56.2 kHz of 20 samples
        (mean less 3σ 53.8, stretch). Met.
    * - DR12
      - Phase margin under mismatch at ff_cold: 50.6 degrees least of 20
@@ -151,8 +152,8 @@ unless the line names another run. Corner names are those of
      - The mirror sizing of DR11, and Cc in met4-met5 units so that its
        bottom plate adds less to the GATE node. See
        ``doc/notes/extracted-bottom-plate-phase-margin.md``.
-     - project row ``pm_mismatch_ff_cold``: least 50.43 degrees of 20
-       samples. Met. Its mean less 3σ, 49.74 degrees, is a stretch row and is
+     - project row ``pm_mismatch_ff_cold``: least 50.09 degrees of 20
+       samples. Met. Its mean less 3σ, 49.37 degrees, is a stretch row and is
        missed.
    * - DR13
      - Start-up peak under mismatch at ss_cold: 1.862 to 1.910 V against
@@ -161,15 +162,15 @@ unless the line names another run. Corner names are those of
      - Assist threshold set at 0.3 of its tail; M10 to M15 drawn together
        beside stage 2, ua 30 fF of wiring in the extraction. See
        ``doc/notes/assist-threshold-ratio.md``.
-     - project row ``startup_mismatch_ss_cold``: 1.824 to 1.848 V over 20
+     - project row ``startup_mismatch_ss_cold``: 1.825 to 1.849 V over 20
        samples. Met.
    * - DR14
      - The least margin at ff_cold lay between the loop bench's loads.
      - minor
      - The loop bench takes 14 loads: 0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2,
        0.3, 0.5, 1, 2, 5, 10 and 20 mA.
-     - loop bench at ff_cold: least margin 53.96 degrees at 0.2 mA, between
-       54.33 at 0.15 mA and 54.02 at 0.3 mA. Met.
+     - loop bench at ff_cold: least margin 53.73 degrees at 0.2 mA, between
+       54.15 at 0.15 mA and 53.73 at 0.3 mA. Met.
    * - DR15
      - With the layout key set, device reads (``@m...``) in the loadstep and
        psrr benches name devices that extraction renumbers, and inner nets
@@ -192,7 +193,7 @@ unless the line names another run. Corner names are those of
        ``spice/core.spice``, ``layout/track.tcl`` and ``layout/core.tcl``.
      - fault ``bias_startup_open`` on the extracted core: caught at all five
        corners. Fault ``mc_gate_vss``: the model bench on the patched,
-       extracted core predicts 2.4 to 4.0 degrees of least phase margin
+       extracted core predicts 2.3 to 3.9 degrees of least phase margin
        over the five corners, so row ``model_pm_min`` fails. Met.
    * - DR17
      - OUT1 crossing the Cc array over the GATE plate would add Miller
@@ -210,7 +211,95 @@ unless the line names another run. Corner names are those of
        model set carries 8.2 mV·um (nfet_g5v0d10v5) and 12 mV·um
        (pfet_g5v0d10v5) on delvto, and the mismatch rows use it.
      - The model bench steps delvto of each transistor of the extracted core
-       by 1 mV and reads VOUT: σ of VOUT 2.07 mV from the transistors, 2.72
-       mV from the divider's resistors, 3.42 mV together, against 3.28 mV
-       over the 20 tt mismatch samples (``signoff sim signoff/ventrack.toml
-       model --corner tt``, 2026-12-25).
+       by 1 mV and reads VOUT: σ of VOUT 2.07 mV from the transistors, 2.69
+       mV from the trim divider's resistors, 3.40 mV together, against 4.27
+       mV over the 20 tt mismatch samples that the bench also runs.
+   * - DR19
+     - Phase margin at ff_cold, 0.2 to 0.3 mA, with a tap switch in series
+       with FB. M2's 18 fF of gate-drain overlap times (1 + A1) puts about
+       1.6 pF on FB, and a switch of 30 to 50 kOhm would cost 3.4 to 5.6
+       degrees, so the least of the 20 ff_cold samples would fail.
+     - serious
+     - pfet_01v8_lvt switches of W = 5, L = 0.35 with the n-well on FB. Ron
+       is 1.0 kOhm at ff_cold (at most 1.64 kOhm, ss_hot), so Ron·C_FB is
+       1.45 ns against the 5 ns budget. M2's drain is not cascoded, because a
+       cascode would move A1 and the whole loop. The loop model carries the
+       divider's resistance from FB with FB's capacitance as a pole.
+     - loop bench at ff_cold: ``cfb_pf`` 1.46, least margin 53.73 degrees
+       against 53.96 with the plain divider. Project row
+       ``pm_mismatch_ff_cold``: least 50.09 degrees of 20 samples (not
+       compared sample by sample with the run before the trim divider). Rows
+       ``pm_code0_ff_cold`` and ``pm_code31_ff_cold``: 54.50 and 53.01
+       degrees at the ends of the range (``signoff sim``, 2026-12-25).
+       Project rows ``pm_trimmed`` and ``pm_trimmed_mismatch_ff_cold`` run
+       the loop of each sample at its own trimmed code, found on held tap
+       gates at 27 C and 3.3 V (``benches/loop_trimmed.spice``): 53.69
+       degrees at ff_cold, and least 50.09 degrees of 20 samples (sample 12,
+       which trims to code 16). Met.
+   * - DR20
+     - The 50 mA variant at ff_cold, 0.1 mA: a 250-finger pass device and a
+       larger Cc give 40 to 47 degrees in the loop model.
+     - serious
+     - The variant gets its own loop budget, chosen with the model before
+       drawing.
+     - Not built yet. The variant is the work after the drawn regulator.
+   * - DR21
+     - Trimmed error at ss_cold for a part just above a code edge. A plain
+       search can end a whole step low, and with the drift from the trim
+       point (-2.9 mV) the error reaches 4.7 to 5.1 mV.
+     - serious
+     - The search keeps the nearer to 1.8 V of its result and the next code
+       (``trim/search.py``), and the mismatch row runs at ss_cold as well as
+       tt and ff_hot.
+     - project row ``trim_error_mismatch``: 3.64 mV at most (ss_cold), 2.65
+       at ff_hot and 0.98 at tt over 20 samples each. Mean plus 3σ 4.39 mV
+       (ss_cold, stretch). The model's drift from the trim point is -2.64 mV
+       at ss_cold and +1.72 mV at ff_hot. pytest ``test_nearer_neighbour_is_taken``
+       and ``test_tie_keeps_the_search_code``. Met.
+   * - DR22
+     - A dip of VIN into dropout with the register on VOUT: the code is lost
+       and VOUT returns up to 1.5% off.
+     - minor
+     - trim_ctrl runs from the integrator's always-on vccd (a parameter of
+       each corner, 1.62 to 1.98 V). The code is lost only with vccd, and
+       trim_rst_n then sets code 16.
+     - vin_dip bench (``benches/vin_dip.spice``): code 24 written, VIN to
+       1.4 V for 1 ms at 20 mA (VOUT down to 17 mV at ss_cold), then back.
+       Row ``trim_dip_hold``: VOUT returns to the code's value within the
+       printed digits at every corner. Figure ``doc/datasheet/vin_dip.png``.
+       Met.
+   * - DR23
+     - IR drop in the VOUT bus between the divider's top and the VOUT pin
+       adds to the load error, and extraction is capacitance only.
+     - minor
+     - The divider's top gets its own wire from the VOUT pin, and the pass
+       script prints the buses' resistance.
+     - Open until the pass device and divider are drawn; no run sees bus
+       resistance. Listed in ``signoff/pending``.
+   * - DR24
+     - Trim range short of 1.3% with an LSB of 0.08%.
+     - minor
+     - Trim units of W = 24, L = 0.6 (about 26 Ohm), an LSB of 0.107%.
+     - rows ``trim_lsb`` (0.1069 to 0.1073%) and ``trim_range_up``,
+       ``trim_range_down`` (at least 1.69 and 1.53%, ff_hot). Met.
+   * - DR25
+     - The range figures were printed at tt only, so the range row would
+       fail at four corners as a check that cannot run.
+     - minor
+     - The trim bench writes codes 0 and 31 at every corner and every sample.
+     - trim bench, ``range_up_pct`` and ``range_down_pct`` at all five
+       corners and in every mismatch sample (least 1.676 and 1.527%,
+       ff_hot). Met.
+   * - DR26
+     - pfet_01v8 as the tap switch at ss_cold never turns on, because its
+       body on VOUT lifts its threshold above the 1.2 V of VSG.
+     - minor
+     - pfet_01v8_lvt with its n-well on FB, so there is no body effect.
+     - trim bench, ``switch_ron_ohm`` 1361 Ohm at ss_cold, 995 to 1640 Ohm
+       over the corners. Met.
+
+The same reading of the trim plan found sound: start-up with the logic
+unpowered or held in reset, a code change while regulating, the divider
+current with the trim string, off-switch leakage into FB, the flow's timing
+at 10 MHz with a 5% derate, and the CPU time of the trim runs. The trim bench
+takes about 20 s of CPU a sample, in two ngspice runs.

@@ -1,6 +1,6 @@
 # ventrack datasheet
 
-ventrack is a 1.8 V, 20 mA low-dropout regulator for the supply of a PLL and its clock tree, built from the SKY130 5 V devices. It regulates from a VIN of 2.3 to 3.6 V at -40 to 125 C into an off-chip 1 uF ceramic capacitor. The loop is compensated by pole-zero tracking: a triode PMOS (Mc) that shares the pass device's gate sets the resistance of a series RC at the second stage's output, so the loop's unity-gain frequency stays within a factor of 2.7 from 0.1 to 20 mA at every corner (2.61 at worst, run A below). The 1.2 V reference comes from outside. The output is untrimmed.
+ventrack is a 1.8 V, 20 mA low-dropout regulator for the supply of a PLL and its clock tree, built from the SKY130 5 V devices. It regulates from a VIN of 2.3 to 3.6 V at -40 to 125 C into an off-chip 1 uF ceramic capacitor. The loop is compensated by pole-zero tracking: a triode PMOS (Mc) that shares the pass device's gate sets the resistance of a series RC at the second stage's output, so the loop's unity-gain frequency stays within a factor of 2.7 from 0.1 to 20 mA at every corner (2.61 at worst, run A below). The 1.2 V reference comes from outside. The divider's ratio is trimmed in 32 steps of 0.107%, and a small register on the integrator's 1.8 V logic supply holds the code, so the trimmed output is within 4.5 mV of 1.8 V over the corners and mismatch.
 
 ## Pins
 
@@ -9,7 +9,14 @@ ventrack is a 1.8 V, 20 mA low-dropout regulator for the supply of a PLL and its
 | vin | supply | input supply, 2.3 to 3.6 V, also the supply of the error amplifier and bias |
 | vref | input | 1.2 V reference; the input is the gate of the error amplifier's pair, and it is characterised with 10 kOhm of source resistance |
 | vout | output | 1.8 V output; the 1 uF output capacitor goes from vout to vss |
-| vss | ground | ground of the regulator, the divider and the output capacitor |
+| vss | ground | ground of the regulator, the divider, the trim logic and the output capacitor |
+| vccd | supply | the integrator's always-on 1.8 V logic supply, which holds the trim code |
+| trim_clk | input | clock of the trim register, rising edge, at most 10 MHz |
+| trim_rst_n | input | asynchronous reset of the trim register to code 16, active low, from the integrator's power-on reset on vccd |
+| trim_we | input | write enable, high to load trim_code on a rising edge of trim_clk |
+| trim_code[4:0] | input | trim code; a higher code gives a lower VOUT |
+
+The trim inputs swing from vss to vccd.
 
 ## Operating conditions
 
@@ -22,6 +29,8 @@ ventrack is a 1.8 V, 20 mA low-dropout regulator for the supply of a PLL and its
 | Output capacitor ESR | | 10 | | mOhm | characterised at 10 mOhm only |
 | VREF | | 1.2 | | V | through 10 kOhm on every bench |
 | VIN ramp time from 0 V at start-up | 1 | | 10 | ms | characterised from 10 us to 10 ms; faster ramps overshoot (see Start-up) |
+| vccd | 1.62 | 1.8 | 1.98 | V | 1.62 V at the slow corners, 1.98 V at the fast ones |
+| trim_clk frequency | | | 10 | MHz | |
 
 The loop was characterised with the output capacitor and ESR above only. Its phase margin depends on both, so another capacitor or a larger ESR must be checked with the loop bench before use.
 
@@ -29,38 +38,110 @@ The loop was characterised with the output capacitor and ESR above only. Its pha
 
 Min and max are over the five sign-off corners, which hold process, VIN and temperature together (tt: 3.3 V, 27 C; ss_hot and ss_cold: slow, 2.3 V, 125 C and -40 C; ff_cold and ff_hot: fast, 3.6 V, -40 C and 125 C). Typ is tt. Rows marked "mismatch" are over 20 fixed-seed mismatch samples at the corner named. The output capacitor is 1 uF with 10 mOhm.
 
-Each figure names its run. A is `signoff run signoff/ventrack.toml` of 2026-12-25, whose rows all run on Magic's extraction of the core (capacitance only) with the pass device and divider as schematics. B is `make datasheet` of 2026-12-25 on the same netlists. M is the model bench (`signoff sim signoff/ventrack.toml model`, 2026-12-25, at each corner), whose figures come from the loop model built from block runs on the same netlists.
+Each figure names its run. A is `signoff run signoff/ventrack.toml` of 2026-12-25, whose rows all run on Magic's extraction of the core (capacitance only) with the pass device and the trim divider as schematics. B is `make datasheet` of 2026-12-25 on the same netlists. M is the model bench (`signoff sim signoff/ventrack.toml model`, 2026-12-25, at each corner), whose figures come from the loop model built from block runs on the same netlists.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Output voltage, untrimmed | 2 mA, mean ± 3σ of 20 mismatch samples at tt | 1.7932 | 1.8027 | 1.8128 | V | A, M |
-| Output voltage error | 0, 0.1, 2 and 20 mA after start-up | 0.06 | 2.73 | 4.70 | mV | A |
-| Output offset before trim, 3σ | pair, mirrors and every transistor of the core, referred to VOUT | 6.01 | 6.22 | 6.51 | mV | M |
-| Output error before trim, σ | transistors and divider resistors; tt samples give 3.28 mV | 3.37 | 3.42 | 3.48 | mV | M |
-| Load regulation | VOUT change from 0 to 20 mA | -0.054 | -0.024 | -0.017 | mV | M |
+| Output voltage, untrimmed | 2 mA, mean ± 3σ of 20 mismatch samples at tt | 1.7900 | 1.8029 | 1.8157 | V | A, M |
+| Output voltage error, untrimmed | 0, 0.1, 2 and 20 mA after start-up | 0.08 | 2.65 | 4.37 | mV | A |
+| Output voltage error, trimmed | 0, 0.1, 2 and 20 mA, code found at 27 C, 3.3 V, 2 mA | 0.73 | 0.73 | 2.50 | mV | A |
+| Output voltage error, trimmed, mismatch | as above, 20 samples each at tt, ss_cold and ff_hot | | | 3.64 | mV | A |
+| Output offset before trim, 3σ | pair, mirrors and every transistor of the core, referred to VOUT | 6.01 | 6.22 | 6.52 | mV | M |
+| Output error before trim, σ | transistors and divider resistors; tt samples give 4.27 mV | 3.34 | 3.40 | 3.45 | mV | M |
+| Trim step (LSB) | 27 C, 3.3 V, 2 mA, mean of codes 0 to 31 | 0.1069 | 0.1069 | 0.1073 | % | A |
+| Trim DNL | largest \|step - 1 LSB\| over 31 steps, as above | | 0.034 | 0.035 | LSB | A |
+| Trim range | code 0 above and code 31 below code 16, at the corner | 1.53 | 1.74, 1.58 | 1.77 | % | A |
+| Load regulation | VOUT change from 0 to 20 mA | -0.051 | -0.022 | -0.016 | mV | M |
 | Line regulation | VIN 2.3 to 3.6 V, 20 mA | 2.0 | 2.4 | 3.0 | mV/V | B |
 | Dropout voltage | 20 mA, VOUT 1% below its no-load value, ss_hot | | | 170 | mV | A |
 | Quiescent current | no load, tt | | 82.2 | | uA | A |
 | PSRR | 1 kHz, 20 mA | 47.0 | 53.8 | 55.3 | dB | A |
 | PSRR, least | 10 Hz to 10 MHz, 20 mA | 30.5 | 44.3 | 45.6 | dB | B |
-| Output noise | 10 Hz to 100 kHz, 20 mA, from .noise | 19.9 | 23.5 | 28.3 | uVrms | A |
-| Phase margin | least over 0 to 20 mA | 53.96 | 63.4 | 63.4 | deg | A |
-| Phase margin, mismatch | least over 0 to 20 mA, 20 samples at ff_cold | 50.43 | | | deg | A |
-| Unity-gain frequency | least over 0.1 to 20 mA | 57.5 | 109.9 | 165.4 | kHz | A |
-| Unity-gain frequency, mismatch | least over 0.1 to 20 mA, 20 samples at ss_hot | 56.1 | | | kHz | A |
+| Output noise | 10 Hz to 100 kHz, 20 mA, from .noise | 19.9 | 23.6 | 28.5 | uVrms | A |
+| Phase margin | least over 0 to 20 mA | 53.73 | 63.2 | 63.2 | deg | A |
+| Phase margin, mismatch | least over 0 to 20 mA, 20 samples at ff_cold | 50.09 | | | deg | A |
+| Unity-gain frequency | least over 0.1 to 20 mA | 57.6 | 110.1 | 165.8 | kHz | A |
+| Unity-gain frequency, mismatch | least over 0.1 to 20 mA, 20 samples at ss_hot | 56.2 | | | kHz | A |
 | Unity-gain frequency ratio | largest over least, 0.1 to 20 mA | 1.72 | 2.06 | 2.61 | | A |
 | DC loop gain | 20 mA, ss_hot | 94.2 | | | dB | A |
 | Load step undershoot | 0.1 to 20 mA, 1 us edge | 4.5 | 6.5 | 11.2 | mV | A |
 | Load step settling | to 10 mV, 0.1 to 20 mA | 0 | 0 | 5.4 | us | A |
-| Load release overshoot | 20 to 0.1 mA, 1 us edge | 35.5 | 44.8 | 62.4 | mV | B |
-| Start-up peak | VIN ramp 0 to full in 1 ms, 2 mA | 1.832 | 1.842 | 1.866 | V | A |
-| Start-up peak, mismatch | as above, 20 samples at ss_cold | 1.824 | | 1.848 | V | A |
+| Load release overshoot | 20 to 0.1 mA, 1 us edge | 35.6 | 44.9 | 62.4 | mV | B |
+| Start-up peak | VIN ramp 0 to full in 1 ms, 2 mA | 1.832 | 1.842 | 1.865 | V | A |
+| Start-up peak, mismatch | as above, 20 samples at ss_cold | 1.825 | | 1.849 | V | A |
+| VOUT change across a VIN dip | code 24 written, VIN to 1.4 V for 1 ms at 20 mA and back | | 0 | 0 | mV | A |
 | Bias current at start-up | lesser of a 10 ms ramp and a start from zero current | 2.99 | 5.11 | 9.16 | uA | A |
-| Model against transistors | largest fu error at 0.1, 2 and 20 mA | 0.19 | 0.62 | 1.72 | % | M |
+| Model against transistors | largest fu error at 0.1, 2 and 20 mA | 0.24 | 0.79 | 1.98 | % | M |
 
 The sign-off command labels every row of run A "on the schematic", because the pass device and the divider have no layout. The core in that run is extracted.
 
-The output error before trim has two parts of about the same size. The transistors of the core give σ = 2.07 mV at tt, found by stepping the threshold (delvto) of each transistor of the extracted core by 1 mV in the closed loop and weighting each step by the kit's mismatch coefficient for its area. The divider's resistors give 2.72 mV in the same way. Together they give 3.42 mV, against 3.28 mV over the 20 mismatch samples of the model bench at tt, which draw every mismatch parameter of the kit at once. The systematic part (+2.7 mV at tt, +4.7 mV at ff_hot, near zero at the 2.3 V corners) grows with VIN. OUT1 sits a fixed voltage above ground while the diode side of the mirror sits a fixed VSG below VIN, so the drain voltages of the pair, and with them its currents, differ by more at a higher VIN.
+The output error before trim has two parts of about the same size. The transistors of the core give σ = 2.07 mV at tt, found by stepping the threshold (delvto) of each transistor of the extracted core by 1 mV in the closed loop and weighting each step by the kit's mismatch coefficient for its area. The divider's resistors give 2.69 mV in the same way. Together they give 3.40 mV, against 4.27 mV over the 20 mismatch samples of the model bench at tt, which draw every mismatch parameter of the kit at once. Twenty samples fix σ only to about ±16%, so the two differ by a little more than the samples' own spread, and we have not traced the rest. The trim takes out both. The systematic part (+2.6 mV at tt, +4.4 mV at ff_hot, near zero at the 2.3 V corners) grows with VIN. OUT1 sits a fixed voltage above ground while the diode side of the mirror sits a fixed VSG below VIN, so the drain voltages of the pair, and with them its currents, differ by more at a higher VIN.
+
+## Trim
+
+The divider has 31 trim resistors of about 26 Ohm between Rtop and Rbot, and a pfet_01v8_lvt switch from each of the 32 taps to FB. trim_ctrl turns on exactly one switch, the one of the code it holds. Code 16 gives the untrimmed ratio of 2/3, and each code up lowers VOUT by one LSB of 0.107% (1.92 mV). No current flows through the on switch, so its Ron (1.0 to 1.6 kOhm) adds nothing to the ratio. It sits in series with FB's 1.5 pF, a pole near 100 MHz.
+
+The code is found at the integrator's test at 27 C, VIN = 3.3 V and 2 mA, and stored in its fuses or one-time memory. Our trim bench searches by successive approximation from the top bit, keeping a bit while VOUT stays at or above 1.8 V, and then compares the result with the next code up and keeps the one nearer to 1.8 V. Without that last comparison the search can end a whole LSB low (DR21). Each write should be followed by 300 us at 2 mA before VOUT is read, because a code step settles with a slow tail of about 4% of the step.
+
+Run T is `signoff run signoff/ventrack.toml` of 2026-12-25, bench `trim`. The sweep of all 32 codes runs at the trim point at each corner's process, and the trimmed code is then applied at the corner's own VIN and temperature, with VOUT read at 0, 0.1, 2 and 20 mA.
+
+| Corner | Code | Untrimmed error, 2 mA | Trimmed error, 0 to 20 mA | Range above code 16 | Range below code 16 | LSB | DNL | Switch Ron |
+|---|---|---|---|---|---|---|---|---|
+| tt | 17 | 2.64 mV | 0.73 mV | 1.74% | 1.58% | 0.1069% | 0.034 LSB | 1281 Ohm |
+| ss_hot | 17 | 0.62 mV | 1.28 mV | 1.69% | 1.54% | 0.1073% | 0.035 LSB | 1640 Ohm |
+| ss_cold | 17 | 0.07 mV | 1.91 mV | 1.77% | 1.61% | 0.1073% | 0.035 LSB | 1361 Ohm |
+| ff_cold | 17 | 2.74 mV | 0.79 mV | 1.77% | 1.61% | 0.1072% | 0.033 LSB | 995 Ohm |
+| ff_hot | 17 | 4.33 mV | 2.50 mV | 1.69% | 1.53% | 0.1072% | 0.033 LSB | 1311 Ohm |
+
+Over 20 fixed-seed mismatch samples at each of the three corners where the drift from the trim point is least and largest:
+
+| Corner | Codes | Untrimmed error, 2 mA, largest | Trimmed error, largest | Trimmed error, mean + 3σ | Range, least above and below | DNL, largest |
+|---|---|---|---|---|---|---|
+| tt | 13 to 22 | 11.7 mV | 0.98 mV | 1.40 mV | 1.72%, 1.57% | 0.050 LSB |
+| ss_cold | 13 to 22 | 9.2 mV | 3.64 mV | 4.39 mV | 1.76%, 1.60% | 0.051 LSB |
+| ff_hot | 14 to 22 | 13.3 mV | 2.65 mV | 3.56 mV | 1.68%, 1.53% | 0.050 LSB |
+
+The trimmed error is the drift of VOUT from the trim point, plus up to half an LSB left by the search. The model bench gives the drift on its own, from one more operating point of the same sample at 27 C and 3.3 V, beside the untrimmed error (run M).
+
+| Corner | Untrimmed, 0 mA | Untrimmed, 20 mA | Untrimmed offset, 3σ | Drift after trim, 0 mA | Drift after trim, 20 mA |
+|---|---|---|---|---|---|
+| tt | +2.65 mV | +2.63 mV | 6.22 mV | +0.01 mV | -0.01 mV |
+| ss_hot | +0.64 mV | +0.59 mV | 6.46 mV | -2.05 mV | -2.10 mV |
+| ss_cold | +0.08 mV | +0.05 mV | 6.52 mV | -2.61 mV | -2.64 mV |
+| ff_cold | +2.75 mV | +2.73 mV | 6.04 mV | +0.11 mV | +0.09 mV |
+| ff_hot | +4.36 mV | +4.31 mV | 6.01 mV | +1.72 mV | +1.67 mV |
+
+The untrimmed offset is the transistors' part alone. With the divider's resistors the untrimmed σ is 3.40 mV at tt in the model and 4.27 mV over the 20 tt samples of the model bench.
+
+![VOUT against trim code](datasheet/trim_sweep.png)
+
+`signoff sim datasheet/ventrack.toml trim_sweep`, 2026-12-25, extracted core, at each corner's own VIN and temperature. There the LSB is 0.104 (ff_hot) to 0.109% (ss_cold) and the DNL at most 0.034 LSB.
+
+## Trim interface
+
+trim_ctrl loads trim_code on a rising edge of trim_clk while trim_we is high, and holds it otherwise. trim_rst_n low sets code 16 at once, without a clock. The register and its decoder take 98 cells of sky130_fd_sc_hd in a die of 1555 um², routed by the OpenROAD flow (`logic/flow.sh`).
+
+| Parameter | Slow (ss, 100 C, 1.60 V) | Fast (ff, -40 C, 1.95 V) | Unit |
+|---|---|---|---|
+| trim_code setup to trim_clk | 0.87 | 0.19 | ns |
+| trim_code hold after trim_clk | -0.09 | -0.02 | ns |
+| trim_we setup to trim_clk | 1.22 | 0.34 | ns |
+| trim_we hold after trim_clk | -0.40 | -0.14 | ns |
+| trim_rst_n release, recovery before trim_clk | -0.14 | -0.03 | ns |
+| trim_rst_n release, removal after trim_clk | 0.73 | 0.21 | ns |
+| trim_clk to sel_n | 3.23 | 1.02 | ns |
+
+`make logic-timing`, 2026-12-25, on the routed netlist and its parasitics with a 5% derate (`logic/interface.tcl`). The kit's Liberty has no 125 C view, so the slow corner is 100 C at 1.60 V. The flow closes timing for trim_clk at 10 MHz with 20 ns of input and output delay, and `signoff run signoff/ventrack.toml` reads 76.8 ns of setup slack and 1.04 ns of hold slack at the slow corner (78.98 and 0.335 ns at the fast one).
+
+The regulator is powered up in this order, which every whole-circuit bench follows:
+
+1. vccd comes up with trim_rst_n held low by the integrator's power-on reset, so the register holds code 16.
+2. VIN ramps from 0 in 1 ms or longer, and VOUT starts up at the untrimmed ratio.
+3. trim_rst_n is released (the benches release it 0.2 ms after the end of the ramp).
+4. The code is written from the fuses: trim_code is set and trim_we raised, one rising edge of trim_clk loads the code, and trim_we falls.
+5. VOUT moves to its trimmed value within 300 us at 2 mA.
+
+The code stays through any dip of VIN as long as vccd is held (see "Code through a dip of VIN"). It is lost only with vccd, and the power-on reset then sets code 16 until the code is written again.
 
 ## Loop
 
