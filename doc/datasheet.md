@@ -60,6 +60,7 @@ Each figure names its run. A is `signoff run signoff/ventrack.toml` of 2026-12-2
 | Output noise | 10 Hz to 100 kHz, 20 mA, from .noise | 19.9 | 23.6 | 28.5 | uVrms | A |
 | Phase margin | least over 0 to 20 mA | 53.73 | 63.2 | 63.2 | deg | A |
 | Phase margin, mismatch | least over 0 to 20 mA, 20 samples at ff_cold | 50.09 | | | deg | A |
+| Phase margin, mismatch, trimmed | as above, each sample at its own trimmed code | 50.09 | | | deg | A |
 | Unity-gain frequency | least over 0.1 to 20 mA | 57.6 | 110.1 | 165.8 | kHz | A |
 | Unity-gain frequency, mismatch | least over 0.1 to 20 mA, 20 samples at ss_hot | 56.2 | | | kHz | A |
 | Unity-gain frequency ratio | largest over least, 0.1 to 20 mA | 1.72 | 2.06 | 2.61 | | A |
@@ -145,17 +146,17 @@ The code stays through any dip of VIN as long as vccd is held (see "Code through
 
 ## Loop
 
-The loop model (`model/`) builds T(s) from block runs at each corner and load: stage 1's gain and OUT1 pole, stage 2's transconductance, the GATE node of the core (r2, its own capacitance, Cc and the Mc branch with the Cc bottom plate), the pass device's gmp, ro and gate capacitances, and the divider. It agrees with the transistor loop within 1.72% on fu at every corner, and the table of `doc/model_sweep.md` gives fu, phase margin, T0, gmp, ro, Rc and K against load at every corner from the run of `make model-sweep` of 2026-12-25.
+The loop model (`model/`) builds T(s) from block runs at each corner and load: stage 1's gain and OUT1 pole, stage 2's transconductance, the GATE node of the core (r2, its own capacitance, Cc and the Mc branch with the Cc bottom plate), the pass device's gmp, ro and gate capacitances, and the divider. It agrees with the transistor loop within 1.98% on fu at every corner, and the table of `doc/model_sweep.md` gives fu, phase margin, T0, gmp, ro, Rc and K against load at every corner from the run of `make model-sweep` of 2026-12-25.
 
 ![loop gain at tt](datasheet/loop_gain.png)
 
 ![fu and phase margin against load](datasheet/unity_gain.png)
 
-In that sweep, at 0 mA the pass device carries only the divider's current and fu falls to 29 to 94 kHz over the corners. It stays at 1.7 to 2.6 times its least value over 0.1 to 20 mA. The least phase margin is at ff_cold near 0.2 mA (54.0 degrees), where the gate pole approaches fu, and at the slow corners at 20 mA (55.9 degrees at ss_cold), where the tracking zero approaches fu.
+In that sweep, at 0 mA the pass device carries only the divider's current and fu falls to 29 to 95 kHz over the corners. It stays at 1.7 to 2.6 times its least value over 0.1 to 20 mA. The least phase margin is at ff_cold near 0.2 mA (53.7 degrees), where the gate pole approaches fu, and at the slow corners at 20 mA (55.6 degrees at ss_cold), where the tracking zero approaches fu.
 
 ## Typical performance curves
 
-The curves below were made by `make datasheet` on 2026-12-25. It runs `signoff sim datasheet/ventrack.toml BENCH` for each bench of `datasheet/` at the five sign-off corners (tt, ss_hot, ss_cold, ff_cold and ff_hot), then `doc/datasheet/plot.py` draws the plots from the waveforms of those runs. The core is Magic's extraction of `build/core.gds` (capacitance only), and the pass device and divider are their schematics. Every bench has the 1 uF output capacitor with 10 mOhm of ESR, VIN from a source with 50 mOhm, and VREF = 1.2 V through 10 kOhm. VIN is the corner's supply (3.3 V at tt, 2.3 V at ss, 3.6 V at ff) unless a curve says otherwise. The whole run, the model sweep included, took 4 min 21 s with three simulations at a time.
+The curves below were made by `make datasheet` on 2026-12-25. It runs `signoff sim datasheet/ventrack.toml BENCH` for each bench of `datasheet/` at the five sign-off corners (tt, ss_hot, ss_cold, ff_cold and ff_hot), then `doc/datasheet/plot.py` draws the plots from the waveforms of those runs. The core is Magic's extraction of `build/core.gds` (capacitance only), and the pass device and divider are their schematics. Every bench has the 1 uF output capacitor with 10 mOhm of ESR, VIN from a source with 50 mOhm, and VREF = 1.2 V through 10 kOhm. VIN is the corner's supply (3.3 V at tt, 2.3 V at ss, 3.6 V at ff) unless a curve says otherwise. The whole run, the model sweep and a new run of the logic's flow included, took 10 min 23 s with three simulations at a time. Its benches hold the tap gates at code 16.
 
 ### Supply rejection
 
@@ -163,11 +164,11 @@ PSRR is flat up to a few kHz. It has a dip between 60 and 250 kHz, near the loop
 
 | Corner | 100 Hz | 1 kHz | 10 kHz | 100 kHz | 1 MHz | Least, at |
 |---|---|---|---|---|---|---|
-| tt | 53.8 dB | 53.8 dB | 52.9 dB | 44.4 dB | 49.8 dB | 44.3 dB, 126 kHz |
-| ss_hot | 47.1 dB | 47.0 dB | 42.4 dB | 32.0 dB | 49.5 dB | 30.5 dB, 63 kHz |
-| ss_cold | 50.8 dB | 50.8 dB | 47.3 dB | 33.8 dB | 49.9 dB | 33.5 dB, 79 kHz |
-| ff_cold | 55.3 dB | 55.3 dB | 54.8 dB | 47.0 dB | 47.9 dB | 45.6 dB, 224 kHz |
-| ff_hot | 52.7 dB | 52.7 dB | 52.2 dB | 45.5 dB | 48.9 dB | 45.3 dB, 141 kHz |
+| tt | 53.8 dB | 53.8 dB | 52.9 dB | 44.4 dB | 49.9 dB | 44.3 dB, 126 kHz |
+| ss_hot | 47.1 dB | 47.0 dB | 42.5 dB | 31.9 dB | 49.6 dB | 30.5 dB, 63 kHz |
+| ss_cold | 50.8 dB | 50.8 dB | 47.3 dB | 33.8 dB | 50.0 dB | 33.5 dB, 79 kHz |
+| ff_cold | 55.3 dB | 55.3 dB | 54.8 dB | 47.0 dB | 48.0 dB | 45.6 dB, 224 kHz |
+| ff_hot | 52.7 dB | 52.7 dB | 52.2 dB | 45.5 dB | 49.0 dB | 45.3 dB, 141 kHz |
 
 ![PSRR against frequency](datasheet/psrr.png)
 
@@ -179,15 +180,15 @@ The load is stepped from 0.1 to 20 mA and back with 1 us edges. On the rising st
 
 | Corner | Undershoot, 0.1 to 20 mA | Settling to 10 mV | Overshoot, 20 to 0.1 mA | Recovery to 10 mV |
 |---|---|---|---|---|
-| tt | 6.5 mV | 0 us | 44.8 mV | 235 us |
-| ss_hot | 11.2 mV | 5.3 us | 61.4 mV | 365 us |
-| ss_cold | 8.2 mV | 0 us | 44.0 mV | 235 us |
-| ff_cold | 4.5 mV | 0 us | 35.5 mV | 162 us |
-| ff_hot | 6.4 mV | 0 us | 62.4 mV | 342 us |
+| tt | 6.5 mV | 0 us | 44.9 mV | 235 us |
+| ss_hot | 11.2 mV | 5.3 us | 61.5 mV | 365 us |
+| ss_cold | 8.2 mV | 0 us | 44.1 mV | 236 us |
+| ff_cold | 4.5 mV | 0 us | 35.6 mV | 162 us |
+| ff_hot | 6.5 mV | 0 us | 62.4 mV | 342 us |
 
 ![load step](datasheet/load_step.png)
 
-`signoff sim datasheet/ventrack.toml load_transient`, 2026-12-25, extracted core. After the release VOUT rises above 1.836 V (1.8 V + 2%) at every corner, for 16 us at ff_cold and up to 205 us at ff_hot (read from the run's waveforms).
+`signoff sim datasheet/ventrack.toml load_transient`, 2026-12-25, extracted core. After the release VOUT rises above 1.836 V (1.8 V + 2%) at every corner, for 15 us at ff_cold and up to 200 us at ff_hot (read from the run's waveforms).
 
 ### Load release to no load
 
@@ -195,15 +196,15 @@ The same bench then steps the load from 0.1 to 20 mA and releases it to no load 
 
 | Corner | Overshoot, 20 mA to no load | Recovery to 10 mV |
 |---|---|---|
-| tt | 44.9 mV | 694 us |
-| ss_hot | 61.5 mV | 1216 us |
-| ss_cold | 44.1 mV | 742 us |
-| ff_cold | 35.5 mV | 428 us |
+| tt | 45.0 mV | 695 us |
+| ss_hot | 61.6 mV | 1217 us |
+| ss_cold | 44.2 mV | 744 us |
+| ff_cold | 35.6 mV | 429 us |
 | ff_hot | 62.5 mV | 949 us |
 
 ![load release to no load](datasheet/load_release.png)
 
-`signoff sim datasheet/ventrack.toml load_transient`, 2026-12-25, extracted core. The settled no-load VOUT equals the 0.1 mA value to within 0.1 mV at each corner, so no leakage holds VOUT up at ff_hot. This case is beyond the specification's rows. A load that can drop from 20 mA to nothing within 1 us will see VOUT up to 62.5 mV high (1.867 V at ff_hot). VOUT stays above 1.836 V for up to 622 us (ss_hot) and outside 10 mV of its settled value for up to 1.2 ms. Where that matters, the integrator must keep a minimum load on VOUT. With 0.1 mA left on, recovery is at most 365 us.
+`signoff sim datasheet/ventrack.toml load_transient`, 2026-12-25, extracted core. The settled no-load VOUT equals the 0.1 mA value to within 0.1 mV at each corner, so no leakage holds VOUT up at ff_hot. This case is beyond the specification's rows. A load that can drop from 20 mA to nothing within 1 us will see VOUT up to 62.5 mV high (1.867 V at ff_hot). VOUT stays above 1.836 V for up to 614 us (ss_hot) and outside 10 mV of its settled value for up to 1.2 ms. Where that matters, the integrator must keep a minimum load on VOUT. With 0.1 mA left on, recovery is at most 365 us.
 
 ### Line step
 
@@ -211,15 +212,15 @@ VIN is moved slowly from the corner's supply to 2.3 V, then stepped to 3.6 V at 
 
 | Corner | 20 mA, up | 20 mA, down | 0.1 mA, up | 0.1 mA, down |
 |---|---|---|---|---|
-| tt | +28.8 mV | -7.4 mV | +5.1 mV | -3.4 mV |
-| ss_hot | +32.0 mV | -8.9 mV | +5.4 mV | -4.1 mV |
+| tt | +28.7 mV | -7.4 mV | +5.1 mV | -3.4 mV |
+| ss_hot | +31.9 mV | -8.9 mV | +5.3 mV | -4.1 mV |
 | ss_cold | +30.1 mV | -7.5 mV | +5.1 mV | -3.1 mV |
 | ff_cold | +26.7 mV | -6.6 mV | +4.8 mV | -2.9 mV |
-| ff_hot | +17.2 mV | -8.0 mV | +5.5 mV | -4.2 mV |
+| ff_hot | +17.2 mV | -8.0 mV | +5.4 mV | -4.2 mV |
 
 ![line step](datasheet/line_step.png)
 
-`signoff sim datasheet/ventrack.toml line_transient`, 2026-12-25, extracted core. The step up at 20 mA gives the largest peak, 32.0 mV at ss_hot (1.833 V), and VOUT is within 2 mV of its new level 22 us after the edge (ss_hot) or sooner. At 0.1 mA the peaks stay within 5.5 mV. The specification has no line step row.
+`signoff sim datasheet/ventrack.toml line_transient`, 2026-12-25, extracted core. The step up at 20 mA gives the largest peak, 31.9 mV at ss_hot (1.832 V), and VOUT is within 2 mV of its new level 22 us after the edge (ss_hot) or sooner. At 0.1 mA the peaks stay within 5.4 mV. The specification has no line step row.
 
 ### Start-up
 
@@ -227,17 +228,17 @@ VIN is ramped from 0 to the corner's supply in 10 us, 100 us, 1 ms and 10 ms int
 
 | Corner | 10 us | 100 us | 1 ms | 10 ms |
 |---|---|---|---|---|
-| tt | 1.937 V | 1.880 V | 1.842 V | 1.803 V |
-| ss_hot | 1.888 V | 1.885 V | 1.853 V | 1.801 V |
-| ss_cold | 1.873 V | 1.870 V | 1.832 V | 1.803 V |
-| ff_cold | 1.944 V | 1.872 V | 1.834 V | 1.804 V |
-| ff_hot | 1.975 V | 1.902 V | 1.866 V | 1.805 V |
+| tt | 1.938 V | 1.881 V | 1.842 V | 1.803 V |
+| ss_hot | 1.888 V | 1.885 V | 1.852 V | 1.801 V |
+| ss_cold | 1.874 V | 1.871 V | 1.832 V | 1.803 V |
+| ff_cold | 1.946 V | 1.873 V | 1.834 V | 1.804 V |
+| ff_hot | 1.976 V | 1.902 V | 1.865 V | 1.804 V |
 
 ![start-up waveforms](datasheet/startup.png)
 
 ![start-up peak against ramp time](datasheet/startup_peak.png)
 
-`signoff sim datasheet/ventrack.toml startup_ramps`, 2026-12-25, extracted core. The 1 ms ramp is the specification's row (1.764 to 1.89 V), and it is met at every corner, with 1.866 V at ff_hot. Faster ramps are beyond the specification. A 100 us ramp to 3.6 V peaks at 1.902 V at ff_hot, and a 10 us ramp peaks at 1.937 V at tt and 1.975 V (9.7% high) at ff_hot. The integrator must therefore ramp VIN from 0 to its final value in 1 ms or longer, which is at most 3.6 V/ms at the 3.6 V supply. Ramps between 100 us and 1 ms were not run.
+`signoff sim datasheet/ventrack.toml startup_ramps`, 2026-12-25, extracted core. The 1 ms ramp is the specification's row (1.764 to 1.89 V), and it is met at every corner, with 1.865 V at ff_hot. Faster ramps are beyond the specification. A 100 us ramp to 3.6 V peaks at 1.902 V at ff_hot, and a 10 us ramp peaks at 1.938 V at tt and 1.976 V (9.8% high) at ff_hot. The integrator must therefore ramp VIN from 0 to its final value in 1 ms or longer, which is at most 3.6 V/ms at the 3.6 V supply. Ramps between 100 us and 1 ms were not run.
 
 ### Recovery from dropout
 
@@ -245,15 +246,31 @@ At 20 mA, VIN is dropped in 1 us from the corner's supply to 1.9 V and held ther
 
 | Corner | VOUT at VIN = 1.9 V | Overshoot | VOUT peak | Recovery to 10 mV |
 |---|---|---|---|---|
-| tt | 1.760 V | 64.7 mV | 1.867 V | 4.3 us |
-| ss_hot | 1.721 V | 68.9 mV | 1.870 V | 8.1 us |
-| ss_cold | 1.766 V | 52.9 mV | 1.853 V | 4.7 us |
-| ff_cold | 1.792 V | 54.1 mV | 1.857 V | 3.3 us |
-| ff_hot | 1.751 V | 89.4 mV | 1.894 V | 5.8 us |
+| tt | 1.760 V | 65.0 mV | 1.868 V | 4.3 us |
+| ss_hot | 1.721 V | 69.0 mV | 1.870 V | 10.2 us |
+| ss_cold | 1.766 V | 53.1 mV | 1.853 V | 4.9 us |
+| ff_cold | 1.792 V | 54.4 mV | 1.857 V | 3.3 us |
+| ff_hot | 1.751 V | 89.7 mV | 1.894 V | 5.9 us |
 
 ![dropout recovery](datasheet/dropout_recovery.png)
 
-`signoff sim datasheet/ventrack.toml dropout_recovery`, 2026-12-25, extracted core. Recovery from dropout is beyond the specification's rows. The overshoot is measured from the settled VOUT before the dip, and reaches 89.4 mV (1.894 V) at ff_hot, where VIN returns by 1.7 V in 1 us. VOUT is back within 10 mV in 8.1 us or less. A load on VOUT must tolerate that peak when VIN can fall into dropout and come back within a microsecond. Only the 1 us edge was run, so a slower return of VIN is not characterized here.
+`signoff sim datasheet/ventrack.toml dropout_recovery`, 2026-12-25, extracted core. Recovery from dropout is beyond the specification's rows. The overshoot is measured from the settled VOUT before the dip, and reaches 89.7 mV (1.894 V) at ff_hot, where VIN returns by 1.7 V in 1 us. VOUT is back within 10 mV in 10.2 us or less. A load on VOUT must tolerate that peak when VIN can fall into dropout and come back within a microsecond. Only the 1 us edge was run, so a slower return of VIN is not characterized here.
+
+### Code through a dip of VIN
+
+After start-up, code 24 is written through the trim pins at 1.5 ms, which moves VOUT down by about 15 mV. At 2 ms VIN falls in 10 us to 1.4 V at 20 mA and stays there for 1 ms, then returns to the corner's supply in 10 us. vccd stays up throughout, so trim_ctrl keeps its code, and VOUT comes back to the written code's value.
+
+| Corner | VOUT at code 16 | VOUT at code 24 | Least VOUT in the dip | VOUT after the dip | Change | Peak on the return |
+|---|---|---|---|---|---|---|
+| tt | 1.8026 V | 1.7874 V | 0.496 V | 1.7874 V | 0 mV | 1.909 V |
+| ss_hot | 1.8006 V | 1.7857 V | 0.788 V | 1.7857 V | 0 mV | 1.861 V |
+| ss_cold | 1.8000 V | 1.7845 V | 0.017 V | 1.7845 V | 0 mV | 1.851 V |
+| ff_cold | 1.8027 V | 1.7872 V | 0.482 V | 1.7872 V | 0 mV | 1.904 V |
+| ff_hot | 1.8043 V | 1.7894 V | 1.100 V | 1.7894 V | 0 mV | 1.911 V |
+
+![code through a dip of VIN](datasheet/vin_dip.png)
+
+`signoff sim datasheet/ventrack.toml vin_dip_recovery`, 2026-12-25, extracted core, with trim_ctrl in d_cosim. The change is zero to the printed digits, since the regulator settles back to the same operating point. Row `trim_dip_hold` of run A holds it to 0.8 mV, half of the least LSB that row `trim_lsb` allows. VOUT falls all the way only at ss_cold. At the other corners it stops at the value that the line sweep below gives for VIN = 1.4 V. The return is a start-up from a 10 us edge with VOUT collapsed, so VOUT peaks at up to 1.911 V (ff_hot) and is back within 1 mV of its value 42 us after the edge or sooner. The 1.89 V start-up limit is set for a 1 ms ramp and is not met by this faster return.
 
 ### VOUT against VIN
 
@@ -261,11 +278,11 @@ VIN is swept by a DC sweep from 3.6 V down to 0 in 10 mV steps at 20 mA. The 20 
 
 | Corner | VOUT at 2.3 V | VOUT at 3.6 V | Slope, 2.3 to 3.6 V | VIN at 1% low | VOUT at VIN = 1.8 V | VOUT at VIN = 1.4 V |
 |---|---|---|---|---|---|---|
-| tt | 1.8002 V | 1.8033 V | 2.4 mV/V | 1.921 V | 1.642 V | 0.493 V |
-| ss_hot | 1.8009 V | 1.8047 V | 2.9 mV/V | 1.957 V | 1.600 V | 0.788 V |
-| ss_cold | 1.7999 V | 1.8027 V | 2.1 mV/V | 1.915 V | 1.641 V | 0.017 V |
-| ff_cold | 1.8000 V | 1.8026 V | 2.0 mV/V | 1.892 V | 1.678 V | 0.480 V |
-| ff_hot | 1.8008 V | 1.8046 V | 3.0 mV/V | 1.933 V | 1.637 V | 1.100 V |
+| tt | 1.8002 V | 1.8032 V | 2.4 mV/V | 1.921 V | 1.642 V | 0.493 V |
+| ss_hot | 1.8006 V | 1.8043 V | 2.9 mV/V | 1.957 V | 1.600 V | 0.788 V |
+| ss_cold | 1.8000 V | 1.8028 V | 2.1 mV/V | 1.916 V | 1.641 V | 0.017 V |
+| ff_cold | 1.8001 V | 1.8027 V | 2.0 mV/V | 1.892 V | 1.678 V | 0.480 V |
+| ff_hot | 1.8005 V | 1.8043 V | 3.0 mV/V | 1.932 V | 1.637 V | 1.100 V |
 
 ![VOUT against VIN](datasheet/line_regulation.png)
 
@@ -277,15 +294,15 @@ The output noise density from `.noise` at 20 mA, from 10 Hz to 1 MHz, is flicker
 
 | Corner | 100 Hz | 1 kHz | 10 kHz | 100 kHz | 10 Hz to 100 kHz | 10 Hz to 1 MHz |
 |---|---|---|---|---|---|---|
-| tt | 503 nV/√Hz | 185 nV/√Hz | 77 nV/√Hz | 56 nV/√Hz | 23.5 uVrms | 32.5 uVrms |
-| ss_hot | 569 nV/√Hz | 210 nV/√Hz | 91 nV/√Hz | 55 nV/√Hz | 28.3 uVrms | 32.1 uVrms |
-| ss_cold | 458 nV/√Hz | 168 nV/√Hz | 72 nV/√Hz | 52 nV/√Hz | 22.7 uVrms | 26.9 uVrms |
-| ff_cold | 447 nV/√Hz | 163 nV/√Hz | 67 nV/√Hz | 47 nV/√Hz | 19.9 uVrms | 30.4 uVrms |
-| ff_hot | 562 nV/√Hz | 206 nV/√Hz | 86 nV/√Hz | 60 nV/√Hz | 25.6 uVrms | 37.2 uVrms |
+| tt | 503 nV/√Hz | 185 nV/√Hz | 78 nV/√Hz | 57 nV/√Hz | 23.6 uVrms | 32.8 uVrms |
+| ss_hot | 569 nV/√Hz | 210 nV/√Hz | 92 nV/√Hz | 56 nV/√Hz | 28.5 uVrms | 32.4 uVrms |
+| ss_cold | 458 nV/√Hz | 168 nV/√Hz | 72 nV/√Hz | 53 nV/√Hz | 22.8 uVrms | 27.1 uVrms |
+| ff_cold | 447 nV/√Hz | 164 nV/√Hz | 67 nV/√Hz | 47 nV/√Hz | 19.9 uVrms | 30.7 uVrms |
+| ff_hot | 562 nV/√Hz | 206 nV/√Hz | 86 nV/√Hz | 60 nV/√Hz | 25.8 uVrms | 37.6 uVrms |
 
 ![output noise density](datasheet/noise.png)
 
-`signoff sim datasheet/ventrack.toml noise_density`, 2026-12-25, extracted core. The 10 Hz to 100 kHz figures agree with the noise row of `signoff run signoff/ventrack.toml` (23.5 uVrms at tt, 28.3 at ss_hot).
+`signoff sim datasheet/ventrack.toml noise_density`, 2026-12-25, extracted core. The 10 Hz to 100 kHz figures agree with the noise row of `signoff run signoff/ventrack.toml` (23.6 uVrms at tt, 28.5 at ss_hot).
 
 ## Core layout
 
@@ -301,5 +318,6 @@ These cases were characterised beyond the specification's rows, in run B (`make 
 |---|---|---|
 | VIN ramp faster than 1 ms | 1.902 V peak for a 100 us ramp and 1.975 V for a 10 us ramp (ff_hot) | ramp VIN from 0 to its final value in 1 ms or more (at most 3.6 V/ms) |
 | Load release from 20 mA to no load | 62.5 mV overshoot (ff_hot), up to 1.2 ms to settle within 10 mV (ss_hot) | keep a minimum load (0.1 mA cuts the settling to 365 us) |
-| Return from dropout | 89.4 mV overshoot, 1.894 V (ff_hot), back within 10 mV in 8.1 us | the load must stand 1.9 V for a few us if VIN can dip into dropout and return within 1 us |
+| Return from dropout | 89.7 mV overshoot, 1.894 V (ff_hot), back within 10 mV in 10.2 us | the load must stand 1.9 V for a few us if VIN can dip into dropout and return within 1 us |
 | Ripple near the crossover | PSRR under 40 dB from 16 to 250 kHz at ss_hot (30.5 dB at 63 kHz) | filter VIN ahead of the regulator where the PLL needs 40 dB in that band |
+| Return from a dip of VIN below dropout | 1.911 V peak when VIN comes back from 1.4 V in 10 us (ff_hot) | the load must stand 1.91 V for some 10 us after VIN recovers from a deep dip |
