@@ -8,8 +8,8 @@ fourth, on the plan of the trimmed output, found DR19 to DR26. The table
 gives each failing case as it stood in the plan, what the circuit does about
 it, and the run that covers it now.
 
-Every figure below comes from ``signoff run signoff/ventrack.toml`` of
-2026-12-25 with the trim divider (9 min 38 s on 8 cores), in which the core
+Every figure below comes from ``signoff run signoff/ventrack.toml`` in the CI
+run of 2026-12-25 with the trim divider, in which the core
 is Magic's extraction of ``build/core.gds`` (capacitance only) and the pass
 device and divider are their schematics, unless the line names another run. Corner names are those of
 ``signoff/ventrack.limits.toml``.
@@ -230,7 +230,7 @@ device and divider are their schematics, unless the line names another run. Corn
        ``pm_mismatch_ff_cold``: least 50.09 degrees of 20 samples (not
        compared sample by sample with the run before the trim divider). Rows
        ``pm_code0_ff_cold`` and ``pm_code31_ff_cold``: 54.50 and 53.01
-       degrees at the ends of the range (``signoff sim``, 2026-12-25).
+       degrees at the ends of the range.
        Project rows ``pm_trimmed`` and ``pm_trimmed_mismatch_ff_cold`` run
        the loop of each sample at its own trimmed code, found on held tap
        gates at 27 C and 3.3 V (``benches/loop_trimmed.spice``): 53.69

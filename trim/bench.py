@@ -18,7 +18,8 @@ EDGE = 5e-9
 RELEASE = 1.2e-3
 
 # sweep: code 0 after the reset code, then one code every window. A step of the code
-# settles with a tail of about 2.5% of the step and some 50 us, so the big steps get 300 us.
+# settles with a tail of about 4% of the step that lasts some 150 us, so the big steps
+# get 300 us and more, and the one-LSB steps 50 us.
 SWEEP_FIRST = 1.25e-3
 SWEEP_START = 1.65e-3
 SWEEP_WINDOW = 50e-6

@@ -39,7 +39,7 @@ The 1.2 V reference comes from outside through a source resistance (10 kOhm on t
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ventrack.toml` of 2026-12-25 (9 min 38 s on 8 cores), except the rows at codes 0 and 31 and at each sample's trimmed code, which come from `signoff sim signoff/ventrack.toml loop_code0`, `loop_code31` and `loop_trimmed` at ff_cold of the same day. In that run the core is Magic's extraction of the drawn layout (`build/core.gds`, capacitance only) and the pass device and divider are their schematics, with their estimated wire loads. signoff's own table labels each row "on the schematic" for that reason, since two of the three cells have no layout. The worst figure is over the five corners of `signoff/ventrack.limits.toml`, unless the row is held at one corner only. The benches that need an operating point or an AC sweep hold the tap gates at code 16, where trim_ctrl's reset puts them, because the logic in d_cosim runs only in a transient (`doc/notes/d-cosim-one-analysis.md`).
+Every figure below comes from `signoff run signoff/ventrack.toml` in the CI run of 2026-12-25 (`.ci/run` from a clean clone, described under Running). In that run the core is Magic's extraction of the drawn layout (`build/core.gds`, capacitance only) and the pass device and divider are their schematics, with their estimated wire loads. signoff's own table labels each row "on the schematic" for that reason, since two of the three cells have no layout. The worst figure is over the five corners of `signoff/ventrack.limits.toml`, unless the row is held at one corner only. The benches that need an operating point or an AC sweep hold the tap gates at code 16, where trim_ctrl's reset puts them, because the logic in d_cosim runs only in a transient (`doc/notes/d-cosim-one-analysis.md`).
 
 | Row | Limit | tt | Worst | Worst at | Status |
 |---|---|---|---|---|---|
@@ -66,6 +66,7 @@ Every figure below comes from `signoff run signoff/ventrack.toml` of 2026-12-25 
 | VOUT peak during a VIN ramp, 20 mismatch samples at ss_cold | 1.764 to 1.89 V | | 1.849 | ss_cold only | met |
 | The three rows above as mean less 3 sigma (stretch) | as above | | 49.37 deg, 53.8 kHz, 1.851 V | | phase margin missed |
 | Phase margin with the tap gates at code 0 and at code 31 | ≥ 50 deg | | 54.50 and 53.01 | ff_cold only | met |
+| Phase margin at the trimmed code, 0 to 20 mA | ≥ 50 deg | 63.2 | 53.69 | ff_cold | met |
 | Phase margin at each sample's own trimmed code, 20 mismatch samples | ≥ 50 deg | | 50.09 | ff_cold only | met |
 | Trimmed VOUT error at 0, 0.1, 2 and 20 mA | ≤ 4.5 mV | 0.73 | 2.50 | ff_hot | met |
 | Trimmed VOUT error, 20 mismatch samples at tt, ss_cold and ff_hot | ≤ 4.5 mV | 0.98 | 3.64 | ss_cold | met |
@@ -130,7 +131,7 @@ The project needs these tools, all present on the chip machine: `signoff` (the s
 .ci/run         # builds and runs the tests: make test
 ```
 
-`make test` runs `signoff run` whole on each configuration in `signoff/`, then the pytest tests of the loop measurement code, the model, the trim search and the logic's figure readers, and prints `signoff/pending`. Its last signoff line is the verdict. A whole CI run (`.ci/run`) from a clean clone with an empty HOME took 3 min 3 s on 8 cores on 2026-12-25 (`make test` 182 s). Most of it is the spec check of `signoff/ventrack.toml` on the extracted core (118 s) and its two planted faults (39 s), and the core's own sign-off, DRC and LVS included, takes about 30 s.
+`make test` runs `signoff run` whole on each configuration in `signoff/`, then the pytest tests of the loop measurement code, the model, the trim search and the logic's figure readers, and prints `signoff/pending`. Its last signoff line is the verdict. A whole CI run (`.ci/run`) from a clean clone with an empty HOME took 12 min 3 s on 8 cores on 2026-12-25 (`make test` 722 s). Most of it is the spec check of `signoff/ventrack.toml` on the extracted core (466 s) and its three planted faults (164 s). The OpenROAD flow of trim_ctrl takes 60 s, and the core's own sign-off, DRC and LVS included, about 30 s.
 
 While working on one bench, `signoff sim signoff/ventrack.toml loop --corner ff_cold` runs it at one corner and prints every figure.
 
