@@ -1,13 +1,6 @@
 # Setup and hold times at the trim pins of the routed trim_ctrl, at one Liberty corner:
 # sta -exit logic/interface.tcl with LIB and RESULTS set, as for slack.tcl
-read_liberty $env(LIB)
-read_verilog $env(RESULTS)/6_final.v
-link_design trim_ctrl
-read_sdc $env(RESULTS)/6_final.sdc
-read_spef $env(RESULTS)/6_final.spef
-set_propagated_clock [all_clocks]
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
+source [file join [file dirname [info script]] timing_setup.tcl]
 
 # with the ports at the clock edge, a pin's setup time is the period less its setup
 # slack, its hold time is its hold slack negated, and the period less the outputs' slack

@@ -420,15 +420,20 @@ def sample_vout(header, netlist, seeds, folder):
     return np.array(values)
 
 
-def trim_point_vout(header, netlist, folder):
-    """VOUT at 2 mA at the trim point, 27 C and 3.3 V, with the header's process and sample."""
+def trim_point_header(header):
+    """The header's process and sample at the trim point, 27 C and 3.3 V."""
     text = Path(header).read_text()
     for pattern, line in ((r"^\.temp\s+\S+\s*$", ".temp 27"), (r"^\.param vdd=\S+\s*$", ".param vdd=3.3")):
         text, found = re.subn(pattern, line, text, flags=re.M)
         if found != 1:
             raise ModelError(f"{header}: no single '{line.split()[0]}' line to set the trim point")
+    return text
+
+
+def trim_point_vout(header, netlist, folder):
+    """VOUT at 2 mA at the trim point, 27 C and 3.3 V, with the header's process and sample."""
     trim_header = Path(folder) / "header_trim_point.spice"
-    trim_header.write_text(text)
+    trim_header.write_text(trim_point_header(header))
     run_ngspice(SAMPLE_DECK.format(seed="trim_point", header=trim_header, netlist=netlist, hold=HOLD, sels=TAP_GATES),
                 folder, "sample_trim_point")
     path = Path(folder) / "sample_trim_point.txt"

@@ -11,6 +11,11 @@ import figures  # noqa: E402
 from figures import FigureError  # noqa: E402
 
 
+sys.path.insert(0, str(CASES))
+
+from die_def import die_def  # noqa: E402
+
+
 def case(name):
     return (CASES / name).read_text()
 
@@ -19,43 +24,29 @@ def test_testbench_figures():
     assert figures.testbench_figures(case("testbench.log")) == {"failures": 0, "unknown_outputs": 0}
 
 
-@pytest.mark.parametrize("name, message", [
-    ("testbench_twice.log", "not one"),
-    ("testbench_garbled.log", "not a count"),
-    ("sta.log", "not one"),
-])
-def test_testbench_lines_that_fail(name, message):
-    with pytest.raises(FigureError, match=message):
-        figures.testbench_figures(case(name))
-
-
 def test_worst_slacks():
     assert figures.worst_slacks(case("sta.log")) == {"setup": pytest.approx(76.7727), "hold": pytest.approx(1.0441)}
-
-
-@pytest.mark.parametrize("name, message", [
-    ("sta_unconstrained.log", "no constrained path"),
-    ("sta_no_hold.log", "not one"),
-    ("testbench.log", "not one"),
-])
-def test_slack_lines_that_fail(name, message):
-    with pytest.raises(FigureError, match=message):
-        figures.worst_slacks(case(name))
 
 
 def test_route_violations_are_the_last_count():
     assert figures.route_violations(case("route.log")) == 0
 
 
-def test_route_log_without_a_count_fails():
-    with pytest.raises(FigureError):
-        figures.route_violations(case("route_cut.log"))
-
-
 def test_die_area():
-    assert figures.die_area_um2(case("die.def")) == pytest.approx(39.435 ** 2)
+    assert figures.die_area_um2(die_def((0, 0), (39435, 39435))) == pytest.approx(39.435 ** 2)
 
 
-def test_polygon_die_fails():
-    with pytest.raises(FigureError):
-        figures.die_area_um2(case("die_polygon.def"))
+@pytest.mark.parametrize("reader, text, message", [
+    (figures.testbench_figures, case("testbench_twice.log"), "not one"),
+    (figures.testbench_figures, case("testbench_garbled.log"), "not a count"),
+    (figures.testbench_figures, case("sta.log"), "not one"),
+    (figures.worst_slacks, case("sta_unconstrained.log"), "no constrained path"),
+    (figures.worst_slacks, case("sta_no_hold.log"), "not one"),
+    (figures.worst_slacks, case("testbench.log"), "not one"),
+    (figures.route_violations, case("route_cut.log"), "no 'Number of violations'"),
+    (figures.die_area_um2, die_def((0, 0), (0, 40000), (40000, 40000), (40000, 0)), "no single UNITS"),
+    (figures.die_area_um2, die_def((0, 0), (0, 0)), "empty"),
+])
+def test_unreadable_outputs_fail(reader, text, message):
+    with pytest.raises(FigureError, match=message):
+        reader(text)

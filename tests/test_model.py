@@ -304,38 +304,17 @@ def test_missing_table(tmp_path):
         read_table(tmp_path / "model_op.txt", ["index", "load_ma"])
 
 
-def test_empty_table(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    ("", "empty file"),
+    ("index load_ma\n0 0\n1 x0.1\n", r"model_op.txt:3: expected 2 numbers"),
+    ("index load_ma\n0\n", r":2: expected 2 numbers"),
+    ("index load_ma\n0 nan\n", r":2: NaN or infinite"),
+    ("index current\n0 0\n", "header is not 'index load_ma'"),
+])
+def test_bad_tables_fail(tmp_path, text, message):
     path = tmp_path / "model_op.txt"
-    path.write_text("")
-    with pytest.raises(ModelError, match="empty file"):
-        read_table(path, ["index", "load_ma"])
-
-
-def test_garbled_row(tmp_path):
-    path = tmp_path / "model_op.txt"
-    path.write_text("index load_ma\n0 0\n1 x0.1\n")
-    with pytest.raises(ModelError, match=r"model_op.txt:3: expected 2 numbers"):
-        read_table(path, ["index", "load_ma"])
-
-
-def test_short_row(tmp_path):
-    path = tmp_path / "model_op.txt"
-    path.write_text("index load_ma\n0\n")
-    with pytest.raises(ModelError, match=r":2: expected 2 numbers"):
-        read_table(path, ["index", "load_ma"])
-
-
-def test_nan_in_table(tmp_path):
-    path = tmp_path / "model_op.txt"
-    path.write_text("index load_ma\n0 nan\n")
-    with pytest.raises(ModelError, match=r":2: NaN or infinite"):
-        read_table(path, ["index", "load_ma"])
-
-
-def test_wrong_header(tmp_path):
-    path = tmp_path / "model_op.txt"
-    path.write_text("index current\n0 0\n")
-    with pytest.raises(ModelError, match="header is not 'index load_ma'"):
+    path.write_text(text)
+    with pytest.raises(ModelError, match=message):
         read_table(path, ["index", "load_ma"])
 
 

@@ -4,16 +4,18 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from search import CODES, TrimError, range_pct, step_figures, trim_code, worst_error_mv  # noqa: E402
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(1, str(ROOT / "model"))
+from search import CODES, TrimError, range_pct, step_figures, trim_code, worst_error_mv  # noqa: E402
+from blocks import run_ngspice, trim_point_header  # noqa: E402
+from measure import ModelError  # noqa: E402
+
 EDGE = 5e-9
 RELEASE = 1.2e-3
 
@@ -92,33 +94,13 @@ def regulator_text():
     return text
 
 
-def trim_point_header(header):
-    """The sample's header at the trim point, 27 C and 3.3 V."""
-    text = Path(header).read_text()
-    for pattern, line in ((r"^\.temp\s+\S+\s*$", ".temp 27"), (r"^\.param vdd=\S+\s*$", ".param vdd=3.3")):
-        text, found = re.subn(pattern, line, text, flags=re.M)
-        if found != 1:
-            raise TrimError(f"{header}: no single '{line.split()[0]}' line to set the trim point")
-    return text
-
-
 def run(folder, name, header_text, netlist, writes, vccd, extra=""):
     folder = Path(folder)
     (folder / f"{name}_header.spice").write_text(header_text)
     (folder / "setup.spice").write_text(
         f".include {name}_header.spice\n.include {netlist}\n" + regulator_text())
     (folder / "writes.spice").write_text(pin_sources(writes, vccd) + extra)
-    deck = folder / f"{name}.spice"
-    deck.write_text((ROOT / f"trim/{name}.spice").read_text())
-
-    log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|no such vector", text, re.M):
-        lines = [line for line in text.splitlines() if "rror" in line or "aborted" in line][:5]
-        raise TrimError(f"ngspice failed on {deck} (exit {result.returncode}): " + " | ".join(lines))
+    run_ngspice((ROOT / f"trim/{name}.spice").read_text(), folder, name)
     return read_waveform(folder / f"{name}.dat")
 
 
@@ -200,7 +182,7 @@ def main():
             raise TrimError(f"tap switch {code} has a conductance of {reads['gds']:g} S")
         up_pct, down_pct = range_pct(reads["reset"], reads["top"], reads["bottom"])
         loads = [reads[name] for name in ("2ma_first", "20ma", "2ma", "0p1ma", "0ma")]
-    except TrimError as error:
+    except (TrimError, ModelError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 

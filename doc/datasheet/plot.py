@@ -102,6 +102,16 @@ def typical_and_worst(bench, name, unit, worst=max, digits=1):
     return f"{values['tt']:.{digits}f} {unit} at tt, {values[corner]:.{digits}f} at {corner}"
 
 
+def finish(figure, name, axes, xlabel, ylabel=None, legend_space=0.05):
+    """Axis labels, one legend of the corners under the panels, and the PNG."""
+    for axis in axes:
+        axis.set_xlabel(xlabel)
+        if ylabel:
+            axis.set_ylabel(ylabel)
+    corner_legend(figure)
+    save(figure, name, legend_space=legend_space)
+
+
 def save(figure, name, legend_space=0.0):
     figure.tight_layout(rect=(0, legend_space, 1, 1))
     path = os.path.join(PNGS, name)
@@ -142,11 +152,7 @@ def load_step():
     rise.set_title("0.1 to 20 mA, undershoot\n" + typical_and_worst(bench, "undershoot_mv", "mV"))
     fall.set_title("20 to 0.1 mA, overshoot\n" + typical_and_worst(bench, "overshoot_mv", "mV")
                    + "\nrecovery to 10 mV " + typical_and_worst(bench, "recovery_us", "us", digits=0))
-    for axis in (rise, fall):
-        axis.set_xlabel("Time (us)")
-        axis.set_ylabel("VOUT (V)")
-    corner_legend(figure)
-    save(figure, "load_step.png", legend_space=0.05)
+    finish(figure, "load_step.png", (rise, fall), "Time (us)", "VOUT (V)")
 
 
 def load_release():
@@ -235,11 +241,7 @@ def dropout_recovery():
     whole.set_title("VOUT, 0 to 1 ms")
     zoom.set_title("VIN step back, overshoot\n" + typical_and_worst(bench, "overshoot_mv", "mV")
                    + "\nrecovery to 10 mV " + typical_and_worst(bench, "recovery_us", "us"))
-    for axis in (whole, zoom):
-        axis.set_xlabel("Time (us)")
-        axis.set_ylabel("VOUT (V)")
-    corner_legend(figure)
-    save(figure, "dropout_recovery.png", legend_space=0.05)
+    finish(figure, "dropout_recovery.png", (whole, zoom), "Time (us)", "VOUT (V)")
 
 
 def vin_dip():
@@ -263,10 +265,7 @@ def vin_dip():
     zoom.set_title(f"VOUT less its value at code 16\ncode 24 moves it {min(steps):.1f} to {max(steps):.1f} mV\n"
                    f"shift after the dip {max(shifts) * 1e3:.1f} uV or less")
     zoom.set_ylabel("VOUT - VOUT at code 16 (mV)")
-    for axis in (whole, zoom):
-        axis.set_xlabel("Time (ms)")
-    corner_legend(figure)
-    save(figure, "vin_dip.png", legend_space=0.05)
+    finish(figure, "vin_dip.png", (whole, zoom), "Time (ms)")
 
 
 def line_regulation():
@@ -282,11 +281,7 @@ def line_regulation():
     zoom.set_title("1.8 to 3.6 V, 2.3 to 3.6 V slope\n"
                    + typical_and_worst(bench, "line_reg_mv_per_v", "mV/V"))
     zoom.set_ylim(1.76, 1.82)
-    for axis in (whole, zoom):
-        axis.set_xlabel("VIN (V)")
-        axis.set_ylabel("VOUT (V)")
-    corner_legend(figure)
-    save(figure, "line_regulation.png", legend_space=0.05)
+    finish(figure, "line_regulation.png", (whole, zoom), "VIN (V)", "VOUT (V)")
 
 
 def noise():
@@ -352,14 +347,11 @@ def trim_sweep():
         lsb = (vout[0] - vout[-1]) / 31
         steps.plot(code[1:], -np.diff(vout) / lsb, ".-", color=COLORS[corner], markersize=3)
     level.axhline(1.8, color="grey", linestyle="--", linewidth=0.8)
-    level.set_xlabel("Code")
     level.set_ylabel("VOUT (V)")
     steps.set_ylim(0.5, 1.5)
     steps.set_title("Each step in LSB, from code n-1 to n")
-    steps.set_xlabel("Code")
     steps.set_ylabel("Step (LSB)")
-    corner_legend(figure)
-    save(figure, "trim_sweep.png", legend_space=0.06)
+    finish(figure, "trim_sweep.png", (level, steps), "Code", legend_space=0.06)
 
 
 def unity_gain_against_load():

@@ -22,7 +22,7 @@ Its compensation is pole-zero tracking. A series RC sits at the second stage's o
 
 A rise of VOUT raises FB, which lowers OUT1 and raises GATE, so the pass device is turned down. The top plate of the MIM capacitor Cc faces GATE and its bottom plate faces Mc.
 
-The divider's ratio is trimmed in 32 steps. A string of 31 small resistors between Rtop and Rbot has 32 taps, and one PMOS switch per tap connects it to FB. trim_ctrl holds the 5-bit code and turns on exactly one switch. It runs from the integrator's always-on logic supply vccd, so the code survives a dip of VIN, and its reset sets code 16, the untrimmed ratio of 2/3. A higher code lowers VOUT by about 0.107% a step.
+The divider's ratio is trimmed in 32 steps. A string of 31 small resistors between Rtop and Rbot has 32 taps, and one PMOS switch per tap connects it to FB. trim_ctrl holds the 5-bit code and turns on exactly one switch. It runs from the integrator's always-on logic supply vccd, so the code survives a dip of VIN, and its reset sets code 16, the untrimmed ratio of 2/3. A higher code lowers VOUT by about 0.107% a step (row `trim_lsb` of the CI run of 2026-12-25).
 
 | Cell | Source | Contents | Ports |
 |---|---|---|---|
@@ -98,15 +98,15 @@ The same benches on the schematic alone, with no wire loads on the core, give 67
 
 The trim bench (`trim/bench.py`, bench `trim`) runs each sample in two ngspice runs with the same header, seed and cells, because the logic in d_cosim runs once a process. The first run holds the trim point, 27 C, 3.3 V and 2 mA. It starts the regulator with trim_rst_n held low, then writes every code from 0 to 31 through the trim pins, 50 us apart, and reads VOUT at the end of each window. The successive approximation of `trim/search.py` then takes its five codes from that table, as a tester writing them in turn would read them, and keeps the nearer to 1.8 V of its result and the next code up (DR21). The second run is at the corner's own VIN and temperature. It reads code 16 after reset, writes codes 0 and 31 for the range, then writes the trimmed code and reads VOUT at 2, 20, 2, 0.1 and 0 mA, stepped down as in the regulation bench. It prints `error_mv`, the code, the range, the LSB and DNL of the first run's table, and the on switch's Ron. Each code is read 300 us after a large step, because a code step settles with a slow tail (`doc/notes/trim-code-settling.md`).
 
-Untrimmed, VOUT at 2 mA and code 16 is up to 11.7 mV from 1.8 V over the 20 tt samples, and up to 13.3 mV at ff_hot. After trim the largest error over the loads is 0.98 mV at tt. At ss_cold and ff_hot it is 3.64 and 2.65 mV at most, which is the drift from the trim point (-2.6 mV and +1.7 mV in the model's trim-point run) plus up to half an LSB.
+In the CI run of 2026-12-25, untrimmed VOUT at 2 mA and code 16 is up to 11.7 mV from 1.8 V over the 20 tt samples, and up to 13.3 mV at ff_hot. After trim the largest error over the loads is 0.98 mV at tt. At ss_cold and ff_hot it is 3.64 and 2.65 mV at most, which is the drift from the trim point (-2.6 mV and +1.7 mV in the model's trim-point run) plus up to half an LSB.
 
 ## Logic
 
-`logic/trim_ctrl.sv` is checked by `logic/trim_ctrl_tb.sv` in Icarus against a reference model, on the RTL and on the flow's gate-level netlist with the kit's cell models (bench `logic`). `logic/flow.sh` runs the stock OpenROAD flow on sky130hd with `logic/config.mk` and `logic/constraint.sdc` (trim_clk at 10 MHz, port delays of 20 ns), and bench `flow` reads the worst slack at the slow and fast Liberty corners with a 5% derate (`logic/slack.tcl`), the violations left after detailed routing, and the die area (1555 um²). `make logic-timing` prints the setup, hold and clock-to-output times at the pins for the datasheet. `make logic` builds the `.vvp` that d_cosim loads and runs the flow.
+`logic/trim_ctrl.sv` is checked by `logic/trim_ctrl_tb.sv` in Icarus against a reference model, on the RTL and on the flow's gate-level netlist with the kit's cell models (bench `logic`). `logic/flow.sh` runs the stock OpenROAD flow on sky130hd with `logic/config.mk` and `logic/constraint.sdc` (trim_clk at 10 MHz, port delays of 20 ns), and bench `flow` reads the worst slack at the slow and fast Liberty corners with a 5% derate (`logic/slack.tcl`), the violations left after detailed routing, and the die area (1555 um² in the CI run of 2026-12-25). `make logic-timing` prints the setup, hold and clock-to-output times at the pins for the datasheet. `make logic` builds the `.vvp` that d_cosim loads and runs the flow.
 
 ## Loop model
 
-`model/loop.py` writes the loop, broken at FB, as T(s) = β · A1(s) · gm2 · Z2(s) · (gmp − s·Cgd) · Zo(s) / (1 + s·Rfb·Cfb). Z2 is the GATE node: the core's own r2 and capacitance, the pass device's gate, and the branch of Cc in series with Mc (Rp across it) and the Cc bottom plate. Zo is the pass device's ro, the divider and the 1 uF with its ESR. Rfb is the divider's resistance seen from FB, the tap switch's Ron included, and Cfb is FB's capacitance, most of it M2's gate-drain overlap multiplied by stage 1's gain (1.46 pF at ff_cold). The pass device's Cgd ties the two nodes, so they are solved together. The block runs show why the OUT1 pole, Cgd and the Cc bottom plate are kept: at ff_cold and 0.1 mA, near the load of least margin, the model loses 4.9, 2.3 and 12.9 degrees to them (the model with each one left out in turn, on the parameters of `signoff sim signoff/ventrack.toml model --corner ff_cold`, 2026-12-25).
+`model/loop.py` writes the loop, broken at FB, as T(s) = β · A1(s) · gm2 · Z2(s) · (gmp − s·Cgd) · Zo(s) / (1 + s·Rfb·Cfb). Z2 is the GATE node: the core's own r2 and capacitance, the pass device's gate, and the branch of Cc in series with Mc (Rp across it) and the Cc bottom plate. Zo is the pass device's ro, the divider and the 1 uF with its ESR. Rfb is the divider's resistance seen from FB, the tap switch's Ron included, and Cfb is FB's capacitance, most of it M2's gate-drain overlap multiplied by stage 1's gain (1.46 pF at ff_cold, `cfb_pf` of the loop bench in the CI run of 2026-12-25). The pass device's Cgd ties the two nodes, so they are solved together. The block runs show why the OUT1 pole, Cgd and the Cc bottom plate are kept: at ff_cold and 0.1 mA, near the load of least margin, the model loses 4.9, 2.3 and 12.9 degrees to them (the model with each one left out in turn, on the parameters of `signoff sim signoff/ventrack.toml model --corner ff_cold`, 2026-12-25).
 
 The model bench (`model/bench.py`, bench `model` of `signoff/ventrack.toml`) takes every parameter from block runs at its corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the core it characterises is the extracted one. At each load it closes the loop with the loop bench's probe to find the operating point, then holds copies of the core, the pass device and the divider at that point and drives each one alone: FB of the core with GATE held (A1, the OUT1 pole, gm2), GATE with the Cc bottom plate held (r2, the core's GATE capacitance, Cc), the Cc bottom plate with GATE held (Rc, the bottom plate), the pass device's gate and drain (gmp, Cgs, Cgd, ro), and the divider (β). The same run gives the transistor loop at 0.1, 2 and 20 mA, and the bench prints the largest fu error (`ugf_error_pct`), the model's fu and phase margin at each load, the untrimmed DC output against load, its drift from the trim point (27 C, 3.3 V, 2 mA, one more operating point of the same sample), which is the error that a trim leaves, and the output error before trim. That error comes from stepping each transistor's threshold by 1 mV and each divider resistor by 1% in the closed loop, weighted by the kit's mismatch coefficients, and at tt it is printed beside the spread of 20 mismatch samples of VOUT that the bench also runs.
 

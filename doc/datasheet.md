@@ -80,11 +80,11 @@ The output error before trim has two parts of about the same size. The transisto
 
 ## Trim
 
-The divider has 31 trim resistors of about 26 Ohm between Rtop and Rbot, and a pfet_01v8_lvt switch from each of the 32 taps to FB. trim_ctrl turns on exactly one switch, the one of the code it holds. Code 16 gives the untrimmed ratio of 2/3, and each code up lowers VOUT by one LSB of 0.107% (1.92 mV). No current flows through the on switch, so its Ron (1.0 to 1.6 kOhm) adds nothing to the ratio. It sits in series with FB's 1.5 pF, a pole near 100 MHz.
+The divider has 31 trim resistors of about 26 Ohm between Rtop and Rbot, and a pfet_01v8_lvt switch from each of the 32 taps to FB. trim_ctrl turns on exactly one switch, the one of the code it holds. Code 16 gives the untrimmed ratio of 2/3, and each code up lowers VOUT by one LSB of 0.107% (1.92 mV, run T below). No current flows through the on switch, so its Ron (1.0 to 1.6 kOhm, run T) adds nothing to the ratio. It sits in series with FB's 1.5 pF (`cfb_pf` of the loop bench in run A at ff_cold), a pole near 100 MHz.
 
-The code is found at the integrator's test at 27 C, VIN = 3.3 V and 2 mA, and stored in its fuses or one-time memory. Our trim bench searches by successive approximation from the top bit, keeping a bit while VOUT stays at or above 1.8 V, and then compares the result with the next code up and keeps the one nearer to 1.8 V. Without that last comparison the search can end a whole LSB low (DR21). Each write should be followed by 300 us at 2 mA before VOUT is read, because a code step settles with a slow tail of about 4% of the step.
+The code is found at the integrator's test at 27 C, VIN = 3.3 V and 2 mA, and stored in its fuses or one-time memory. Our trim bench searches by successive approximation from the top bit, keeping a bit while VOUT stays at or above 1.8 V, and then compares the result with the next code up and keeps the one nearer to 1.8 V. Without that last comparison the search can end a whole LSB low (DR21). Each write should be followed by 300 us at 2 mA before VOUT is read, because a code step settles with a slow tail of about 4% of the step (`signoff sim signoff/ventrack.toml trim --corner ss_cold`, 2026-12-25, see `doc/notes/trim-code-settling.md`).
 
-Run T is `signoff run signoff/ventrack.toml` of 2026-12-25, bench `trim`. The sweep of all 32 codes runs at the trim point at each corner's process, and the trimmed code is then applied at the corner's own VIN and temperature, with VOUT read at 0, 0.1, 2 and 20 mA.
+Run T is bench `trim` of run A, `signoff run signoff/ventrack.toml` of 2026-12-25. The sweep of all 32 codes runs at the trim point at each corner's process, and the trimmed code is then applied at the corner's own VIN and temperature, with VOUT read at 0, 0.1, 2 and 20 mA.
 
 | Corner | Code | Untrimmed error, 2 mA | Trimmed error, 0 to 20 mA | Range above code 16 | Range below code 16 | LSB | DNL | Switch Ron |
 |---|---|---|---|---|---|---|---|---|
@@ -120,7 +120,7 @@ The untrimmed offset is the transistors' part alone. With the divider's resistor
 
 ## Trim interface
 
-trim_ctrl loads trim_code on a rising edge of trim_clk while trim_we is high, and holds it otherwise. trim_rst_n low sets code 16 at once, without a clock. The register and its decoder take 98 cells of sky130_fd_sc_hd in a die of 1555 um², routed by the OpenROAD flow (`logic/flow.sh`).
+trim_ctrl loads trim_code on a rising edge of trim_clk while trim_we is high, and holds it otherwise. trim_rst_n low sets code 16 at once, without a clock. The register and its decoder take 98 cells of sky130_fd_sc_hd in a die of 1555 um², routed by the OpenROAD flow (`logic/flow.sh`, the run of `make logic` of 2026-12-25 that `make logic-timing` below reads).
 
 | Parameter | Slow (ss, 100 C, 1.60 V) | Fast (ff, -40 C, 1.95 V) | Unit |
 |---|---|---|---|
@@ -140,7 +140,7 @@ The regulator is powered up in this order, which every whole-circuit bench follo
 2. VIN ramps from 0 in 1 ms or longer, and VOUT starts up at the untrimmed ratio.
 3. trim_rst_n is released (the benches release it 0.2 ms after the end of the ramp).
 4. The code is written from the fuses: trim_code is set and trim_we raised, one rising edge of trim_clk loads the code, and trim_we falls.
-5. VOUT moves to its trimmed value within 300 us at 2 mA.
+5. VOUT moves to its trimmed value within 300 us at 2 mA (run T).
 
 The code stays through any dip of VIN as long as vccd is held (see "Code through a dip of VIN"). It is lost only with vccd, and the power-on reset then sets code 16 until the code is written again.
 
