@@ -15,7 +15,8 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists logic logic-timing layout-png test signoff pytest demo crossings lambda lambda-png datasheet model-sweep clean
+.PHONY: all netlists logic logic-timing layout-png test signoff pytest demo crossings lambda lambda-png datasheet model-sweep \
+	loop-split untrimmed-spread clean
 
 all: netlists build/core.gds logic
 
@@ -112,6 +113,18 @@ model-sweep: all
 	  --out build/datasheet/model_sweep > build/datasheet/model_sweep.log 2>&1 || \
 	  { echo "model-sweep failed"; tail -20 build/datasheet/model_sweep.log; exit 1; }
 	python3 model/sweep.py build/datasheet > doc/model_sweep.md
+
+# fu and the phase margin split into their factors and lags, from the run of make model-sweep
+loop-split:
+	python3 model/split.py build/datasheet > doc/loop_split.md
+
+# the model's untrimmed VOUT spread against 100 mismatch samples at tt, outside CI
+untrimmed-spread: all
+	@mkdir -p build/datasheet
+	signoff sim datasheet/ventrack.toml untrimmed_spread --corner tt --samples 0 \
+	  --out build/datasheet/untrimmed_spread > build/datasheet/untrimmed_spread.log 2>&1 || \
+	  { echo "untrimmed-spread failed"; tail -20 build/datasheet/untrimmed_spread.log; exit 1; }
+	@grep -E "^ *(vout_sigma|samples)" build/datasheet/untrimmed_spread/spec/untrimmed_spread/tt/command.log
 
 # the trim logic: its Icarus build, which d_cosim loads in the benches, and the stock
 # OpenROAD flow under build/logic (flow.done is written last, after a clean run)

@@ -12,14 +12,14 @@ import numpy as np
 
 from blocks import CAP_FREQUENCY, characterise, sample_vout, tag, trim_point_vout
 import loop
-from measure import (ModelError, block_parameters, largest_error_pct, ratio, transistor_loop,
-                     unity_gain, vout_sigma)
+from measure import (ModelError, block_parameters, conductance, largest_error_pct, ratio, sigma_interval,
+                     transistor_loop, unity_gain, vout_sigma)
 
 LOADS_MA = (0, 0.1, 2, 20)
 COMPARED_MA = (0.1, 2, 20)
 UGF_RANGE_MA = (0.1, 20)
 VOUT = 1.8
-SAMPLE_SEEDS = range(1, 21)
+SAMPLES = 20
 
 
 def environment(name):
@@ -84,7 +84,13 @@ def run(loads_ma, folder, corner, offset, samples):
         except ModelError as error:
             raise ModelError(f"transistor loop at {load:g} mA: {error}") from None
 
-        rows.append({"load_ma": load, "blocks": blocks, "t0_db": 20 * np.log10(loop.dc_loop_gain(blocks)),
+        # Rp alone, for the split of Rc between Mc and Rp; the loop model takes Rc whole
+        try:
+            rp = 1 / conductance(-result["blocks"]["i_rp"])
+        except ModelError as error:
+            raise ModelError(f"Rp at {load:g} mA: {error}") from None
+
+        rows.append({"load_ma": load, "blocks": blocks, "rp": rp, "t0_db": 20 * np.log10(loop.dc_loop_gain(blocks)),
                      "ugf_khz": fu / 1e3, "pm_deg": pm,
                      "transistor_ugf_khz": fu_transistors / 1e3, "transistor_pm_deg": pm_transistors,
                      "transistor_vout_v": result["op"]["vout"]})
@@ -122,9 +128,13 @@ def run(loads_ma, folder, corner, offset, samples):
         figures["vout_sigma_total_mv"] = np.hypot(core, divider) * 1e3
 
     if samples:
-        values = sample_vout(header, netlist, SAMPLE_SEEDS, folder)
+        values = sample_vout(header, netlist, range(1, samples + 1), folder)
+        low, high = sigma_interval(values)
+        figures["samples"] = len(values)
         figures["samples_vout_mean_v"] = float(np.mean(values))
         figures["samples_vout_sigma_mv"] = float(np.std(values, ddof=1)) * 1e3
+        figures["samples_vout_sigma_low_mv"] = low * 1e3
+        figures["samples_vout_sigma_high_mv"] = high * 1e3
 
     write_parameters(rows, Path(folder) / "model_parameters.csv", corner)
     return figures
@@ -145,6 +155,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--loads", help="loads in mA, space separated (default: 0 0.1 2 20)")
     parser.add_argument("--no-offset", action="store_true", help="leave out the offset steps")
+    parser.add_argument("--samples", type=int, default=SAMPLES,
+                        help=f"mismatch samples of VOUT at tt (default {SAMPLES})")
     args = parser.parse_args()
 
     try:
@@ -156,7 +168,10 @@ def main():
                 raise ModelError(f"cannot read loads '{args.loads}'") from None
         folder = environment("SIGNOFF_DIR")
         corner = environment("SIGNOFF_CORNER")
-        samples = corner == "tt" and not os.environ.get("SIGNOFF_SEED") and not args.no_offset
+        if args.samples < 2:
+            raise ModelError(f"{args.samples} samples give no spread")
+        at_tt = corner == "tt" and not os.environ.get("SIGNOFF_SEED") and not args.no_offset
+        samples = args.samples if at_tt else 0
         figures = run(loads, folder, corner, offset=not args.no_offset, samples=samples)
     except ModelError as error:
         sys.exit(f"model: {error}")

@@ -71,6 +71,13 @@ vfb_branch fb_branch 0 dc 1.2
 vgate_branch gate_branch 0 dc 1
 vx_branch {x_branch} 0 dc 1 ac 1
 
+* Rp alone: the same, with GATE held at VIN so that Mc is off
+rref_rp vreference vref_rp 10k
+xrp vhold vref_rp fb_rp gate_rp 0 core
+vfb_rp fb_rp 0 dc 1.2
+vgate_rp gate_rp 0 dc 1
+vx_rp {x_rp} 0 dc 1 ac 1
+
 * pass device: gate driven, then drain driven
 xpass_gate vhold gate_pg vout_pg pass
 vgate_pg gate_pg 0 dc 1 ac 1
@@ -92,7 +99,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vin) v(gate) v(fbc) v(vout) v({x_loop}) i(vprobe) v({out1_stage}) i(vgate_stage)
 + i(vgate_gate) i(vx_gate) i(vx_branch) i(vgate_pg) i(vout_pg) i(vout_pd) v(fb_dv) i(vout_dv)
-+ i(vfb_stage) i(vfb_df)
++ i(vfb_stage) i(vfb_df) i(vx_rp)
 
 compose loads_ma values {loads_text}
 echo index load_ma vin gate fb vout_error x > model_op.txt
@@ -116,6 +123,8 @@ while index < length(loads_ma)
   alter vfb_stage dc = $&fb_op
   alter vfb_gate dc = $&fb_op
   alter vfb_branch dc = $&fb_op
+  alter vfb_rp dc = $&fb_op
+  alter vgate_rp dc = $&vin_op
   alter vgate_stage dc = $&gate_op
   alter vgate_gate dc = $&gate_op
   alter vgate_branch dc = $&gate_op
@@ -123,6 +132,7 @@ while index < length(loads_ma)
   alter vgate_pd dc = $&gate_op
   alter vx_gate dc = $&x_op
   alter vx_branch dc = $&x_op
+  alter vx_rp dc = $&x_op
   alter vout_pg dc = $&vout_op
   alter vout_pd dc = $&vout_op
   alter vout_dv dc = $&vout_op
@@ -147,7 +157,8 @@ while index < length(loads_ma)
   let i_divider = i(vout_dv)
   let i_fb_core = i(vfb_stage)
   let i_fb_divider = i(vfb_df)
-  wrdata model_{{$&index}}_blocks.dat fb_probe i_probe out1 i_stage i_gate i_plate i_branch i_pass_gate i_pass_drain i_pass_out fb_divider i_divider i_fb_core i_fb_divider
+  let i_rp = i(vx_rp)
+  wrdata model_{{$&index}}_blocks.dat fb_probe i_probe out1 i_stage i_gate i_plate i_branch i_pass_gate i_pass_drain i_pass_out fb_divider i_divider i_fb_core i_fb_divider i_rp
   alter @vprobe[acmag] = 0
   alter @iprobe[acmag] = 1
   {sweep}
@@ -164,7 +175,7 @@ end
 """
 
 BLOCK_VECTORS = ["fb_probe", "i_probe", "out1", "i_stage", "i_gate", "i_plate", "i_branch", "i_pass_gate",
-                 "i_pass_drain", "i_pass_out", "fb_divider", "i_divider", "i_fb_core", "i_fb_divider"]
+                 "i_pass_drain", "i_pass_out", "fb_divider", "i_divider", "i_fb_core", "i_fb_divider", "i_rp"]
 PROBE_VECTORS = ["fb_probe", "i_probe"]
 # echo prints six digits, so VOUT is written as its error from 1.8 V
 OP_HEADER = ["index", "load_ma", "vin", "gate", "fb", "vout_error", "x"]
@@ -348,7 +359,7 @@ def characterise(header, netlist, loads_ma, folder, offset=True):
     loads_text = " ".join(f"{load:g}" for load in loads_ma)
     deck = DECK.format(
         loads_text=loads_text, header=header, netlist=netlist, hold=HOLD, sels=TAP_GATES, sweep=SWEEP,
-        x_loop=f"xcore.{names['x']}", x_gate=f"xgate.{names['x']}", x_branch=f"xbranch.{names['x']}",
+        x_loop=f"xcore.{names['x']}", x_gate=f"xgate.{names['x']}", x_branch=f"xbranch.{names['x']}", x_rp=f"xrp.{names['x']}",
         out1_stage=f"xstage.{names['out1']}")
     run_ngspice(deck, folder, "model_blocks")
 

@@ -89,3 +89,38 @@ def unity_gain(p, frequency=np.logspace(0, 8, 801)):
     fu = 10 ** brentq(log_gain, np.log10(frequency[k - 1]), np.log10(frequency[k]), xtol=1e-9)
     step = np.angle(loop_gain(p, [fu])[0] / t[k - 1])
     return fu, 180 + np.degrees(phase[k - 1] + step)
+
+
+def phase_split(p, fu):
+    """The phase margin at fu, split into the lag of each part of the loop, in degrees.
+
+    The tracking part is the loop with GATE reduced to r2 and the Mc-Cc branch and VOUT to
+    ro, the divider and Co: two integrators and the tracking zero. Each other part is what
+    the full loop loses against it (a lag is negative), so the parts add up to the margin.
+    """
+    s = 2j * np.pi * fu
+
+    def phase(value):
+        return float(np.degrees(np.angle(value)))
+
+    branch = 1 / (1 / (s * p.cc) + p.rc)
+    z2_ideal = 1 / (1 / p.r2 + branch)
+    zo_ideal = 1 / (1 / p.ro + 1 / p.rdiv + 1 / (ESR + 1 / (s * CO)))
+
+    y_gate = 1 / p.r2 + s * (p.c2 + p.cgs) + 1 / (1 / (s * p.cc) + 1 / (1 / p.rc + s * p.cbp))
+    y_out = 1 / p.ro + 1 / p.rdiv + s * (p.cdb + p.cdiv) + 1 / (ESR + 1 / (s * CO))
+    zo = 1 / (y_out + s * p.cgd)
+    z2 = 1 / (y_gate + s * p.cgd * (1 + (p.gmp - s * p.cgd) * zo))
+
+    parts = {
+        "tracking": 180 + phase(z2_ideal * zo_ideal),
+        "gate": phase(z2 / z2_ideal),
+        "out1": phase(1 / (1 + s / (2 * np.pi * p.p1))),
+        "fb": phase(1 / (1 + s * p.rfb * p.cfb)),
+        "cgd_zero": phase(p.gmp - s * p.cgd),
+        "vout": phase(zo / zo_ideal),
+    }
+    # angles of -180 and beyond wrap; the margin is the sum, brought back near the tracking part
+    total = sum(parts.values())
+    parts["margin"] = total - 360 * round((total - parts["tracking"]) / 360)
+    return parts

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.stats import chi2
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import loopgain  # noqa: E402
@@ -203,3 +204,15 @@ def vout_sigma(shifts, which):
         if which(shift):
             total += (shift["sigma"] * shift["dvout"] / shift["step"]) ** 2
     return math.sqrt(total)
+
+
+def sigma_interval(values, confidence=0.95):
+    """Confidence interval of the standard deviation of normal samples, from the chi-square law."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise ModelError(f"cannot take a spread of {values.size} samples")
+    degrees = values.size - 1
+    sigma = np.std(values, ddof=1)
+    tail = (1 - confidence) / 2
+    return (float(sigma * math.sqrt(degrees / chi2.ppf(1 - tail, degrees))),
+            float(sigma * math.sqrt(degrees / chi2.ppf(tail, degrees))))

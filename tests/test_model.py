@@ -14,7 +14,7 @@ import blocks  # noqa: E402
 import loop  # noqa: E402
 from loop import CO, ESR, Blocks, dc_loop_gain, loop_gain  # noqa: E402
 from measure import (ModelError, block_parameters, largest_error_pct, one_pole, ratio, read_spectra,  # noqa: E402
-                     read_table, unity_gain, vout_sigma)
+                     read_table, sigma_interval, unity_gain, vout_sigma)
 
 from known_loops import FREQUENCY, margin as exact_margin, response, unity_frequency as exact_unity  # noqa: E402
 
@@ -136,6 +136,44 @@ def test_cgd_leaves_the_loop_alone_when_it_is_small():
     p = tracked()
     q = tracked(cgd=1e-18)
     assert np.allclose(loop_gain(p, FREQUENCY), loop_gain(q, FREQUENCY), rtol=1e-6)
+
+
+# the margin split into its parts
+
+def test_phase_split_adds_up_to_the_margin():
+    fu, pm = loop.unity_gain(KNOWN)
+    parts = loop.phase_split(KNOWN, fu)
+    assert parts["margin"] == pytest.approx(pm, abs=0.01)
+    assert sum(value for name, value in parts.items() if name != "margin") == pytest.approx(pm, abs=0.01)
+
+
+def test_phase_split_of_a_loop_without_parasitics_is_all_tracking():
+    p = tracked()
+    fu, pm = loop.unity_gain(p)
+    parts = loop.phase_split(p, fu)
+    assert parts["tracking"] == pytest.approx(pm, abs=0.01)
+    for name in ("gate", "out1", "fb", "cgd_zero", "vout"):
+        assert parts[name] == pytest.approx(0, abs=1e-4), name
+
+
+@pytest.mark.parametrize("ratio", [4.0, 8.0])
+def test_phase_split_gives_the_out1_pole_its_own_lag(ratio):
+    # a pole at 4 fu costs atan(1/4), and one at 8 fu about half of that, so a slip of 2 shows
+    fu = loop.unity_gain(tracked())[0]
+    p = tracked(p1=ratio * fu)
+    parts = loop.phase_split(p, loop.unity_gain(p)[0])
+    fu_p = loop.unity_gain(p)[0]
+    assert parts["out1"] == pytest.approx(-np.degrees(np.arctan(fu_p / p.p1)), abs=1e-6)
+    assert parts["gate"] == pytest.approx(0, abs=1e-4)
+
+
+def test_phase_split_puts_the_gate_capacitance_on_the_gate():
+    p = tracked(c2=20e-12)
+    fu, pm = loop.unity_gain(p)
+    parts = loop.phase_split(p, fu)
+    # far above the zero the branch is Rc, so GATE is one pole Rc c2
+    assert parts["gate"] == pytest.approx(-np.degrees(np.arctan(2 * np.pi * fu * p.rc * p.c2)), abs=0.05)
+    assert parts["out1"] == pytest.approx(0, abs=1e-4)
 
 
 # block parameters from the copies' responses
@@ -368,3 +406,30 @@ def test_bench_outside_signoff(monkeypatch, capsys):
     with pytest.raises(SystemExit) as stop:
         bench.main()
     assert "SIGNOFF_DIR is not set" in str(stop.value)
+
+
+# the spread of mismatch samples
+
+def test_sigma_interval_of_twenty_samples():
+    # 20 samples: the 95% interval of sigma is 0.7605 to 1.4606 of the estimate (chi-square, 19 degrees)
+    values = np.linspace(-1, 1, 20)
+    sigma = np.std(values, ddof=1)
+    low, high = sigma_interval(values)
+    assert low == pytest.approx(0.7605 * sigma, rel=1e-3)
+    assert high == pytest.approx(1.4606 * sigma, rel=1e-3)
+
+
+def test_sigma_interval_narrows_with_more_samples():
+    low20, high20 = sigma_interval(np.linspace(-1, 1, 20))
+    low100, high100 = sigma_interval(np.linspace(-1, 1, 100))
+    assert high100 / low100 < high20 / low20
+    # 100 samples: 0.878 to 1.162 of the estimate
+    sigma = np.std(np.linspace(-1, 1, 100), ddof=1)
+    assert low100 == pytest.approx(0.878 * sigma, rel=2e-3)
+    assert high100 == pytest.approx(1.162 * sigma, rel=2e-3)
+
+
+@pytest.mark.parametrize("values", [[1.8], [1.8, float("nan"), 1.81], []])
+def test_sigma_interval_rejects_too_few_or_broken_samples(values):
+    with pytest.raises(ModelError, match="spread"):
+        sigma_interval(values)
