@@ -33,6 +33,7 @@ class Blocks:
     cdiv: float      # divider's own wire load at VOUT
     rfb: float       # divider seen from FB, tap switch included
     cfb: float       # FB to ground: the core's input and the divider's own
+    cff: float       # VOUT to FB across the divider's upper part
     vout: float      # operating point, V
     vgate: float
 
@@ -43,8 +44,14 @@ class Blocks:
                 raise ValueError(f"block parameter {field.name} is {value} at {self.load * 1e3:g} mA")
 
 
+def divider_gain(p, s):
+    """FB over VOUT: the divider's ratio, Cff's lead across the upper part, and FB's own capacitance."""
+    return p.beta * (1 + s * p.rfb / p.beta * p.cff) / (1 + s * p.rfb * (p.cff + p.cfb))
+
+
 def loop_gain(p, frequency):
-    """T(s) = beta * A1(s) * gm2 * Z2(s) * (gmp - s Cgd) * Zo(s) / (1 + s Rfb Cfb), positive at DC."""
+    """T(s) = beta(s) * A1(s) * gm2 * Z2(s) * (gmp - s Cgd) * Zo(s), positive at DC, with
+    beta(s) = beta * (1 + s Rup Cff) / (1 + s Rfb (Cff + Cfb)) and Rup = Rfb / beta."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
 
     a1 = p.a1 / (1 + s / (2 * np.pi * p.p1))
@@ -60,10 +67,7 @@ def loop_gain(p, frequency):
     zo = 1 / (y_out + s * p.cgd)
     z2 = 1 / (y_gate + s * p.cgd * (1 + (p.gmp - s * p.cgd) * zo))
 
-    # FB: the divider's source resistance into M2's Miller capacitance
-    fb = 1 / (1 + s * p.rfb * p.cfb)
-
-    return p.beta * fb * a1 * p.gm2 * z2 * (p.gmp - s * p.cgd) * zo
+    return divider_gain(p, s) * a1 * p.gm2 * z2 * (p.gmp - s * p.cgd) * zo
 
 
 def dc_loop_gain(p):
@@ -116,7 +120,7 @@ def phase_split(p, fu):
         "tracking": 180 + phase(z2_ideal * zo_ideal),
         "gate": phase(z2 / z2_ideal),
         "out1": phase(1 / (1 + s / (2 * np.pi * p.p1))),
-        "fb": phase(1 / (1 + s * p.rfb * p.cfb)),
+        "fb": phase(divider_gain(p, s)),
         "cgd_zero": phase(p.gmp - s * p.cgd),
         "vout": phase(zo / zo_ideal),
     }

@@ -131,6 +131,8 @@ def block_parameters(op, run, cap_frequency):
     y_out = -run["i_pass_out"]
     y_divider = -run["i_divider"]
     y_fb_divider = -run["i_fb_divider"]
+    # FB open, VOUT driven: FB = (1/Rup + s Cff) / Y_FB, with Y_FB the admittance that FB drives
+    cff = capacitance(f, run["fb_divider"] * y_fb_divider, cap_frequency)
 
     blocks = Blocks(
         load=op["load_ma"] * 1e-3,
@@ -149,7 +151,8 @@ def block_parameters(op, run, cap_frequency):
         rdiv=1 / conductance(y_divider),
         cdiv=capacitance(f, y_divider, cap_frequency),
         rfb=1 / conductance(y_fb_divider),
-        cfb=capacitance(f, -run["i_fb_core"], cap_frequency) + capacitance(f, y_fb_divider, cap_frequency),
+        cfb=capacitance(f, -run["i_fb_core"], cap_frequency) + capacitance(f, y_fb_divider, cap_frequency) - cff,
+        cff=cff,
         vout=op["vout"], vgate=op["gate"])
 
     for name in ("a1", "p1", "gm2", "cc", "gmp", "beta"):

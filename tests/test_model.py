@@ -60,7 +60,7 @@ def tracked(**changes):
     """Blocks whose zero Rc Cc cancels the output pole (ro + ESR) Co exactly, with the far parasitics off."""
     values = dict(load=0.02, a1=65.0, p1=1e12, gm2=60e-6, r2=1e12, c2=0.0, cc=500e-12, rc=2e3, cbp=0.0,
                   gmp=0.08, ro=1e3, cgs=0.0, cgd=0.0, cdb=0.0, beta=2 / 3, rdiv=1e15, cdiv=0.0,
-                  rfb=0.0, cfb=0.0, vout=1.8, vgate=2.0)
+                  rfb=0.0, cfb=0.0, cff=0.0, vout=1.8, vgate=2.0)
     values["ro"] = values["rc"] * values["cc"] / CO - ESR
     values.update(changes)
     return Blocks(**values)
@@ -132,6 +132,19 @@ def test_fb_pole_takes_its_phase_at_fu():
     assert pm - pm_q == pytest.approx(np.degrees(np.arctan(0.1)), abs=0.05)
 
 
+def test_cff_lead_takes_its_phase_at_fu():
+    # Rup = 10 kOhm and Rlow = 20 kOhm: zero at 1/(2 pi Rup Cff), pole at 1/(2 pi Rfb Cff)
+    p = tracked(rfb=20e3 / 3, cff=50e-12)
+    fu, pm = loop.unity_gain(p)
+    w = 2 * np.pi * fu
+    lead = np.degrees(np.arctan(w * 10e3 * p.cff) - np.arctan(w * 20e3 / 3 * p.cff))
+    assert pm - loop.unity_gain(tracked())[1] == pytest.approx(lead, abs=0.05)
+    assert loop.phase_split(p, fu)["fb"] == pytest.approx(lead, abs=1e-6)
+    # above its pole the lead lifts the gain by 1/beta
+    high = loop_gain(p, [1e8])[0] / loop_gain(tracked(), [1e8])[0]
+    assert abs(high) == pytest.approx(1.5, rel=0.01)
+
+
 def test_cgd_leaves_the_loop_alone_when_it_is_small():
     p = tracked()
     q = tracked(cgd=1e-18)
@@ -192,23 +205,23 @@ def copies(p, frequency=FREQUENCY):
         "i_pass_gate": -s * (p.cgs + p.cgd),
         "i_pass_drain": -p.gmp + s * p.cgd,
         "i_pass_out": -(1 / p.ro + s * (p.cgd + p.cdb)),
-        "fb_divider": p.beta * np.ones_like(s),
+        "fb_divider": (p.beta / p.rfb + s * p.cff) / (1 / p.rfb + s * (p.cff + 0.25 * p.cfb)),
         "i_divider": -(1 / p.rdiv + s * p.cdiv),
         "i_fb_core": -s * 0.75 * p.cfb,
-        "i_fb_divider": -(1 / p.rfb + s * 0.25 * p.cfb),
+        "i_fb_divider": -(1 / p.rfb + s * (p.cff + 0.25 * p.cfb)),
     }
 
 
 KNOWN = Blocks(load=0.002, a1=65.5, p1=1.59e6, gm2=61e-6, r2=9e6, c2=0.78e-12, cc=566e-12, rc=21e3,
                cbp=3.0e-12, gmp=0.026, ro=1584, cgs=0.6e-12, cgd=0.78e-12, cdb=0.3e-12, beta=2 / 3,
-               rdiv=36.2e3, cdiv=0.53e-12, rfb=9.1e3, cfb=1.6e-12, vout=1.8027, vgate=2.254)
+               rdiv=36.2e3, cdiv=0.53e-12, rfb=9.1e3, cfb=1.6e-12, cff=50e-12, vout=1.8027, vgate=2.254)
 
 
 def test_block_parameters_come_back():
     op = {"load_ma": 2.0, "vout": KNOWN.vout, "gate": KNOWN.vgate}
     p = block_parameters(op, copies(KNOWN), 1e5)
     for name in ("a1", "gm2", "r2", "c2", "cc", "rc", "cbp", "gmp", "ro", "cgs", "cgd", "cdb", "beta", "rdiv",
-                 "cdiv", "rfb", "cfb"):
+                 "cdiv", "rfb", "cfb", "cff"):
         assert getattr(p, name) == pytest.approx(getattr(KNOWN, name), rel=1e-6, abs=1e-18), name
     # the -3 dB point is read between sweep points
     assert p.p1 == pytest.approx(KNOWN.p1, rel=0.01)

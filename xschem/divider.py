@@ -14,6 +14,7 @@ TRIM_W = 24
 TRIM_L = 0.6
 SWITCH_W = 5
 SWITCH_L = 0.35
+LEAD_UNITS = 26
 
 HEADER = """v {xschem version=3.4.5 file_version=1.2}
 G {}
@@ -33,6 +34,11 @@ T {Tap switches: pfet_01v8_lvt W=5 L=0.35, since taps and FB sit near 1.2 V and 
 swing 0 to vccd. Ron is 1.1 to 1.7 kOhm over the corners, so Ron times the 1.6 pF on FB
 stays under 3 ns and costs under 0.25 deg at ff_cold. We keep M2's drain uncascoded,
 because a cascode would move A1 and the whole loop. The n-well is on FB, so no body effect.} 640 -380 0 0 0.2 0.2 {}
+T {Cff: 26 cap_mim_m3_2 units of 30 x 30 um, about 49 pF, from VOUT to FB. With the upper
+part of the divider (near 12 kOhm) it puts a zero near 270 kHz and a pole 1.5 times higher,
+across the crossover at ff_cold, where the gate pole is nearest. It lifts the phase at fu by
+4 to 9 deg at every corner and the gain by less than 1/beta. The top plate is on FB and the
+bottom plate on VOUT, which the output capacitor holds.} 1000 -120 0 0 0.2 0.2 {}
 T {wire load estimates} 1400 -400 0 0 0.2 0.2 {}
 """
 
@@ -70,6 +76,15 @@ def capacitor(name, x, y, net, value):
     )
 
 
+def lead_capacitor(x, y):
+    return (
+        f"C {{sky130_fd_pr/cap_mim_m3_2.sym}} {x} {y} 0 0 {{name=Cff\nW=30\nL=30\nMF={LEAD_UNITS}\n"
+        f"model=cap_mim_m3_2\nspiceprefix=X\n}}\n"
+        f"C {{lab_pin.sym}} {x} {y - 30} 0 0 {{name=lCffp lab=fb}}\n"
+        f"C {{lab_pin.sym}} {x} {y + 30} 0 0 {{name=lCffm lab=vout}}\n"
+    )
+
+
 def schematic():
     parts = [HEADER]
 
@@ -86,8 +101,12 @@ def schematic():
     for index in range(TAPS):
         parts.append(switch(index, 700, -240 + 80 * (TAPS - 1 - index)))
 
+    parts.append(lead_capacitor(1100, 100))
+
+    # Cff's met4 plate, at the 5.3 fF per pF that the core's Cc array extracted
     parts.append(capacitor("Cwf", 1400, -300, "fb", "100f"))
     parts.append(capacitor("Cwo", 1520, -300, "vout", "500f"))
+    parts.append(capacitor("Cwp", 1640, -300, "vout", "260f"))
     return "".join(parts)
 
 

@@ -16,6 +16,11 @@ T {Tap switches: pfet_01v8_lvt W=5 L=0.35, since taps and FB sit near 1.2 V and 
 swing 0 to vccd. Ron is 1.1 to 1.7 kOhm over the corners, so Ron times the 1.6 pF on FB
 stays under 3 ns and costs under 0.25 deg at ff_cold. We keep M2's drain uncascoded,
 because a cascode would move A1 and the whole loop. The n-well is on FB, so no body effect.} 640 -380 0 0 0.2 0.2 {}
+T {Cff: 26 cap_mim_m3_2 units of 30 x 30 um, about 49 pF, from VOUT to FB. With the upper
+part of the divider (near 12 kOhm) it puts a zero near 270 kHz and a pole 1.5 times higher,
+across the crossover at ff_cold, where the gate pole is nearest. It lifts the phase at fu by
+4 to 9 deg at every corner and the gain by less than 1/beta. The top plate is on FB and the
+bottom plate on VOUT, which the output capacitor holds.} 1000 -120 0 0 0.2 0.2 {}
 T {wire load estimates} 1400 -400 0 0 0.2 0.2 {}
 C {iopin.sym} -180 -380 0 0 {name=p1 lab=vout}
 C {iopin.sym} -180 -350 0 0 {name=p2 lab=fb}
@@ -840,6 +845,15 @@ C {lab_pin.sym} 720 -270 0 0 {name=lS31s lab=t31}
 C {lab_pin.sym} 680 -240 0 0 {name=lS31g lab=sel_n31}
 C {lab_pin.sym} 720 -240 0 0 {name=lS31b lab=fb}
 C {lab_pin.sym} 720 -210 0 0 {name=lS31d lab=fb}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1100 100 0 0 {name=Cff
+W=30
+L=30
+MF=26
+model=cap_mim_m3_2
+spiceprefix=X
+}
+C {lab_pin.sym} 1100 70 0 0 {name=lCffp lab=fb}
+C {lab_pin.sym} 1100 130 0 0 {name=lCffm lab=vout}
 C {capa.sym} 1400 -300 0 0 {name=Cwf
 m=1
 value=100f
@@ -852,3 +866,9 @@ value=500f
 }
 C {lab_pin.sym} 1520 -330 0 0 {name=lCwop lab=vout}
 C {lab_pin.sym} 1520 -270 0 0 {name=lCwom lab=vss}
+C {capa.sym} 1640 -300 0 0 {name=Cwp
+m=1
+value=260f
+}
+C {lab_pin.sym} 1640 -330 0 0 {name=lCwpp lab=vout}
+C {lab_pin.sym} 1640 -270 0 0 {name=lCwpm lab=vss}
