@@ -6,14 +6,31 @@ namespace eval track {
     # sizes, as in xschem/track.sch
     variable Mc_W 20
     variable Mc_L 0.5
-    variable Mc_units 4
+    variable Mc_units 3
     variable Rp_W 0.35
-    variable Rp_L 200
+    variable Rp_L 150
     variable Rp_units 5
+
+    # Cc: MIM1 plate Cc_W x Cc_L, MIM2 plate Cc_W x Cc2_L on the same
+    # footprint, Cc_units of them in Cc_rows rows
     variable Cc_W 30
     variable Cc_L 30
-    variable Cc_units 300
-    variable Cc_columns 20
+    variable Cc2_L 28.35
+    variable Cc_units 246
+    variable Cc_rows 10
+    variable Cc_space 1.0
+
+    # MIM1 contact strip: clearance to the MIM2 plate (cap2m.8) and inset
+    # from the MIM1 plate's edge
+    variable strip_clear 0.8
+    variable strip_inset 0.1
+
+    # MIM2 contact inset in its plate, and the plate margins: met3 around
+    # MIM1 and met4 around MIM2, with the met4 kept inside the met3. The
+    # rules ask 0.14 for both margins (capm.3, cap2m.3).
+    variable contact_inset 0.5
+    variable margin3 0.5
+    variable margin4 0.3
 
     # wiring, um
     variable bus 4.0
@@ -43,10 +60,6 @@ proc track::touch {a b} {
 
 proc track::height {r} {
     return [expr {[lindex $r 3] - [lindex $r 1]}]
-}
-
-proc track::width {r} {
-    return [expr {[lindex $r 2] - [lindex $r 0]}]
 }
 
 proc track::middle {r} {
@@ -118,8 +131,6 @@ proc track::read_shapes {cell} {
 proc track::pieces {device metal} {
     set layers [dict get {
         m1 {metal1 viali via1}
-        m4 {metal4 via3 mimcapcontact via4}
-        m5 {metal5 via4 mimcap2contact}
     } $metal]
     set pieces {}
     foreach layer $layers {
@@ -150,16 +161,38 @@ proc track::pieces {device metal} {
 
 # The block
 
+# One stacked Cc unit with its MIM1 plate's lower-left corner at (x, y): the
+# MIM1 top plate under the MIM2 footprint, and its contact strip above it
+proc track::unit {x y} {
+    variable Cc_W
+    variable Cc_L
+    variable Cc2_L
+    variable strip_clear
+    variable strip_inset
+    variable contact_inset
+    draw::rect mimcap $x $y [expr {$x + $Cc_W}] [expr {$y + $Cc_L}]
+    draw::rect mimcc [expr {$x + 0.3}] [expr {$y + $Cc2_L + $strip_clear}] \
+        [expr {$x + $Cc_W - 0.3}] [expr {$y + $Cc_L - $strip_inset}]
+    draw::rect mimcap2 $x $y [expr {$x + $Cc_W}] [expr {$y + $Cc2_L}]
+    draw::rect mim2cc [expr {$x + $contact_inset}] [expr {$y + $contact_inset}] \
+        [expr {$x + $Cc_W - $contact_inset}] [expr {$y + $Cc2_L - $contact_inset}]
+}
+
 proc draw_track {x0 y0} {
     namespace upvar track Mc_W Mc_W Mc_L Mc_L Mc_units Mc_units Rp_W Rp_W Rp_L Rp_L \
-        Rp_units Rp_units Cc_W Cc_W Cc_L Cc_L Cc_units Cc_units Cc_columns Cc_columns \
+        Rp_units Rp_units Cc_W Cc_W Cc_L Cc_L Cc2_L Cc2_L Cc_units Cc_units Cc_rows Cc_rows \
+        Cc_space Cc_space strip_clear strip_clear strip_inset strip_inset \
+        contact_inset contact_inset margin3 margin3 margin4 margin4 \
         bus bus trunk trunk wire wire landing landing gap gap
 
-    set columns $Cc_columns
-    set rows [expr {$Cc_units / $columns}]
-    if {$rows * $columns != $Cc_units} {
-        error "draw_track: $Cc_units units of Cc do not fill $columns columns"
+    # MIM1 contact strip above the MIM2 plate. One row of via3 cuts fits a
+    # strip of 0.72 um wherever it falls on the cut grid.
+    set strip [expr {$Cc_L - $strip_inset - $Cc2_L - $strip_clear}]
+    if {$strip < 0.72} {
+        error "draw_track: the MIM1 contact strip is $strip um, under 0.72"
     }
+    set rows $Cc_rows
+    set columns [expr {($Cc_units + $rows - 1) / $rows}]
 
     # Rp in series units, an odd count so that its vin end is at the top and
     # its x end at the bottom
@@ -221,7 +254,8 @@ proc draw_track {x0 y0} {
     set vin_landing [list $x0 [expr {$vin_y + $wire - $landing}] [expr {$x0 + $landing}] [expr {$vin_y + $wire}]]
     draw::rect m2 {*}$vin_landing
 
-    # GATE: finger contacts joined over the top, up to the GATE wire
+    # GATE: finger contacts joined over the top, up to the GATE wire, and on
+    # met4 into the middle plate of the array
     lassign [lindex $fingers 0] fx1 fy1
     lassign [lindex $fingers end] - - fx2 fy2
     draw::rect m1 $fx1 $fy1 $fx2 $fy2
@@ -233,76 +267,62 @@ proc draw_track {x0 y0} {
     set gate_landing [list $x0 $gate_y [expr {$x0 + $landing}] [expr {$gate_y + $landing}]]
     draw::rect m3 {*}$gate_landing
 
-    # x: bottom of Rp and Mc drain, down to the bus under the array
+    # x: bottom of Rp and Mc drain, down to the met3 bus under the array
     set bottom [lindex $ends end 0]
     set bx [track::middle $bottom]
     draw::via 1 [expr {$bx - 0.15}] [expr {[lindex $bottom 1] + 0.2}] [expr {$bx + 0.15}] [expr {[lindex $bottom 3] - 0.2}]
     draw::rect m2 [expr {$bx - 0.25}] [expr {$y0 + 0.5}] [expr {$bx + 0.25}] [lindex $bottom 3]
-    draw::stack 2 4 [expr {$bx - 0.2}] [expr {$y0 + 0.6}] [expr {$bx + 0.2}] [expr {$y0 + $bus - 0.6}]
+    draw::stack 2 3 [expr {$bx - 0.2}] [expr {$y0 + 0.6}] [expr {$bx + 0.2}] [expr {$y0 + $bus - 0.6}]
     lassign [lindex $strips end] dx1 dy1 dx2 dy2
     draw::via 1 [expr {$dx1 + 0.1}] [expr {$dy1 + 0.1}] [expr {$dx1 + 0.5}] [expr {$dy2 - 0.1}]
     draw::rect m2 $dx1 [expr {$y0 + 0.5}] [expr {$dx1 + 0.6}] $dy2
-    draw::stack 2 4 [expr {$dx1 + 0.05}] [expr {$y0 + 0.6}] [expr {$dx1 + 0.55}] [expr {$y0 + $bus - 0.6}]
+    draw::stack 2 3 [expr {$dx1 + 0.05}] [expr {$y0 + 0.6}] [expr {$dx1 + 0.55}] [expr {$y0 + $bus - 0.6}]
 
-    # Cc unit, drawn once to learn its met5 plate (GATE) and its bottom plate
-    # pickup strip (x), then repeated at the generator's own 1.2 um spacing.
-    # The units are met4-met5 MIMs, since a met4 bottom plate has a third less
-    # capacitance to the substrate than a met3 one.
+    # Cc array, filled column by column from the bottom left
     set array_x [expr {$trunk_x + $trunk + $gap}]
     set array_y [expr {$y0 + $bus + $gap}]
-    set unit [track::place sky130_fd_pr__cap_mim_m3_2 track_cc_0 $array_x $array_y \
-        [list w $Cc_W l $Cc_L nx 1 ny 1]]
-    foreach piece [track::pieces $unit m5] {
-        if {[track::width $piece] > $Cc_W / 2.0} {
-            set plate [track::shift $piece -$array_x -$array_y]
-        } else {
-            set contact [track::shift $piece -$array_x -$array_y]
-        }
-    }
-    lassign [track::bbox $unit] ux1 uy1 ux2 uy2
-    set pitch_x [expr {$ux2 - $ux1 + 1.2}]
-    set pitch_y [expr {$uy2 - $uy1 + 1.2}]
-    set array_top [expr {$array_y + $rows * $pitch_y - 1.2}]
-    set gate_bus [expr {$array_top + $gap}]
-    set right [expr {$array_x + $columns * $pitch_x - 1.2}]
+    set pitch_x [expr {$Cc_W + $Cc_space}]
+    set pitch_y [expr {$Cc_L + $Cc_space}]
+    draw::rect m3 [expr {$bx - 0.4}] $y0 $array_x [expr {$y0 + $bus}]
+    draw::rect m4 $trunk_x $gate_y [expr {$array_x - $margin4}] [expr {$gate_y + $wire}]
 
-    # buses and the GATE trunk, drawn first so that the via4 cuts stay
-    draw::rect m4 [expr {$bx - 0.4}] $y0 $right [expr {$y0 + $bus}]
-    draw::rect m4 $trunk_x $gate_y [expr {$trunk_x + $trunk}] [expr {$gate_bus + $bus}]
-    draw::rect m4 $trunk_x $gate_bus $right [expr {$gate_bus + $bus}]
-
-    set n 0
     for {set column 0} {$column < $columns} {incr column} {
         set x [expr {$array_x + $column * $pitch_x}]
-        for {set row 0} {$row < $rows} {incr row} {
-            set y [expr {$array_y + $row * $pitch_y}]
-            if {$n > 0} {
-                draw::box_at $x $y $x $y
-                getcell [dict get $unit cell]
-                identify track_cc_$n
-                select cell track_cc_$n
-                move to [draw::snap $x]um [draw::snap $y]um
-            }
-            incr n
-        }
-        # top plates joined on met5 up to the GATE bus, pickups down to the x bus
-        set plate_x [expr {$x + [track::middle $plate]}]
-        draw::rect m5 [expr {$plate_x - 2.5}] [expr {$array_y + [lindex $plate 1]}] \
-            [expr {$plate_x + 2.5}] [expr {$gate_bus + $bus}]
-        draw::via 4 [expr {$plate_x - 1.8}] [expr {$gate_bus + 0.6}] [expr {$plate_x + 1.8}] [expr {$gate_bus + $bus - 0.6}]
-        set contact_x [expr {$x + [track::middle $contact]}]
-        draw::rect m5 [expr {$x + [lindex $contact 0]}] $y0 \
-            [expr {$x + [lindex $contact 2]}] [expr {$array_y + ($rows - 1) * $pitch_y + [lindex $contact 3]}]
-        draw::via 4 [expr {$contact_x - 0.6}] [expr {$y0 + 0.6}] [expr {$contact_x + 0.6}] [expr {$y0 + $bus - 0.6}]
-    }
-    select clear
+        set count [expr {min($rows, $Cc_units - $column * $rows)}]
+        set column_top [expr {$array_y + $count * $pitch_y - $Cc_space}]
+        set last [expr {$column == $columns - 1}]
 
-    # Cc bottom plate, for the benches that probe it
-    draw::box_at $array_x $y0 [expr {$array_x + 1}] [expr {$y0 + $bus}]
-    label xtrack_x c metal4
+        # Plates: x on met3 from the bus up, GATE on met4 inside it so that
+        # the substrate never sees GATE. Both run on to the next column.
+        # A short last column's met3 reaches the foot of the row above it,
+        # to cover the corner that its top unit makes with its neighbour's.
+        set edge [expr {$last ? $x + $Cc_W + $margin3 : $x + $pitch_x - $margin3}]
+        set plate_top [expr {$column_top + $margin3 + ($count < $rows ? $Cc_space : 0)}]
+        draw::rect m3 [expr {$x - $margin3}] $y0 $edge $plate_top
+        set edge [expr {$last ? $x + $Cc_W + $margin4 : $x + $pitch_x - $margin4}]
+        draw::rect m4 [expr {$x - $margin4}] [expr {$array_y - $margin4}] $edge [expr {$column_top + $margin4}]
+
+        # MIM2 top plates joined on met5 down to the bus, and through to met3.
+        # The strap is no wider than the contacts' own met5, so that the
+        # columns keep met5's 1.6 um spacing.
+        set strap [expr {$contact_inset - 0.12}]
+        draw::rect m5 [expr {$x + $strap}] [expr {$y0 + 0.5}] [expr {$x + $Cc_W - $strap}] \
+            [expr {$column_top - $Cc_L + $Cc2_L - $strap}]
+        draw::stack 3 5 [expr {$x + 3.0}] [expr {$y0 + 0.8}] [expr {$x + $Cc_W - 3.0}] [expr {$y0 + $bus - 0.8}]
+
+        for {set row 0} {$row < $count} {incr row} {
+            track::unit $x [expr {$array_y + $row * $pitch_y}]
+        }
+    }
+    set right [expr {$array_x + ($columns - 1) * $pitch_x + $Cc_W + $margin3}]
+    set top [expr {$array_y + $rows * $pitch_y - $Cc_space + $margin3}]
+
+    # Cc outer plates, for the benches that probe them
+    draw::box_at [expr {$array_x - 2.0}] [expr {$y0 + 1.0}] [expr {$array_x - 1.0}] [expr {$y0 + $bus - 1.0}]
+    label xtrack_x c metal3
 
     return [dict create \
-        bbox [lmap v [list $x0 $y0 $right [expr {$gate_bus + $bus}]] {draw::snap $v}] \
+        bbox [lmap v [list $x0 $y0 $right $top] {draw::snap $v}] \
         vin [list met2 {*}[lmap v $vin_landing {draw::snap $v}]] \
         gate [list met3 {*}[lmap v $gate_landing {draw::snap $v}]]]
 }
