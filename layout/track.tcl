@@ -303,8 +303,8 @@ proc draw_track {x0 y0} {
         draw::rect m4 [expr {$x - $margin4}] [expr {$array_y - $margin4}] $edge [expr {$column_top + $margin4}]
 
         # MIM2 top plates joined on met5 down to the bus, and through to met3.
-        # The strap is no wider than the contacts' own met5, so that the
-        # columns keep met5's 1.6 um spacing.
+        # The strap overlaps the MIM2 contacts by 0.12 um and no more, so that
+        # the columns keep met5's 1.6 um spacing.
         set strap [expr {$contact_inset - 0.12}]
         draw::rect m5 [expr {$x + $strap}] [expr {$y0 + 0.5}] [expr {$x + $Cc_W - $strap}] \
             [expr {$column_top - $Cc_L + $Cc2_L - $strap}]
