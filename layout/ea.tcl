@@ -16,30 +16,28 @@ namespace eval ea {
     variable M4_L 4
     variable M3_units 2
     variable M3_rows 1
-    # tail, M5a and M5b interdigitated over M5_rows rows
-    variable M5a_W 20
-    variable M5a_L 16
-    variable M5a_nf 4
-    variable M5b_W 20
-    variable M5b_L 16
-    variable M5b_nf 4
-    variable M5_rows 4
+    # tail, M5_units units of the nbias mirror, interdigitated in two halves over M5_rows rows
+    variable M5_W 20
+    variable M5_L 16
+    variable M5_nf 4
+    variable M5_units 4
+    variable M5_rows 8
     # stage 1 load and its replica bias
     variable Rl_W 0.35
-    variable Rl_L 720
-    variable Rl_units 40
-    variable M8_W 2
-    variable M8_L 2
-    variable M9_W 8
+    variable Rl_L 416
+    variable Rl_units 20
+    variable M8_W 1.66
+    variable M8_L 1
+    variable M9_W 16
     variable M9_L 16
-    variable M9_nf 2
+    variable M9_nf 4
     # stage 2
-    variable M6_W 10
-    variable M6_L 2
+    variable M6_W 5.3
+    variable M6_L 1
     variable M6_nf 2
-    variable M7_W 40
+    variable M7_W 56
     variable M7_L 16
-    variable M7_nf 10
+    variable M7_nf 14
     # slew assist; M11 is drawn as M11_W / M10_W fingers of M10's width
     variable M10_W 5
     variable M10_L 2
@@ -55,7 +53,7 @@ namespace eval ea {
     variable M15_L 1
     variable M15_count 4
     # the pbias fingers of M7 (a), M9 (b) and M13 (c), common-centroid
-    variable pbias_array {aabaa accca aabaa}
+    variable pbias_array {aaa bab aca aca aca bab aaa}
 }
 
 proc draw_ea {x0 y0} {
@@ -66,12 +64,15 @@ proc draw_ea {x0 y0} {
     set x0 [draw::snap $x0]
     set y0 [draw::snap $y0]
 
-    if {$M1_W != $M2_W || $M1_L != $M2_L || $M3_W != $M4_W || $M3_L != $M4_L
-        || $M5a_W != $M5b_W || $M5a_L != $M5b_L || $M5a_nf != $M5b_nf || $M10_L != $M11_L} {
+    if {$M1_W != $M2_W || $M1_L != $M2_L || $M3_W != $M4_W || $M3_L != $M4_L || $M10_L != $M11_L} {
         error "draw_ea: matched devices differ in size"
     }
+    if {$M5_units % 2} {
+        error "draw_ea: the tail's units do not split into two halves"
+    }
 
-    # Stage 1, left of the channel
+    # Stage 1 with M6, M8 and Rl, left of the channel. OUT1 never leaves this
+    # column, and its trunk is the one next to the rows.
 
     # cross-quad: M1 (A) and M2 (B) as ABBA over BAAB
     set pair_w [expr {$M1_W / 4.0}]
@@ -83,23 +84,16 @@ proc draw_ea {x0 y0} {
     set quad_high [dict create name M1M2_high w $pair_w l $M1_L strips $strips gates $gates]
 
     set tail [dict create kind nfet rail vss dummies 1 side right prefix ea_ \
-        name M5 w [expr {double($M5a_W) / $M5a_nf}] l $M5a_L]
-    set tail [rows::mirror $tail tail tail vss nbias $M5a_nf $M5_rows]
+        name M5 w [expr {double($M5_W) / $M5_nf}] l $M5_L]
+    set tail [rows::mirror $tail tail tail vss nbias [expr {$M5_units * $M5_nf / 2}] $M5_rows]
 
     set mirror [dict create kind pfet rail vin dummies 1 side right prefix ea_ \
         name M3M4 w [expr {double($M3_W) / $M3_units}] l $M3_L]
     set mirror [rows::mirror $mirror dio out1 vin dio $M3_units $M3_rows]
 
-    set stage1 [list {*}$mirror \
-        [dict create kind nfet rail vss dummies 1 side right prefix ea_ segments [list $quad_high]] \
-        [dict create kind nfet rail vss dummies 1 side right prefix ea_ segments [list $quad_low]] \
-        {*}$tail]
-
-    # Stage 2 and the assist, right of the channel
-
     set load [dict create kind resistor model [rows::poly_resistor $Rl_W] name Rl w $Rl_W \
-        l [expr {double($Rl_L) / $Rl_units}] units $Rl_units ends {out1 vr} \
-        rail vss side left prefix ea_]
+        l [expr {double($Rl_L) / $Rl_units}] units $Rl_units ends {vr out1} \
+        rail vss side right prefix ea_]
 
     set m6_strips [list vss]
     for {set k 0} {$k < $M6_nf} {incr k} {
@@ -107,7 +101,16 @@ proc draw_ea {x0 y0} {
     }
     set m6 [dict create name M6 w [expr {double($M6_W) / $M6_nf}] l $M6_L \
         strips $m6_strips gates [lrepeat $M6_nf out1]]
-    set m8 [dict create name M8 w $M8_W l $M8_L strips {vss vr} gates {vr}]
+    set m8 [dict create name M8 w $M8_W l $M8_L strips {vr vss} gates {vr}]
+
+    set left [list $load \
+        [dict create kind nfet rail vss dummies 1 side right prefix ea_ segments [list $m8 $m6]] \
+        {*}$mirror \
+        [dict create kind nfet rail vss dummies 1 side right prefix ea_ segments [list $quad_high]] \
+        [dict create kind nfet rail vss dummies 1 side right prefix ea_ segments [list $quad_low]] \
+        {*}$tail]
+
+    # M7, M9 and the assist, right of the channel
 
     set m11_units [expr {round(double($M11_W) / $M10_W)}]
     if {abs($m11_units * $M10_W - $M11_W) > 1e-6} {
@@ -146,21 +149,23 @@ proc draw_ea {x0 y0} {
     set m15 [dict create name M15 w $M15_W l $M15_L strips $m15_strips \
         gates [lrepeat $M15_count ua]]
 
-    set stage2 [list $load \
-        [dict create kind nfet rail vss dummies 1 side left prefix ea_ segments [list $m6 $m8]] \
+    set right [list \
         [dict create kind nfet rail vss dummies 1 side left prefix ea_ segments [list $m10m11 $m12]] \
         [dict create kind pfet rail vin dummies 1 side left prefix ea_ segments [list $m15]] \
         {*}$pbias_rows]
 
     # Placement and channel
 
-    set stage1_width [tcl::mathfunc::max {*}[lmap spec $stage1 {rows::width $spec}]]
-    set channel_x [expr {$x0 + 1.0 + $stage1_width + 0.5}]
-    set left_rows [rows::column $stage1 [expr {$channel_x - 0.5}] [expr {$y0 + 1.0}]]
+    set left_width [tcl::mathfunc::max {*}[lmap spec $left {rows::width $spec}]]
+    set channel_x [expr {$x0 + 1.0 + $left_width + 0.5}]
+    set left_rows [rows::column $left [expr {$channel_x - 0.5}] [expr {$y0 + 1.0}]]
+
+    # The unnamed slot beside out1 draws no trunk. It keeps the tail trunk's
+    # sidewall capacitance off OUT1 (1 fF of its 92).
     set trunks [rows::channel $channel_x \
-        {tail dio vref fb nbias vin vss} {out1} {vss gate vr ua ut pbias nbias vref fb vin}]
+        {out1 {} tail dio vref fb nbias vin vss gate} {vr} {vss gate ua ut pbias nbias vref fb vin}]
     set channel_end [dict get $trunks end]
-    set right_rows [rows::column $stage2 [expr {$channel_end + 0.5}] [expr {$y0 + 1.0}]]
+    set right_rows [rows::column $right [expr {$channel_end + 0.5}] [expr {$y0 + 1.0}]]
 
     set spans [dict create]
     rows::reach $left_rows $trunks left spans

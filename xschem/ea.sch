@@ -5,23 +5,32 @@ V {}
 S {}
 E {}
 T {Error amplifier: stage 1, stage 2 and the GATE slew assist} -400 -620 0 0 0.4 0.4 {}
-T {M3/M4 W=10 L=4 mirror: long, as gds4 sets A1 and so the PSRR} -200 -560 0 0 0.2 0.2 {}
-T {M1/M2 W=60 L=2 pair in weak inversion, gm1 near 95 uS at 5 uA each} -200 -160 0 0 0.2 0.2 {}
-T {M5a/M5b: four W=5 L=16 fingers each, the Mn1 finger, 10 uA tail.
+T {M3/M4 W=10 L=4 mirror: long, as gds4 sets A1 and so the PSRR.
+At 10 uA a side their VSG leaves M1 0.5 V of VDS at ss_hot, which
+costs 3 dB of PSRR there; W=15 wins 2 dB back for 4% of the OUT1 pole} -200 -560 0 0 0.2 0.2 {}
+T {M1/M2 W=60 L=2 pair in moderate inversion at 10 uA each, gm1 near 170 uS at tt} -200 -160 0 0 0.2 0.2 {}
+T {M5a to M5d: four W=5 L=16 fingers each, the Mn1 finger, 21 uA tail.
+Twice the first cut's 10 uA, so gm1 nearly doubles, Rl halves at the
+same A1 and the OUT1 pole rises 2.6 times; Iq at tt is 96 uA.
 VGS - Vt 0.29 V at tt: 1 mV of Vt offset moves the current 0.6%.
-No more: VDS under the pair is 0.22 to 0.37 V, and at ff_hot
-the tail already sits at the saturation edge (VDSAT 0.41 V)} -200 60 0 0 0.2 0.2 {}
-T {Rl 720 squares sets A1 and so G = A1 gm2: it trades the
-least crossover at ss_hot against the phase margin at ff_cold
-(800 squares left 52.2 deg there)
-replica diode M8 (W=2) at 1 uA, M6's current density,
-holds OUT1 one VGS above ground
-M9, two pbias fingers, feeds it 1 uA, a fifth of Mp1} 260 -560 0 0 0.2 0.2 {}
-T {M6 W=10 L=2: weak inversion at 5 uA, so its pull-down grows
-exponentially with OUT1 (load step slew); narrow, so its gate
-load keeps the OUT1 pole well above fu at ff_cold} 660 -560 0 0 0.2 0.2 {}
-T {M7: ten W=4 L=16 fingers, a copy of Mp1 at 5 uA (PTAT).
-VSG - Vt 0.36 V at tt and 640 um2 hold it within 0.4% (sigma) of Mp1.
+VDS under the pair is 0.20 to 0.33 V, so at ff_hot the tail
+sits below its VDSAT (0.41 V), as it did at 10 uA} -200 240 0 0 0.2 0.2 {}
+T {Rl 416 um in 20 units holds A1 at 36 dB with the 21 uA tail.
+A1 sets G = A1 gm2: it trades the least crossover at ss_hot
+against the phase margin at ff_cold. Few long units keep
+its distributed capacitance at OUT1 near 12 fF
+replica diode M8 (W=1.66 L=1) at 2.2 uA, holds OUT1 one VGS
+above ground. It is 10% wider than M6's current density asks,
+which offsets M6's DIBL (GATE near 2 V) and keeps the DC
+current in Rl within 3.5 nA at tt over the loads
+M9, four pbias fingers, feeds it 0.4 of Mp1} 260 -560 0 0 0.2 0.2 {}
+T {M6 W=5.3 L=1 at 7.5 uA: gm/ID 11.3 /V at tt, gm2 1.36 times
+the first cut's; its pull-down still grows exponentially with
+OUT1 (load step slew). L=1 keeps its gate load on OUT1 near 14 fF.
+L=0.8 would save 4 fF more but triples the DIBL that moves OUT1
+against vr as GATE moves with the load} 660 -560 0 0 0.2 0.2 {}
+T {M7: fourteen W=4 L=16 fingers, 1.4 times Mp1, 7.5 uA at tt (PTAT).
+VSG - Vt 0.35 V at tt and 900 um2 hold it within 0.4% (sigma) of Mp1.
 Not the 20 to 30 uA of the budget: M6 must stay saturated
 with GATE near 0.9 V at ss_hot} 660 -160 0 0 0.2 0.2 {}
 T {Slew assist: M10/M11 (W=5, 15) at 1:3 stay apart by a dead zone,
@@ -123,7 +132,7 @@ C {lab_pin.sym} 60 0 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 60 30 0 0 {name=l24 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=Rl
 W=0.35
-L=720
+L=416
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -132,11 +141,11 @@ C {lab_pin.sym} 300 -330 0 0 {name=l25 lab=out1}
 C {lab_pin.sym} 300 -270 0 0 {name=l26 lab=vr}
 C {lab_pin.sym} 280 -300 0 0 {name=l27 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 -160 0 0 {name=M8
-L=2
-W=2
+L=1
+W=1.66
 nf=1
 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58
+ad=0.4814 as=0.4814 pd=3.9 ps=3.9
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -147,10 +156,10 @@ C {lab_pin.sym} 440 -160 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 440 -130 0 0 {name=l31 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 -400 0 0 {name=M9
 L=16
-W=8
-nf=2
+W=16
+nf=4
 mult=1
-ad=1.16 as=2.32 pd=8.58 ps=17.16
+ad=2.32 as=3.48 pd=17.16 ps=25.74
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -161,10 +170,10 @@ C {lab_pin.sym} 440 -400 0 0 {name=l34 lab=vin}
 C {lab_pin.sym} 440 -370 0 0 {name=l35 lab=vr}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -400 0 0 {name=M7
 L=16
-W=40
-nf=10
+W=56
+nf=14
 mult=1
-ad=5.8 as=6.96 pd=42.9 ps=51.48
+ad=8.12 as=9.28 pd=60.06 ps=68.64
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -174,11 +183,11 @@ C {lab_pin.sym} 680 -400 0 0 {name=l37 lab=pbias}
 C {lab_pin.sym} 720 -400 0 0 {name=l38 lab=vin}
 C {lab_pin.sym} 720 -370 0 0 {name=l39 lab=gate}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -240 0 0 {name=M6
-L=2
-W=10
+L=1
+W=5.3
 nf=1
 mult=1
-ad=2.9 as=2.9 pd=20.58 ps=20.58
+ad=1.537 as=1.537 pd=11.18 ps=11.18
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -257,3 +266,31 @@ C {lab_pin.sym} 1520 -430 0 0 {name=l60 lab=vin}
 C {lab_pin.sym} 1480 -400 0 0 {name=l61 lab=ua}
 C {lab_pin.sym} 1520 -400 0 0 {name=l62 lab=vin}
 C {lab_pin.sym} 1520 -370 0 0 {name=l63 lab=gate}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -160 160 0 0 {name=M5c
+L=16
+W=20
+nf=4
+mult=1
+ad=2.9 as=4.35 pd=21.16 ps=31.74
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} -140 130 0 0 {name=l64 lab=tail}
+C {lab_pin.sym} -180 160 0 0 {name=l65 lab=nbias}
+C {lab_pin.sym} -140 160 0 0 {name=l66 lab=vss}
+C {lab_pin.sym} -140 190 0 0 {name=l67 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 40 160 0 0 {name=M5d
+L=16
+W=20
+nf=4
+mult=1
+ad=2.9 as=4.35 pd=21.16 ps=31.74
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 60 130 0 0 {name=l68 lab=tail}
+C {lab_pin.sym} 20 160 0 0 {name=l69 lab=nbias}
+C {lab_pin.sym} 60 160 0 0 {name=l70 lab=vss}
+C {lab_pin.sym} 60 190 0 0 {name=l71 lab=vss}
