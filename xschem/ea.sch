@@ -7,11 +7,11 @@ E {}
 T {Error amplifier: stage 1, stage 2 and the GATE slew assist} -400 -620 0 0 0.4 0.4 {}
 T {M3/M4 W=10 L=4 mirror: long, as gds4 sets A1 and so the PSRR.
 At 10 uA a side their VSG leaves M1 0.5 V of VDS at ss_hot, which
-costs 3 dB of PSRR there; W=15 wins 2 dB back for 4% of the OUT1 pole} -200 -560 0 0 0.2 0.2 {}
+costs 3 dB of PSRR there; W=15 wins 2 dB back for about 4% of the OUT1 pole} -200 -560 0 0 0.2 0.2 {}
 T {M1/M2 W=60 L=2 pair in moderate inversion at 10 uA each, gm1 near 170 uS at tt} -200 -160 0 0 0.2 0.2 {}
 T {M5a to M5d: four W=5 L=16 fingers each, the Mn1 finger, 21 uA tail.
-Twice the first cut's 10 uA, so gm1 nearly doubles, Rl halves at the
-same A1 and the OUT1 pole rises 2.6 times; Iq at tt is 96 uA.
+Twice the first cut's 10 uA: gm1 rises 1.8 times, Rl shortens to 0.58
+at the same A1 and the OUT1 pole rises 2.6 times; Iq at tt is 95 uA.
 VGS - Vt 0.29 V at tt: 1 mV of Vt offset moves the current 0.6%.
 VDS under the pair is 0.20 to 0.33 V, so at ff_hot the tail
 sits below its VDSAT (0.41 V), as it did at 10 uA} -200 240 0 0 0.2 0.2 {}
