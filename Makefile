@@ -92,7 +92,8 @@ lambda-png:
 # the datasheet's curves on the extracted core, outside CI: each bench at its corners,
 # three simulations at a time, then the plots in doc/datasheet/
 DATASHEET_BENCHES := supply_rejection load_transient line_transient startup_ramps \
-	dropout_recovery line_regulation noise_density model_sweep vin_dip_recovery trim_sweep
+	dropout_recovery line_regulation noise_density model_sweep vin_dip_recovery trim_sweep \
+	code_writes
 DATASHEET_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 
 datasheet: all

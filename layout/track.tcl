@@ -16,7 +16,7 @@ namespace eval track {
     variable Cc_W 30
     variable Cc_L 30
     variable Cc2_L 28.35
-    variable Cc_units 246
+    variable Cc_units 215
     variable Cc_rows 10
     variable Cc_space 1.0
 

@@ -57,9 +57,10 @@ LEVERS = {
     "out1_pole": scaled(p1=2.5),
     "mc_n300_g135": scaled(rc=0.75, gm2=1.35),
     "res_free_gm2": res_free_gm2,
-    "chosen": together(lead, stacked(1.6), scaled(p1=2.5, rc=0.75, gm2=1.35)),
-    "chosen_without_cff": together(stacked(1.6), scaled(p1=2.5, rc=0.75, gm2=1.35)),
-    "chosen_res_free_gm2": together(lead, stacked(1.6), scaled(p1=2.5, rc=0.75, gm2=1.35), res_free_gm2),
+    "all_cc_1p6": together(lead, stacked(1.6), scaled(p1=2.5, rc=0.75, gm2=1.35)),
+    "all_cc_1p4": together(lead, stacked(1.4), scaled(p1=2.5, rc=0.75, gm2=1.35)),
+    "all_but_cff": together(stacked(1.6), scaled(p1=2.5, rc=0.75, gm2=1.35)),
+    "all_res_free_gm2": together(lead, stacked(1.4), scaled(p1=2.5, rc=0.75, gm2=1.35), res_free_gm2),
 }
 
 
@@ -83,7 +84,7 @@ def main():
     parser.add_argument("levers", nargs="*", default=list(LEVERS), help=f"levers to predict, of {', '.join(LEVERS)}")
     parser.add_argument("--before-cff", action="store_true",
                         help="the sweep is of the divider before Cff, which has no Cff column")
-    args = parser.parse_args()
+    args = parser.parse_intermixed_args()
 
     unknown = [name for name in args.levers if name not in LEVERS]
     if unknown:

@@ -33,6 +33,12 @@ APPLY_READS = {"reset": 1.3e-3, "top": 1.6e-3, "bottom": 1.9e-3, "2ma_first": 2.
                "20ma": 2.4e-3, "2ma": 2.7e-3, "0p1ma": 3.2e-3, "0ma": 3.5e-3}
 READ_BEFORE = 1e-6
 
+# code writes for the datasheet, at full load and at no load: the load from LOAD_STEP on,
+# then a write every window. At no load a write that lowers VOUT settles only through the
+# divider's current, so its windows are ten times longer.
+WRITE_LOADS = {"full": (20e-3, 1.3e-3, 1.5e-3, 300e-6), "none": (0.0, 1.3e-3, 2.5e-3, 3e-3)}
+SETTLE_BAND = 1e-3
+
 
 def environment(name):
     value = os.environ.get(name)
@@ -159,16 +165,70 @@ def apply(folder, header, netlist, vccd, code):
     return reads
 
 
+def write_sequence(low, high):
+    """From the reset code to the lowest and highest trimmed codes, then across the range both ways."""
+    return [(16, low), (low, 16), (16, high), (high, 0), (0, CODES - 1), (CODES - 1, 0)]
+
+
+def write_figures(time, vout, start, window, steps):
+    """Overshoot past the final value, in the step's direction, and settling to 1 mV of it, for each write."""
+    figures = {}
+    for index, (old, new) in enumerate(steps):
+        begin = start + index * window
+        inside = (time >= begin) & (time <= begin + window)
+        if np.count_nonzero(inside) < 10:
+            raise TrimError(f"the write of code {new} at {begin:g} s has no waveform")
+        t, v = time[inside], vout[inside]
+        final = v[-1]
+        tail = t >= t[-1] - window / 10
+        if np.ptp(v[tail]) > SETTLE_BAND / 10:
+            raise TrimError(f"VOUT after the write of code {new} still moves {np.ptp(v[tail]) * 1e3:.3g} mV at the window's end")
+        rising = new < old
+        overshoot = (np.max(v) - final) if rising else (final - np.min(v))
+        outside = np.nonzero(np.abs(v - final) > SETTLE_BAND)[0]
+        settle = (t[outside[-1]] - begin) if outside.size else 0.0
+        name = f"{old}_to_{new}"
+        figures[f"{name}_step_mv"] = (final - v[0]) * 1e3
+        figures[f"{name}_overshoot_mv"] = max(overshoot, 0.0) * 1e3
+        figures[f"{name}_settle_us"] = settle * 1e6
+    return figures
+
+
+def code_writes(folder, header, netlist, vccd, low, high):
+    steps = write_sequence(low, high)
+    figures = {}
+    for name, (load, load_step, start, window) in WRITE_LOADS.items():
+        writes = [(start + index * window, new) for index, (_, new) in enumerate(steps)]
+        stop = start + len(steps) * window
+        run_folder = Path(folder) / name
+        run_folder.mkdir(exist_ok=True)
+        extra = f".param write_load={load:g} load_step={load_step:g} write_stop={stop:g}\n"
+        names, data = run(run_folder, "writes", Path(header).read_text(), netlist, writes, vccd, extra=extra)
+        figures.update({f"{name}_{key}": value
+                        for key, value in write_figures(data[:, 0], data[:, 1], start, window, steps).items()})
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sweep-at-corner", action="store_true",
                         help="only step through the codes, at the corner's own VIN and temperature")
+    parser.add_argument("--code-writes", nargs=2, type=int, metavar=("LOW", "HIGH"),
+                        help="only write codes at full load and at no load, from the reset code to LOW and HIGH")
     args = parser.parse_args()
     try:
         folder = environment("SIGNOFF_DIR")
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
         vccd = float(environment("SIGNOFF_VCCD"))
+
+        if args.code_writes:
+            low, high = args.code_writes
+            if not 0 < low < 16 < high < CODES - 1:
+                raise TrimError(f"codes {low} and {high} are not on either side of the reset code, inside the range")
+            for name, value in code_writes(folder, header, netlist, vccd, low, high).items():
+                print(f"{name} = {value:.6g}")
+            return 0
 
         table = sweep(folder, header, netlist, vccd, args.sweep_at_corner)
         if args.sweep_at_corner:

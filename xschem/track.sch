@@ -9,7 +9,9 @@ T {Mc: three W=20 L=0.5 in series, total N = 300 against the pass device.
 Wide units in series keep W/L and cut the Vt sigma of Mc.
 N = 300 cuts Rc to 3/4 and lifts the gate pole. Stage 2 gm is raised
 1.35 times with it, so the crossover stays where it was.} 80 -340 0 0 0.2 0.2 {}
-T {Cc: 246 stacked units, 907 pF at tt, 1.6 times the 300 m3_2 units before.
+T {Cc: 215 stacked units, 793 pF at tt, 1.4 times the 300 m3_2 units before.
+With Cff across the divider, 1.4 times leaves ff_cold at light load and ss_cold
+at 20 mA with the same margin; 1.6 times gave 70.3 and 74.1 deg.
 Each is a 30x30 m3_1 under a 30x28.35 m3_2 on one footprint. GATE is the
 middle plate, so only the x side (met3) faces the substrate. The MIM2
 plate is 1.65 shorter than MIM1 to keep MIM1's contact strip 0.8 clear
@@ -63,7 +65,7 @@ C {lab_pin.sym} 20 -70 0 0 {name=l12 lab=x}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=Cc1
 W=30
 L=30
-MF=246
+MF=215
 model=cap_mim_m3_1
 spiceprefix=X
 }
@@ -72,7 +74,7 @@ C {lab_pin.sym} 0 230 0 0 {name=l18 lab=x}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 120 200 0 0 {name=Cc2
 W=30
 L=28.35
-MF=246
+MF=215
 model=cap_mim_m3_2
 spiceprefix=X
 }

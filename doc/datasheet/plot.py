@@ -62,7 +62,9 @@ def waveform(bench, corner, name):
 def figures(bench, corner):
     """The last value printed under each name in the run's log."""
     values = {}
-    with open(os.path.join(folder(bench, corner), "run.log")) as log:
+    path = folder(bench, corner)
+    log = "run.log" if os.path.exists(os.path.join(path, "run.log")) else "command.log"
+    with open(os.path.join(path, log)) as log:
         for line in log:
             match = FIGURE.match(line)
             if match:
@@ -354,6 +356,26 @@ def trim_sweep():
     finish(figure, "trim_sweep.png", (level, steps), "Code", legend_space=0.06)
 
 
+def code_writes():
+    bench = "code_writes"
+    figure, axes = new_figure("VOUT as codes are written: 16 to 12, 12 to 16, 16 to 20, 20 to 0, 0 to 31 and 31 to 0",
+                              bench, CORNERS, columns=2)
+    for axis, load, title in zip(axes, ("full", "none"), ("at 20 mA", "at no load")):
+        overshoot, settle = [], []
+        for corner in CORNERS:
+            time, vout = waveform(bench, corner, os.path.join(load, "writes.dat"))
+            start = 1.45e-3 if load == "full" else 2.45e-3
+            window = time >= start
+            axis.plot(time[window] * 1e3, vout[window], color=COLORS[corner])
+            values = figures(bench, corner)
+            overshoot += [value for name, value in values.items() if name.startswith(load) and name.endswith("overshoot_mv")]
+            settle += [value for name, value in values.items() if name.startswith(load) and name.endswith("settle_us")]
+        axis.set_title(f"{title}: overshoot up to {max(overshoot):.0f} mV,\n"
+                       f"settled to 1 mV within {max(settle):.0f} us")
+        axis.set_ylabel("VOUT (V)")
+    finish(figure, "code_writes.png", axes, "Time (ms)", legend_space=0.06)
+
+
 def unity_gain_against_load():
     bench = "model_sweep"
     figure, (frequency, margin) = new_figure("Unity-gain frequency and phase margin against load: "
@@ -376,7 +398,7 @@ def unity_gain_against_load():
 
 
 PLOTS = [loop_gain, unity_gain_against_load, supply_rejection, load_step, load_release, line_step,
-         startup, startup_peak, dropout_recovery, vin_dip, trim_sweep, line_regulation, noise]
+         startup, startup_peak, dropout_recovery, vin_dip, trim_sweep, code_writes, line_regulation, noise]
 
 chosen = sys.argv[3:] or [plot.__name__ for plot in PLOTS]
 unknown = set(chosen) - {plot.__name__ for plot in PLOTS}
