@@ -65,13 +65,6 @@ while index < length(loads_ma)
     echo "zc_0ma_khz = $&zc_khz"
   end
 
-  * capacitance of the core's FB input at 200 kHz, 0.2 mA, from the voltage injection
-  if index = 6
-    let c_fb = imag({$voltage_run}.i(vprobe)/{$voltage_run}.v(fbc))/(2*pi*frequency)
-    meas ac c_fb_200k find c_fb at=200k
-    let cfb_pf = c_fb_200k*1e12
-    echo "cfb_pf = $&cfb_pf"
-  end
   if index = 13
     echo "zc_20ma_khz = $&zc_khz"
   end

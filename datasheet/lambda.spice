@@ -14,14 +14,12 @@ xmc1 m1 gate vin vin sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=1 ad=5.8 as=5.8 
 + nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 xmc2 m2 gate m1 vin sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 + nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-xmc3 m3 gate m2 vin sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-+ nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-xmc4 x gate m3 vin sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmc3 x gate m2 vin sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 + nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 vmc x 0 dc {vdd} ac 0
 
 * Rp of the track cell on its own node, so that its conductance adds to Mc's
-xrp vin xp vin sky130_fd_pr__res_high_po W=0.35 L=200 mult=1 m=1
+xrp vin xp vin sky130_fd_pr__res_high_po W=0.35 L=150 mult=1 m=1
 vrp xp 0 dc {vdd} ac 0
 
 * divider at 1.8 V, the pass current at no load

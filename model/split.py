@@ -73,7 +73,7 @@ def print_spread(corners, fast, slow):
 
 
 def print_lags(corners):
-    print("| Corner | Load (mA) | fu (kHz) | Margin | Tracking | GATE | OUT1 pole | FB pole | Cgd zero | VOUT "
+    print("| Corner | Load (mA) | fu (kHz) | Margin | Tracking | GATE | OUT1 pole | FB node | Cgd zero | VOUT "
           "| fu/zc | Gate pole/fu | c2, Cgs, bottom plate, Cgd·(1+A) (pF) |")
     print("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
     for corner, rows in corners.items():
@@ -126,7 +126,8 @@ def main():
     print("The margin of the loop model at the least-margin load up to 1 mA and at 20 mA, split into")
     print("degrees. Tracking is the loop with GATE reduced to r2 and the Mc-Cc branch and VOUT to ro, the")
     print("divider and Co. Each other column is what the full loop loses against it, and the columns add up to the")
-    print("margin. The GATE column is the lag of GATE's capacitance, listed at the right. The pass device's")
+    print("margin. The FB node column is Cff's lead with FB's own capacitance, a gain where it is positive.")
+    print("The GATE column is the lag of GATE's capacitance, listed at the right. The pass device's")
     print("Cgd is taken with its gain to VOUT at fu, which is small because Co holds VOUT there. zc is")
     print("1/(2π·Rc·Cc) and the gate pole is 1/(2π·(Rc ‖ r2)·C), with C the sum of those capacitances.")
     print()

@@ -16,11 +16,11 @@ T {Tap switches: pfet_01v8_lvt W=5 L=0.35, since taps and FB sit near 1.2 V and 
 swing 0 to vccd. Ron is 1.1 to 1.7 kOhm over the corners, so Ron times the 1.6 pF on FB
 stays under 3 ns and costs under 0.25 deg at ff_cold. We keep M2's drain uncascoded,
 because a cascode would move A1 and the whole loop. The n-well is on FB, so no body effect.} 640 -380 0 0 0.2 0.2 {}
-T {Cff: 26 cap_mim_m3_2 units of 30 x 30 um, about 49 pF, from VOUT to FB. With the upper
-part of the divider (near 12 kOhm) it puts a zero near 270 kHz and a pole 1.5 times higher,
-across the crossover at ff_cold, where the gate pole is nearest. It lifts the phase at fu by
-4 to 9 deg at every corner and the gain by less than 1/beta. The top plate is on FB and the
-bottom plate on VOUT, which the output capacitor holds.} 1000 -120 0 0 0.2 0.2 {}
+T {Cff: 26 cap_mim_m3_2 units of 30 x 30 um, about 47 pF, from VOUT to FB. With the upper
+part of the divider (12 to 15 kOhm) it puts a zero at 200 to 330 kHz and a pole 1.5 times
+higher, near the crossover at ff_cold, where the gate pole is nearest. It lifts the phase
+at fu by 6 to 10 deg at the least-margin load of each corner. The top plate is on FB and
+the bottom plate on VOUT, which the output capacitor holds.} 1000 -120 0 0 0.2 0.2 {}
 T {wire load estimates} 1400 -400 0 0 0.2 0.2 {}
 C {iopin.sym} -180 -380 0 0 {name=p1 lab=vout}
 C {iopin.sym} -180 -350 0 0 {name=p2 lab=fb}

@@ -8,7 +8,7 @@ T {Pole-zero tracking network} -280 -420 0 0 0.4 0.4 {}
 T {Mc: three W=20 L=0.5 in series, total N = 300 against the pass device.
 Wide units in series keep W/L and cut the Vt sigma of Mc.
 N = 300 cuts Rc to 3/4 and lifts the gate pole. Stage 2 gm is raised
-1.35 times with it, so the crossover stays where it was.} 80 -340 0 0 0.2 0.2 {}
+1.4 times with it, so the crossover stays where it was.} 80 -340 0 0 0.2 0.2 {}
 T {Cc: 215 stacked units, 793 pF at tt, 1.4 times the 300 m3_2 units before.
 With Cff across the divider, 1.4 times leaves ff_cold at light load and ss_cold
 at 20 mA with the same margin; 1.6 times gave 70.3 and 74.1 deg.
@@ -16,7 +16,7 @@ Each is a 30x30 m3_1 under a 30x28.35 m3_2 on one footprint. GATE is the
 middle plate, so only the x side (met3) faces the substrate. The MIM2
 plate is 1.65 shorter than MIM1 to keep MIM1's contact strip 0.8 clear
 of it. The count is Cc_units in layout/track.tcl.} 80 140 0 0 0.2 0.2 {}
-T {r2 across Mc bounds Rc at no load: 0.15 MOhm (L=150), 3/4 of the
+T {Rp across Mc bounds Rc at no load: 0.15 MOhm (L=150), 3/4 of the
 0.2 MOhm that suited N = 400, so that it scales with Rc} -340 40 0 0 0.2 0.2 {}
 C {iopin.sym} -260 -360 0 0 {name=p1 lab=vin}
 C {iopin.sym} -260 -330 0 0 {name=p2 lab=gate}

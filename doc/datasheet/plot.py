@@ -358,8 +358,9 @@ def trim_sweep():
 
 def code_writes():
     bench = "code_writes"
-    figure, axes = new_figure("VOUT as codes are written: 16 to 12, 12 to 16, 16 to 20, 20 to 0, 0 to 31 and 31 to 0",
-                              bench, CORNERS, columns=2)
+    steps = [name[len("full_"):-len("_step_mv")].replace("_", " ") for name in figures(bench, "tt")
+             if name.startswith("full_") and name.endswith("_step_mv")]
+    figure, axes = new_figure("VOUT as codes are written: " + ", ".join(steps), bench, CORNERS, columns=2)
     for axis, load, title in zip(axes, ("full", "none"), ("at 20 mA", "at no load")):
         overshoot, settle = [], []
         for corner in CORNERS:

@@ -2,7 +2,7 @@
 
 ventrack is a 1.8 V, 20 mA low-dropout regulator for the supply of a PLL and its clock tree, built from the SKY130 5 V devices (g5v0d10v5). It runs from 2.3 to 3.6 V at -40 to 125 C into an off-chip 1 uF ceramic capacitor with 10 mOhm of ESR.
 
-Its compensation is pole-zero tracking. A series RC sits at the second stage's output, and its resistor is a triode PMOS (Mc) whose gate is the pass device's gate. Mc is a scaled copy of the pass device, so its resistance Rc falls as the load current rises, and the zero Rc·Cc follows the output pole. The loop's unity-gain frequency then stays within a factor of 2.7 from 0.1 to 20 mA at every corner, against a limit of 4.
+Its compensation is pole-zero tracking. A series RC sits at the second stage's output, and its resistor is a triode PMOS (Mc) whose gate is the pass device's gate. Mc is a scaled copy of the pass device, so its resistance Rc falls as the load current rises, and the zero Rc·Cc follows the output pole. The loop's unity-gain frequency then stays within a factor of 3 from 0.1 to 20 mA at every corner, against a limit of 4, and the phase margin is at least 71.6 degrees at every load and corner.
 
 ## Block diagram
 
@@ -14,23 +14,23 @@ Its compensation is pole-zero tracking. A series RC sits at the second stage's o
        │   (−) NMOS pair,        CS NMOS,                            │
        │    │  PMOS mirror       PMOS load,                        VOUT ── 1 uF + 10 mOhm
        │    │                    slew assist                         │
-       │    └───────────────────────── FB ◄── trim divider ──────────┘
+       │    └───────────────────────── FB ◄── trim divider, Cff ─────┘
        │                                       ▲ sel_n[31:0]
  VCCD ─┼─────────────────────────────── trim_ctrl ◄── trim_clk, trim_rst_n, trim_we, trim_code[4:0]
  VSS ──┴─────────────────────────────────────────────────────────────────
 ```
 
-A rise of VOUT raises FB, which lowers OUT1 and raises GATE, so the pass device is turned down. The top plate of the MIM capacitor Cc faces GATE and its bottom plate faces Mc.
+A rise of VOUT raises FB, which lowers OUT1 and raises GATE, so the pass device is turned down. Cc is a stack of two MIM capacitors on one footprint. GATE is its middle plate, and the two outer plates are on the Mc side, so only the Mc side faces the substrate. Cff bridges the divider's upper part and adds a lead near the crossover (`doc/loop_margin.md`).
 
-The divider's ratio is trimmed in 32 steps. A string of 31 small resistors between Rtop and Rbot has 32 taps, and one PMOS switch per tap connects it to FB. trim_ctrl holds the 5-bit code and turns on exactly one switch. It runs from the integrator's always-on logic supply vccd, so the code survives a dip of VIN, and its reset sets code 16, the untrimmed ratio of 2/3. A higher code lowers VOUT by about 0.107% a step (row `trim_lsb` of the CI run of 2026-12-25).
+The divider's ratio is trimmed in 32 steps. A string of 31 small resistors between Rtop and Rbot has 32 taps, and one PMOS switch per tap connects it to FB. trim_ctrl holds the 5-bit code and turns on exactly one switch. It runs from the integrator's always-on logic supply vccd, so the code survives a dip of VIN, and its reset sets code 16, the untrimmed ratio of 2/3. A higher code lowers VOUT by about 0.107% a step (row `trim_lsb` of the sign-off run of 2026-12-25).
 
 | Cell | Source | Contents | Ports |
 |---|---|---|---|
 | ea | `xschem/ea.sch` | stage 1 (NMOS pair, PMOS mirror, NMOS tail), stage 2 (CS NMOS, PMOS load) and the GATE slew assist | vin vref fb gate nbias pbias vss |
-| track | `xschem/track.sch` | Mc (four W = 20, L = 0.5 units in series), Cc (300 cap_mim_m3_2 units, about 560 pF), r2 across Mc | vin gate |
+| track | `xschem/track.sch` | Mc (three W = 20, L = 0.5 units in series), Cc (215 stacked MIM units, a cap_mim_m3_1 under a cap_mim_m3_2 each, about 790 pF), Rp across Mc | vin gate |
 | bias | `xschem/bias.sch` | beta multiplier on res_high_po, about 5 uA a branch, with its start-up device | vin nbias pbias vss |
-| pass | `xschem/pass.sch` | pass PMOS, 100 fingers of W = 20, L = 0.5 | vin gate vout |
-| divider | `xschem/divider.sch`, typed out by `xschem/divider.py` | Rtop, 31 trim units and Rbot on res_high_po (1.8 V to 1.2 V at code 16, about 50 uA), and a pfet_01v8_lvt tap switch from each of the 32 taps to FB | vout fb vss sel_n[31:0] |
+| pass | `xschem/pass.sch` | pass PMOS, 100 fingers of W = 20, L = 0.5, with estimated wire loads on GATE and VOUT | vin gate vout |
+| divider | `xschem/divider.sch`, typed out by `xschem/divider.py` | Rtop, 31 trim units and Rbot on res_high_po (1.8 V to 1.2 V at code 16, about 50 uA), a pfet_01v8_lvt tap switch from each of the 32 taps to FB, and Cff (26 cap_mim_m3_2 units, about 47 pF) from VOUT to FB | vout fb vss sel_n[31:0] |
 | trim_ctrl | `logic/trim_ctrl.sv`, on vccd | 5-bit code register with an asynchronous reset to 16 and a write enable, and an active-low one-hot decoder | clk rst_n we code[4:0] sel_n[31:0] |
 | core | `spice/core.spice`, drawn by `layout/core.tcl` | ea, track and bias | vin vref fb gate vss |
 | ventrack | `spice/ventrack.spice` | core, pass, divider, and trim_ctrl in Icarus through d_cosim (`spice/trim_logic.spice`) | vin vref vout vss vccd trim_clk trim_rst_n trim_we trim_code[4:0] |
@@ -39,40 +39,42 @@ The 1.2 V reference comes from outside through a source resistance (10 kOhm on t
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ventrack.toml` in the CI run of 2026-12-25 (`.ci/run` from a clean clone, described under Running). In that run the core is Magic's extraction of the drawn layout (`build/core.gds`, capacitance only) and the pass device and divider are their schematics, with their estimated wire loads. signoff's own table labels each row "on the schematic" for that reason, since two of the three cells have no layout. The worst figure is over the five corners of `signoff/ventrack.limits.toml`, unless the row is held at one corner only. The benches that need an operating point or an AC sweep hold the tap gates at code 16, where trim_ctrl's reset puts them, because the logic in d_cosim runs only in a transient (`doc/notes/d-cosim-one-analysis.md`).
+Every figure below comes from `signoff run signoff/ventrack.toml` of 2026-12-25, run on 8 cores before the final CI run, which ran the same check on the same design (described under Running). In that run the core is Magic's extraction of the drawn layout (`build/core.gds`, capacitance only) and the pass device and divider are their schematics, with their estimated wire loads. signoff's own table labels each row "on the schematic" for that reason, since two of the three cells have no layout. The worst figure is over the five corners of `signoff/ventrack.limits.toml`, unless the row is held at one corner only. The benches that need an operating point or an AC sweep hold the tap gates at code 16, where trim_ctrl's reset puts them, because the logic in d_cosim runs only in a transient (`doc/notes/d-cosim-one-analysis.md`).
 
 | Row | Limit | tt | Worst | Worst at | Status |
 |---|---|---|---|---|---|
-| Phase margin over 0 to 20 mA | ≥ 50 deg | 63.2 | 53.73 | ff_cold | met |
-| Unity-gain frequency, least over 0.1 to 20 mA | ≥ 50 kHz | 110.1 | 57.6 | ss_hot | met |
-| Unity-gain frequency ratio, 0.1 to 20 mA | ≤ 4 | 2.06 | 2.61 | ff_hot | met |
-| DC loop gain at 20 mA | ≥ 55 dB | | 94.2 | ss_hot only | met |
-| Dropout at 20 mA | ≤ 300 mV | | 170 | ss_hot only | met |
-| Load step undershoot, 0.1 to 20 mA in 1 us | ≤ 100 mV | 6.5 | 11.2 | ss_hot | met |
-| Load step settling to 10 mV | ≤ 20 us | 0 | 5.4 | ss_hot | met |
-| PSRR at 1 kHz, 20 mA | ≥ 40 dB | 53.8 | 47.0 | ss_hot | met |
-| Quiescent current at no load | ≤ 120 uA | 82.2 | | tt only | met |
-| Output noise, 10 Hz to 100 kHz (stretch) | ≤ 100 uVrms | 23.6 | 28.5 | ss_hot | met |
-| Phase margin over 0 to 20 mA (stretch) | ≥ 70 deg | 63.2 | 53.73 | ff_cold | missed |
-| VOUT error at 0, 0.1, 2 and 20 mA, untrimmed | ≤ 36 mV | 2.7 | 4.4 | ff_hot | met |
-| VOUT at 2 mA, mean ± 3 sigma of 20 mismatch samples, untrimmed | 1.764 to 1.836 V | 1.790 to 1.816 | | tt only | met |
-| VOUT peak during a 1 ms VIN ramp | 1.764 to 1.89 V | 1.842 | 1.865 | ff_hot | met |
+| Phase margin over 0 to 20 mA | ≥ 50 deg | 79.4 | 71.61 | ff_cold | met |
+| Unity-gain frequency, least over 0.1 to 20 mA | ≥ 50 kHz | 123.4 | 59.0 | ss_hot | met |
+| Unity-gain frequency ratio, 0.1 to 20 mA | ≤ 4 | 2.29 | 2.93 | ff_hot | met |
+| DC loop gain at 20 mA | ≥ 55 dB | | 83.2 | ss_hot only | met |
+| Dropout at 20 mA | ≤ 300 mV | | 173 | ss_hot only | met |
+| Load step undershoot, 0.1 to 20 mA in 1 us | ≤ 100 mV | 6.2 | 11.8 | ss_hot | met |
+| Load step settling to 10 mV | ≤ 20 us | 0 | 7.2 | ss_hot | met |
+| PSRR at 1 kHz, 20 mA | ≥ 40 dB | 53.5 | 43.6 | ss_hot | met |
+| Quiescent current at no load | ≤ 120 uA | 94.7 | | tt only | met |
+| Output noise, 10 Hz to 100 kHz (stretch) | ≤ 100 uVrms | 21.5 | 24.9 | ss_hot | met |
+| Phase margin over 0 to 20 mA (stretch) | ≥ 70 deg | 79.4 | 71.61 | ff_cold | met |
+| Phase margin over 0 to 20 mA, headroom | ≥ 60 deg | 79.4 | 71.61 | ff_cold | met |
+| Unity-gain frequency, least over 0.1 to 20 mA, floor | ≥ 55 kHz | 123.4 | 59.0 | ss_hot | met |
+| VOUT error at 0, 0.1, 2 and 20 mA, untrimmed | ≤ 36 mV | 2.2 | 3.9 | ff_hot | met |
+| VOUT at 2 mA, mean ± 3 sigma of 20 mismatch samples, untrimmed | 1.764 to 1.836 V | 1.792 to 1.815 | | tt only | met |
+| VOUT peak during a 1 ms VIN ramp | 1.764 to 1.89 V | 1.842 | 1.799 | ss_hot | met |
 | Bias current at start-up | ≥ 2 uA | 5.11 | 2.99 | ss_cold | met |
-| Phase margin, 20 mismatch samples | ≥ 50 deg | 60.7 | | tt only | met |
-| Unity-gain frequency, 20 mismatch samples | ≥ 50 kHz | 106.9 | | tt only | met |
-| Unity-gain frequency ratio, 20 mismatch samples | ≤ 4 | 2.07 | | tt only | met |
-| Phase margin, 20 mismatch samples at ff_cold | ≥ 50 deg | | 50.09 | ff_cold only | met |
-| Unity-gain frequency, 20 mismatch samples at ss_hot | ≥ 50 kHz | | 56.2 | ss_hot only | met |
-| VOUT peak during a VIN ramp, 20 mismatch samples at ss_cold | 1.764 to 1.89 V | | 1.849 | ss_cold only | met |
-| The three rows above as mean less 3 sigma (stretch) | as above | | 49.37 deg, 53.8 kHz, 1.851 V | | phase margin missed |
-| Phase margin with the tap gates at code 0 and at code 31 | ≥ 50 deg | | 54.50 and 53.01 | ff_cold only | met |
-| Phase margin at the trimmed code, 0 to 20 mA | ≥ 50 deg | 63.2 | 53.69 | ff_cold | met |
-| Phase margin at each sample's own trimmed code, 20 mismatch samples | ≥ 50 deg | | 50.09 | ff_cold only | met |
-| Trimmed VOUT error at 0, 0.1, 2 and 20 mA | ≤ 4.5 mV | 0.73 | 2.50 | ff_hot | met |
-| Trimmed VOUT error, 20 mismatch samples at tt, ss_cold and ff_hot | ≤ 4.5 mV | 0.98 | 3.64 | ss_cold | met |
-| The row above as mean plus 3 sigma (stretch) | ≤ 4.5 mV | | 4.39 | ss_cold | met |
+| Phase margin, 20 mismatch samples | ≥ 50 deg | 78.1 | | tt only | met |
+| Unity-gain frequency, 20 mismatch samples | ≥ 50 kHz | 119.1 | | tt only | met |
+| Unity-gain frequency ratio, 20 mismatch samples | ≤ 4 | 2.31 | | tt only | met |
+| Phase margin, 20 mismatch samples at ff_cold | ≥ 55 deg | | 69.08 | ff_cold only | met |
+| Unity-gain frequency, 20 mismatch samples at ss_hot | ≥ 50 kHz | | 57.1 | ss_hot only | met |
+| VOUT peak during a VIN ramp, 20 mismatch samples at ss_cold | 1.764 to 1.89 V | | 1.841 | ss_cold only | met |
+| The three rows above as mean less 3 sigma (stretch) | as above | | 67.82 deg, 55.5 kHz, 1.846 V | | met |
+| Phase margin with the tap gates at code 0 and at code 31 | ≥ 50 deg | | 72.63 and 70.65 | ff_cold only | met |
+| Phase margin at the trimmed code, 0 to 20 mA | ≥ 50 deg | 79.4 | 71.55 | ff_cold | met |
+| Phase margin at each sample's own trimmed code, 20 mismatch samples | ≥ 55 deg | | 69.14 | ff_cold only | met |
+| Trimmed VOUT error at 0, 0.1, 2 and 20 mA | ≤ 4.5 mV | 0.29 | 2.69 | ss_hot | met |
+| Trimmed VOUT error, 20 mismatch samples at tt, ss_cold and ff_hot | ≤ 4.5 mV | 0.96 | 3.62 | ss_cold | met |
+| The row above as mean plus 3 sigma (stretch) | ≤ 4.5 mV | | 4.51 | ss_cold | missed |
 | Trim step (LSB), 27 C, 3.3 V | 0.09 to 0.12% | 0.1069 | 0.1073 | ss_hot, ss_cold | met |
-| Trim DNL, 27 C, 3.3 V | ≤ 0.5 LSB | 0.034 | 0.034 | ss_hot, ss_cold | met |
+| Trim DNL, 27 C, 3.3 V | ≤ 0.5 LSB | 0.034 | 0.035 | ss_hot, ss_cold | met |
 | Trim range above and below code 16 | ≥ 1.3% each | 1.74, 1.58 | 1.69, 1.53 | ff_hot | met |
 | VOUT change across a dip of VIN to 1.4 V, code written | ≤ 0.8 mV | 0 | 0 | | met |
 | trim_ctrl testbench failures, RTL and gates | 0 | 0 | | run once | met |
@@ -80,17 +82,17 @@ Every figure below comes from `signoff run signoff/ventrack.toml` in the CI run 
 | Setup slack, slow and fast Liberty, 5% derate | ≥ 0 ns | | 76.77, 78.98 | run once | met |
 | Hold slack, slow and fast Liberty, 5% derate | ≥ 0 ns | | 1.044, 0.335 | run once | met |
 | Violations after detailed routing | 0 | 0 | | run once | met |
-| Model against transistors, unity-gain frequency | ≤ 20% | 0.79 | 1.98 | ff_cold | met |
-| Least phase margin that the model predicts, 0 to 20 mA | ≥ 50 deg | 62.9 | 54.0 | ff_cold | met |
-| Largest over least fu that the model predicts, 0.1 to 20 mA | ≤ 4 | 2.07 | 2.49 | ff_hot | met |
+| Model against transistors, unity-gain frequency | ≤ 20% | 2.21 | 3.80 | ff_cold | met |
+| Least phase margin that the model predicts, 0 to 20 mA | ≥ 50 deg | 78.2 | 71.0 | ff_cold | met |
+| Largest over least fu that the model predicts, 0.1 to 20 mA | ≤ 4 | 2.31 | 2.78 | ff_hot | met |
 
-The seven logic and flow rows are locked in `signoff/ventrack.limits.toml` with the specification's rows. The mismatch rows, the rows at codes 0 and 31 and at the trimmed code, the trim rows and the rows on the model's own figures are the project's own. The first three mismatch rows hold the loop under mismatch of Mc against the pass device, the next three hold every sample at the corner where each figure is weakest. The run's verdict is SIGNOFF PASS, the last line of `signoff run signoff/ventrack.toml`. The core's own configuration ends SIGNOFF OPEN on its stage 1 gain row (below), so the project as a whole is not signed off. Only SIGNOFF PASS is signed off.
+The seven logic and flow rows are locked in `signoff/ventrack.limits.toml` with the specification's rows. The headroom rows, the mismatch rows, the rows at codes 0 and 31 and at the trimmed code, the trim rows and the rows on the model's own figures are the project's own. The headroom rows (`pm_headroom` at 60 degrees and `ugf_floor` at 55 kHz) keep room for the capacitance that the drawn regulator and the 50 mA variant will add to GATE and FB. The first three mismatch rows hold the loop under mismatch of Mc against the pass device, the next three hold every sample at the corner where each figure is weakest, the ff_cold margin at 55 degrees. The run's verdict is SIGNOFF PASS, the last line of `signoff run signoff/ventrack.toml`. The core's own configuration ends SIGNOFF OPEN on its stage 1 gain row (below), so the project as a whole is not signed off. Only SIGNOFF PASS is signed off.
 
 Three faults are planted, each a patch that the run applies to a copy. `tests/faults/bias_startup_open.patch` leaves the bias start-up device's drain open, and row `bias_start` catches it. `tests/faults/mc_gate_vss.patch` ties Mc's gate to VSS in the schematic and the layout, so Rc no longer tracks the load. The model's block runs see Mc fully on and predict a least phase margin of a few degrees, so row `model_pm_min` catches it. `tests/faults/trim_reset_code.patch` makes trim_ctrl reset to code 0 instead of 16, and the testbench's reference model catches it (row `logic_bench`).
 
-The same benches on the schematic alone, with no wire loads on the core, give 67.6 degrees at ff_cold (`signoff sim signoff/ventrack.toml loop --corner ff_cold --schematic`, before the trim divider). Most of the difference is the Cc bottom plate, which extraction puts at 2.99 pF to the substrate (see `doc/notes/extracted-bottom-plate-phase-margin.md`).
+The loop's margin comes from four changes made together, each predicted with the loop model before it was run (`doc/loop_margin.md`): Cff across the divider's upper part, Cc as a stacked MIM of 1.4 times the capacitance with GATE on its middle plate, Mc cut to three units with stage 2's current raised 1.4 times, and a higher OUT1 pole. Before them the least margin was 53.7 degrees at ff_cold and 55.6 at ss_cold. The split of fu into its factors and of the margin into the lag of each part is in `doc/loop_split.md`, with the same split before the change in `doc/loop_split_before.md`.
 
-`make crossings` runs the loop, startup and bias benches at eleven crossings of process, supply, temperature and the passives, outside CI. Its run of 2026-12-25, before the trim divider, met every row at each of them (`doc/crossings.rst`).
+`make crossings` runs the loop, startup and bias benches at eleven crossings of process, supply, temperature and the passives, outside CI. Its run of 2026-12-25 on the present design, with 20 mismatch samples at each crossing, met every row at each of them, the least margin 70.68 degrees (sf, 2.3 V, 125 C) and the least crossover 58.94 kHz (ff, 2.3 V, 125 C, res and cap high) (`doc/crossings.rst`).
 
 `make lambda` runs the lambda bench (`datasheet/lambda.spice`) at the five corners, also outside CI, and prints r_o, gmp, λ and K = Rc/r_o of the pass device and Mc against load. `doc/port_note.md` explains from its run how the tracking moved from the paper's 0.35 um process to the 5 V devices.
 
@@ -98,7 +100,7 @@ The same benches on the schematic alone, with no wire loads on the core, give 67
 
 The trim bench (`trim/bench.py`, bench `trim`) runs each sample in two ngspice runs with the same header, seed and cells, because the logic in d_cosim runs once a process. The first run holds the trim point, 27 C, 3.3 V and 2 mA. It starts the regulator with trim_rst_n held low, then writes every code from 0 to 31 through the trim pins, 50 us apart, and reads VOUT at the end of each window. The successive approximation of `trim/search.py` then takes its five codes from that table, as a tester writing them in turn would read them, and keeps the nearer to 1.8 V of its result and the next code up (DR21). The second run is at the corner's own VIN and temperature. It reads code 16 after reset, writes codes 0 and 31 for the range, then writes the trimmed code and reads VOUT at 2, 20, 2, 0.1 and 0 mA, stepped down as in the regulation bench. It prints `error_mv`, the code, the range, the LSB and DNL of the first run's table, and the on switch's Ron. Each code is read 300 us after a large step, because a code step settles with a slow tail (`doc/notes/trim-code-settling.md`).
 
-In the CI run of 2026-12-25, untrimmed VOUT at 2 mA and code 16 is up to 11.7 mV from 1.8 V over the 20 tt samples, and up to 13.3 mV at ff_hot. After trim the largest error over the loads is 0.98 mV at tt. At ss_cold and ff_hot it is 3.64 and 2.65 mV at most, which is the drift from the trim point (-2.6 mV and +1.7 mV in the model's trim-point run) plus up to half an LSB.
+In the sign-off run of 2026-12-25, untrimmed VOUT at 2 mA and code 16 is up to 13.7 mV from 1.8 V over the 20 tt samples, and up to 15.3 mV at ff_hot. After trim the largest error over the loads is 0.96 mV at tt. At ss_cold and ff_hot it is 3.62 and 2.58 mV at most, which is the drift from the trim point (-2.6 mV and +1.7 mV in the model's trim-point run) plus up to half an LSB.
 
 ## Logic
 
@@ -106,9 +108,9 @@ In the CI run of 2026-12-25, untrimmed VOUT at 2 mA and code 16 is up to 11.7 mV
 
 ## Loop model
 
-`model/loop.py` writes the loop, broken at FB, as T(s) = β · A1(s) · gm2 · Z2(s) · (gmp − s·Cgd) · Zo(s) / (1 + s·Rfb·Cfb). Z2 is the GATE node: the core's own r2 and capacitance, the pass device's gate, and the branch of Cc in series with Mc (Rp across it) and the Cc bottom plate. Zo is the pass device's ro, the divider and the 1 uF with its ESR. Rfb is the divider's resistance seen from FB, the tap switch's Ron included, and Cfb is FB's capacitance, most of it M2's gate-drain overlap multiplied by stage 1's gain (1.46 pF at ff_cold, `cfb_pf` of the loop bench in the CI run of 2026-12-25). The pass device's Cgd ties the two nodes, so they are solved together. The block runs show why the OUT1 pole, Cgd and the Cc bottom plate are kept: at ff_cold and 0.1 mA, near the load of least margin, the model loses 4.9, 2.3 and 12.9 degrees to them (the model with each one left out in turn, on the parameters of `signoff sim signoff/ventrack.toml model --corner ff_cold`, 2026-12-25).
+`model/loop.py` writes the loop, broken at FB, as T(s) = β(s) · A1(s) · gm2 · Z2(s) · (gmp − s·Cgd) · Zo(s). Z2 is the GATE node: the core's own r2 and capacitance, the pass device's gate, and the branch of Cc in series with Mc (Rp across it) and the Cc bottom plate. Zo is the pass device's ro, the divider and the 1 uF with its ESR. β(s) = β · (1 + s·Rup·Cff) / (1 + s·Rfb·(Cff + Cfb)) is the divider seen from FB: Rfb is its resistance from FB, the tap switch's Ron included, Rup = Rfb/β is its upper part, Cff the lead capacitor across it, and Cfb is FB's own capacitance, most of it M2's gate-drain overlap multiplied by stage 1's gain. The pass device's Cgd ties GATE and VOUT, so they are solved together. `loop.phase_split` splits the margin at fu into the lag of each of these parts, and `doc/loop_split.md` gives the split at every corner (`make loop-split` after `make model-sweep`).
 
-The model bench (`model/bench.py`, bench `model` of `signoff/ventrack.toml`) takes every parameter from block runs at its corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the core it characterises is the extracted one. At each load it closes the loop with the loop bench's probe to find the operating point, then holds copies of the core, the pass device and the divider at that point and drives each one alone: FB of the core with GATE held (A1, the OUT1 pole, gm2), GATE with the Cc bottom plate held (r2, the core's GATE capacitance, Cc), the Cc bottom plate with GATE held (Rc, the bottom plate), the pass device's gate and drain (gmp, Cgs, Cgd, ro), and the divider (β). The same run gives the transistor loop at 0.1, 2 and 20 mA, and the bench prints the largest fu error (`ugf_error_pct`), the model's fu and phase margin at each load, the untrimmed DC output against load, its drift from the trim point (27 C, 3.3 V, 2 mA, one more operating point of the same sample), which is the error that a trim leaves, and the output error before trim. That error comes from stepping each transistor's threshold by 1 mV and each divider resistor by 1% in the closed loop, weighted by the kit's mismatch coefficients, and at tt it is printed beside the spread of 20 mismatch samples of VOUT that the bench also runs.
+The model bench (`model/bench.py`, bench `model` of `signoff/ventrack.toml`) takes every parameter from block runs at its corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the core it characterises is the extracted one. At each load it closes the loop with the loop bench's probe to find the operating point, then holds copies of the core, the pass device and the divider at that point and drives each one alone: FB of the core with GATE held (A1, the OUT1 pole, gm2), GATE with the Cc bottom plate held (r2, the core's GATE capacitance, Cc), the Cc bottom plate with GATE held (Rc, the bottom plate), the same with GATE at VIN so that Mc is off (Rp alone), the pass device's gate and drain (gmp, Cgs, Cgd, ro), and the divider with FB open and with FB driven (β, Rfb, Cff and its own part of Cfb). The same run gives the transistor loop at 0.1, 2 and 20 mA, and the bench prints the largest fu error (`ugf_error_pct`), the model's fu and phase margin at each load, the untrimmed DC output against load, its drift from the trim point (27 C, 3.3 V, 2 mA, one more operating point of the same sample), which is the error that a trim leaves, and the output error before trim. That error comes from stepping each transistor's threshold by 1 mV and each divider resistor by 1% in the closed loop, weighted by the kit's mismatch coefficients, and at tt it is printed beside the spread of 20 mismatch samples of VOUT that the bench also runs.
 
 The datasheet (`doc/datasheet.md`) gives the pins, the operating conditions, the electrical characteristics over the corners and mismatch, and the curves. The port note (`doc/port_note.md`) describes how the technique moved to the 5 V devices of this kit.
 
@@ -118,7 +120,7 @@ The core is drawn by Magic scripts in `layout/`, one block a file, with the kit'
 
 ![core layout](doc/core_layout.png)
 
-The core measures 586,350 um² (`core.area_um2` of `signoff run signoff/core.toml`, 2026-12-25), and the Cc array (300 met4-met5 MIM units of 30 x 30 um in 20 columns) takes most of it. Its top plates are joined on met5 up to the GATE bus along its top edge, and its bottom plates on met4 are picked up on met5 down to the x bus along its bottom edge, on the side where Mc and r2 (Rp) sit beside the GATE trunk. The met4 bottom plate was chosen over met3 for its lower capacitance to the substrate, which sets the phase margin at ff_cold. Stage 2 and the slew assist sit beside stage 1, so OUT1 never reaches the array. The plot is redrawn by `make layout-png`, with a Python that has KLayout's module (`PYTHON_EXE`).
+The core measures 365,670 um² (`core.area_um2` of `signoff run signoff/core.toml`, 2026-12-25), and the Cc array takes most of it: 215 stacked units in 10 rows, each a 30 x 30 um cap_mim_m3_1 under a 30 x 28.35 um cap_mim_m3_2 that `layout/track.tcl` draws itself, because the kit's generated units carry contacts over the whole plate and a MIM2 contact may not cross a MIM contact (cap2m.8). The met3 sheet and the met5 straps of each column are the Mc side (x), and GATE is one met4 sheet between them, reached by a short stub from Mc's gate wire. Only the met3 sheet faces the substrate, at 2.71 pF in the extraction (3.4 fF per pF of Cc, against 5.3 for the met4-met5 units before), and GATE carries 143 fF of wiring to the substrate. Stage 2 and the slew assist sit beside stage 1, so OUT1 never reaches the array. The plot is redrawn by `make layout-png`, with a Python that has KLayout's module (`PYTHON_EXE`).
 
 `signoff run signoff/core.toml` checks the drawn core alone: DRC in Magic and KLayout, LVS, extraction, and two rows on the extracted core at tt, ss_hot and ff_cold, with GATE loaded by the pass device and the loop closed at 20 mA. The OUT1 pole is 1420 kHz at least (ss_hot, limit 1000) and is met. The stage 1 gain is 35.16 dB at ss_hot against the 46 dB of the plan's budget and stays open after three recorded attempts (`doc/notes/stage1-gain-attempt-1.md` to `-3.md`, summed up in `doc/notes/stage1-gain-below-budget.md`), which the row's `out_of_reach` names. The planted layout fault `tests/faults/crossquad_miswire.patch` wires one quadrant of the input cross-quad to the other pair device, and LVS catches it. Its run of 2026-12-25 ended SIGNOFF OPEN on the stage 1 gain alone. The inner nets that benches probe are labelled with their flat schematic names (`xea_out1`, `xea_ua`, `xbias_su`, `xtrack_x`, and `nbias`, `pbias` in the core). A bench reaches them on the extracted core only through a core instance at the top of its deck, as in the loop bench (see `doc/notes/nested-probes-extracted-core.md`).
 
@@ -149,11 +151,11 @@ Three targets make records that are too long for CI, on the extracted core at th
 | `trim/` | the trim bench, its two decks and the search (`search.py`) |
 | `benches/` | one ngspice deck for each bench, the trim pin sources and the held tap gates (`trim_pins.spice`, `trim_hold.spice`), and `loopgain.py`, which turns the loop bench's probe runs into phase margin and unity-gain frequency |
 | `signoff/` | the sign-off configurations (`ventrack.toml` for every row, `core.toml` for the drawn core), the locked limits and the pending list |
-| `model/` | the loop model (`loop.py`), the block runs that give its parameters (`blocks.py`), its measurements (`measure.py`), the model bench (`bench.py`) and the sweep's table (`sweep.py`) |
+| `model/` | the loop model (`loop.py`), the block runs that give its parameters (`blocks.py`), its measurements (`measure.py`), the model bench (`bench.py`), the sweep's table (`sweep.py`), the split of fu and the margin (`split.py`) and the levers predicted on a sweep (`levers.py`) |
 | `tests/` | pytest tests of `loopgain.py`, the model, the trim search and the logic's figure readers, their cases, and the planted faults |
 | `datasheet/` | the configuration and decks of `make datasheet`, one deck for each group of curves, the lambda bench and the script that tabulates its logs |
-| `doc/` | the datasheet with its plots and their script, the port note with its plot, the model sweep record, the design review table, the crossings record, notes on each design failure met, and the core layout plot with its script |
+| `doc/` | the datasheet with its plots and their script, the port note with its plot, the model sweep record, the loop margin record with its splits, the design review table, the crossings record, notes on each design failure met, and the core layout plot with its script |
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built. The stage 1 gain row of the core is out of reach after three recorded attempts, with its best figure (35.16 dB at ss_hot against 46). The 70 degree stretch row of phase margin is missed (53.73 degrees at ff_cold) and gates nothing, as is the mean less 3 sigma of the ff_cold margin (49.37 degrees). The small-signal benches hold the tap gates with sources instead of running trim_ctrl, at code 16, at codes 0 and 31, or, in `benches/loop_trimmed.spice`, at each sample's own trimmed code. DR23, the IR drop in the VOUT bus, waits for the drawn pass device and divider.
+`signoff/pending` lists what is not met or not built. The stage 1 gain row of the core is out of reach after three recorded attempts, with its best figure (35.22 dB at ss_hot against 46). The mean plus 3 sigma of the trimmed error at ss_cold is 4.51 mV against 4.5, a stretch row that gates nothing, while every one of its 20 samples holds 4.5 mV. The small-signal benches hold the tap gates with sources instead of running trim_ctrl, at code 16, at codes 0 and 31, or, in `benches/loop_trimmed.spice`, at each sample's own trimmed code. DR23, the IR drop in the VOUT bus, waits for the drawn pass device and divider.
