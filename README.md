@@ -39,7 +39,7 @@ The 1.2 V reference comes from outside through a source resistance (10 kOhm on t
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ventrack.toml` of 2026-12-25, run on 8 cores before the final CI run, which ran the same check on the same design (described under Running). In that run the core is Magic's extraction of the drawn layout (`build/core.gds`, capacitance only) and the pass device and divider are their schematics, with their estimated wire loads. signoff's own table labels each row "on the schematic" for that reason, since two of the three cells have no layout. The worst figure is over the five corners of `signoff/ventrack.limits.toml`, unless the row is held at one corner only. The benches that need an operating point or an AC sweep hold the tap gates at code 16, where trim_ctrl's reset puts them, because the logic in d_cosim runs only in a transient (`doc/notes/d-cosim-one-analysis.md`).
+Every figure below comes from `signoff run signoff/ventrack.toml` in the CI run of 2026-12-25 (`.ci/run` from a clean clone, described under Running), which gave the same figures as the sign-off run of the same design that the design review and datasheet name. In that run the core is Magic's extraction of the drawn layout (`build/core.gds`, capacitance only) and the pass device and divider are their schematics, with their estimated wire loads. signoff's own table labels each row "on the schematic" for that reason, since two of the three cells have no layout. The worst figure is over the five corners of `signoff/ventrack.limits.toml`, unless the row is held at one corner only. The benches that need an operating point or an AC sweep hold the tap gates at code 16, where trim_ctrl's reset puts them, because the logic in d_cosim runs only in a transient (`doc/notes/d-cosim-one-analysis.md`).
 
 | Row | Limit | tt | Worst | Worst at | Status |
 |---|---|---|---|---|---|
@@ -122,7 +122,7 @@ The core is drawn by Magic scripts in `layout/`, one block a file, with the kit'
 
 The core measures 365,670 um² (`core.area_um2` of `signoff run signoff/core.toml`, 2026-12-25), and the Cc array takes most of it: 215 stacked units in 10 rows, each a 30 x 30 um cap_mim_m3_1 under a 30 x 28.35 um cap_mim_m3_2 that `layout/track.tcl` draws itself, because the kit's generated units carry contacts over the whole plate and a MIM2 contact may not cross a MIM contact (cap2m.8). The met3 sheet and the met5 straps of each column are the Mc side (x), and GATE is one met4 sheet between them, reached by a short stub from Mc's gate wire. Only the met3 sheet faces the substrate, at 2.71 pF in the extraction (3.4 fF per pF of Cc, against 5.3 for the met4-met5 units before), and GATE carries 143 fF of wiring to the substrate. Stage 2 and the slew assist sit beside stage 1, so OUT1 never reaches the array. The plot is redrawn by `make layout-png`, with a Python that has KLayout's module (`PYTHON_EXE`).
 
-`signoff run signoff/core.toml` checks the drawn core alone: DRC in Magic and KLayout, LVS, extraction, and two rows on the extracted core at tt, ss_hot and ff_cold, with GATE loaded by the pass device and the loop closed at 20 mA. The OUT1 pole is 1420 kHz at least (ss_hot, limit 1000) and is met. The stage 1 gain is 35.16 dB at ss_hot against the 46 dB of the plan's budget and stays open after three recorded attempts (`doc/notes/stage1-gain-attempt-1.md` to `-3.md`, summed up in `doc/notes/stage1-gain-below-budget.md`), which the row's `out_of_reach` names. The planted layout fault `tests/faults/crossquad_miswire.patch` wires one quadrant of the input cross-quad to the other pair device, and LVS catches it. Its run of 2026-12-25 ended SIGNOFF OPEN on the stage 1 gain alone. The inner nets that benches probe are labelled with their flat schematic names (`xea_out1`, `xea_ua`, `xbias_su`, `xtrack_x`, and `nbias`, `pbias` in the core). A bench reaches them on the extracted core only through a core instance at the top of its deck, as in the loop bench (see `doc/notes/nested-probes-extracted-core.md`).
+`signoff run signoff/core.toml` checks the drawn core alone: DRC in Magic and KLayout, LVS, extraction, and two rows on the extracted core at tt, ss_hot and ff_cold, with GATE loaded by the pass device and the loop closed at 20 mA. The OUT1 pole is 3662 kHz at least (ss_hot, limit 1000) and is met. The stage 1 gain is 35.22 dB at ss_hot against the 46 dB of the plan's budget and stays open after three recorded attempts (`doc/notes/stage1-gain-attempt-1.md` to `-3.md`, summed up in `doc/notes/stage1-gain-below-budget.md`), which the row's `out_of_reach` names. The planted layout fault `tests/faults/crossquad_miswire.patch` wires one quadrant of the input cross-quad to the other pair device, and LVS catches it. Its run of 2026-12-25 ended SIGNOFF OPEN on the stage 1 gain alone. The inner nets that benches probe are labelled with their flat schematic names (`xea_out1`, `xea_ua`, `xbias_su`, `xtrack_x`, and `nbias`, `pbias` in the core). A bench reaches them on the extracted core only through a core instance at the top of its deck, as in the loop bench (see `doc/notes/nested-probes-extracted-core.md`).
 
 ## Running
 
@@ -133,11 +133,11 @@ The project needs these tools, all present on the chip machine: `signoff` (the s
 .ci/run         # builds and runs the tests: make test
 ```
 
-`make test` runs `signoff run` whole on each configuration in `signoff/`, then the pytest tests of the loop measurement code, the model, the trim search and the logic's figure readers, and prints `signoff/pending`. Its last signoff line is the verdict. A whole CI run (`.ci/run`) from a clean clone with an empty HOME took 12 min 3 s on 8 cores on 2026-12-25 (`make test` 722 s). Most of it is the spec check of `signoff/ventrack.toml` on the extracted core (466 s) and its three planted faults (164 s). The OpenROAD flow of trim_ctrl takes 60 s, and the core's own sign-off, DRC and LVS included, about 30 s.
+`make test` runs `signoff run` whole on each configuration in `signoff/`, then the pytest tests of the loop measurement code, the model, the trim search and the logic's figure readers, and prints `signoff/pending`. Its last signoff line is the verdict. A whole CI run (`.ci/run`) from a clean clone with an empty HOME took 16 min 20 s on 8 cores on 2026-12-25 (`make test` 978 s). Most of it is the spec check of `signoff/ventrack.toml` on the extracted core (565 s) and its three planted faults (302 s). The OpenROAD flow of trim_ctrl takes 72 s, and the core's own sign-off, DRC and LVS included, about 50 s.
 
 While working on one bench, `signoff sim signoff/ventrack.toml loop --corner ff_cold` runs it at one corner and prints every figure.
 
-Three targets make records that are too long for CI, on the extracted core at the five corners. `make model-sweep` runs the model bench on a fine grid of 19 loads and writes `doc/model_sweep.md` (54 s in its run of 2026-12-25). `make datasheet` runs the benches of `datasheet/` and the model sweep, then `doc/datasheet/plot.py` draws the datasheet's curves into `doc/datasheet/`. `make lambda` runs the port note's bench of the pass device and Mc and prints its tables.
+Five targets make records that are too long for CI, on the extracted core. `make model-sweep` runs the model bench at the five corners on a fine grid of 19 loads and writes `doc/model_sweep.md`, and `make loop-split` then writes `doc/loop_split.md` from the same runs. `make datasheet` runs the benches of `datasheet/` and the model sweep at the five corners, then `doc/datasheet/plot.py` draws the datasheet's curves into `doc/datasheet/` (23 min with three simulations at a time in its run of 2026-12-25). `make lambda` runs the port note's bench of the pass device and Mc and prints its tables. `make untrimmed-spread` runs the model bench at tt with 100 mismatch samples of VOUT, which put the model's untrimmed σ of 3.29 mV inside the samples' 95% interval of 3.00 to 3.96 mV (4 min 28 s in its run of 2026-12-25). `make crossings` is described under Results.
 
 ## Files
 
