@@ -52,11 +52,12 @@ test: all
 demo: all
 	signoff sim signoff/ventrack.toml regulation --corner tt
 
-# the shortest bench of each block at the crossings of the ranges, outside CI.
+# the shortest bench of each block at the crossings of the ranges, outside CI, and PSRR,
+# which once missed its row at 2.3 V and 125 C off the sign-off corners.
 # A missed row is recorded and the sweep goes on; a bench that prints no figures stops it.
 CROSSING_CORNERS := ss_cold ss_cold_3v6 ff_hot_2v3 ss_rc_low_cold ss_rc_low_hot \
 	ff_rc_high_cold ff_rc_high_hot sf_hot sf_cold fs_hot fs_cold
-CROSSING_BENCHES := loop startup bias
+CROSSING_BENCHES := loop startup bias psrr
 
 crossings: all
 	@mkdir -p build/crossings

@@ -16,9 +16,10 @@ COLUMNS = [
     ("ugf_ratio", "loop", "largest"),
     ("vout_peak_v", "startup", "largest"),
     ("ibias_ua", "bias", None),
+    ("psrr_1k_db", "psrr", None),
 ]
 HEADINGS = ["Corner", "Process, VIN, temperature, res and cap", "PM (deg)", "fu least (kHz)",
-            "fu ratio", "Start-up peak (V)", "Bias (uA)", "Rows missed"]
+            "fu ratio", "Start-up peak (V)", "Bias (uA)", "PSRR at 1 kHz (dB)", "Rows missed"]
 
 
 def corners():
@@ -35,7 +36,7 @@ def figures(line):
 
 def read_corner(name):
     nominal, spread, missed = {}, {}, []
-    for bench in ("loop", "startup", "bias"):
+    for bench in sorted({bench for _, bench, _ in COLUMNS}):
         path = LOGS / f"{name}.{bench}.log"
         lines = path.read_text().splitlines()
         runs = [line for line in lines if line.startswith(f"{bench} {name}: ")]

@@ -10,11 +10,11 @@ namespace eval ea {
     variable M2_W 60
     variable M2_L 2
     # stage 1 mirror, interdigitated, M3_units fingers each over M3_rows rows
-    variable M3_W 10
+    variable M3_W 20
     variable M3_L 4
-    variable M4_W 10
+    variable M4_W 20
     variable M4_L 4
-    variable M3_units 2
+    variable M3_units 4
     variable M3_rows 1
     # tail, M5_units units of the nbias mirror, interdigitated in two halves over M5_rows rows
     variable M5_W 20

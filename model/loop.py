@@ -49,13 +49,8 @@ def divider_gain(p, s):
     return p.beta * (1 + s * p.rfb / p.beta * p.cff) / (1 + s * p.rfb * (p.cff + p.cfb))
 
 
-def loop_gain(p, frequency):
-    """T(s) = beta(s) * A1(s) * gm2 * Z2(s) * (gmp - s Cgd) * Zo(s), positive at DC, with
-    beta(s) = beta * (1 + s Rup Cff) / (1 + s Rfb (Cff + Cfb)) and Rup = Rfb / beta."""
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-
-    a1 = p.a1 / (1 + s / (2 * np.pi * p.p1))
-
+def nodes(p, s):
+    """Z2 at GATE and Zo at VOUT."""
     # GATE: r2 and c2 of the core, the branch Rc || Cbp then Cc, the pass gate
     branch = 1 / (1 / (s * p.cc) + 1 / (1 / p.rc + s * p.cbp))
     y_gate = 1 / p.r2 + s * (p.c2 + p.cgs) + branch
@@ -66,7 +61,15 @@ def loop_gain(p, frequency):
     # Cgd couples the two nodes, so they are solved together
     zo = 1 / (y_out + s * p.cgd)
     z2 = 1 / (y_gate + s * p.cgd * (1 + (p.gmp - s * p.cgd) * zo))
+    return z2, zo
 
+
+def loop_gain(p, frequency):
+    """T(s) = beta(s) * A1(s) * gm2 * Z2(s) * (gmp - s Cgd) * Zo(s), positive at DC, with
+    beta(s) = beta * (1 + s Rup Cff) / (1 + s Rfb (Cff + Cfb)) and Rup = Rfb / beta."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    a1 = p.a1 / (1 + s / (2 * np.pi * p.p1))
+    z2, zo = nodes(p, s)
     return divider_gain(p, s) * a1 * p.gm2 * z2 * (p.gmp - s * p.cgd) * zo
 
 
@@ -110,11 +113,7 @@ def phase_split(p, fu):
     branch = 1 / (1 / (s * p.cc) + p.rc)
     z2_ideal = 1 / (1 / p.r2 + branch)
     zo_ideal = 1 / (1 / p.ro + 1 / p.rdiv + 1 / (ESR + 1 / (s * CO)))
-
-    y_gate = 1 / p.r2 + s * (p.c2 + p.cgs) + 1 / (1 / (s * p.cc) + 1 / (1 / p.rc + s * p.cbp))
-    y_out = 1 / p.ro + 1 / p.rdiv + s * (p.cdb + p.cdiv) + 1 / (ESR + 1 / (s * CO))
-    zo = 1 / (y_out + s * p.cgd)
-    z2 = 1 / (y_gate + s * p.cgd * (1 + (p.gmp - s * p.cgd) * zo))
+    z2, zo = nodes(p, s)
 
     parts = {
         "tracking": 180 + phase(z2_ideal * zo_ideal),

@@ -40,8 +40,8 @@ def factors(row):
 def gate_node(p, fu):
     """GATE's capacitances at fu, the pass device's Cgd with its Miller gain, and the gate pole."""
     s = 2j * np.pi * fu
-    y_out = 1 / p.ro + 1 / p.rdiv + s * (p.cdb + p.cdiv) + 1 / (loop.ESR + 1 / (s * loop.CO))
-    miller = p.cgd * abs(1 + (p.gmp - s * p.cgd) / (y_out + s * p.cgd))
+    zo = loop.nodes(p, s)[1]
+    miller = p.cgd * abs(1 + (p.gmp - s * p.cgd) * zo)
     total = p.c2 + p.cgs + p.cbp + miller
     resistance = 1 / (1 / p.rc + 1 / p.r2)
     return {"miller": miller, "total": total, "pole": 1 / (2 * np.pi * resistance * total)}

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import bench  # noqa: E402
 import blocks  # noqa: E402
 import loop  # noqa: E402
+import split  # noqa: E402
 from loop import CO, ESR, Blocks, dc_loop_gain, loop_gain  # noqa: E402
 from measure import (ModelError, block_parameters, largest_error_pct, one_pole, ratio, read_spectra,  # noqa: E402
                      read_table, sigma_interval, unity_gain, vout_sigma)
@@ -446,3 +447,30 @@ def test_sigma_interval_narrows_with_more_samples():
 def test_sigma_interval_rejects_too_few_or_broken_samples(values):
     with pytest.raises(ModelError, match="spread"):
         sigma_interval(values)
+
+
+# the split of fu into its factors
+
+
+def test_split_takes_rp_out_of_rc():
+    # Mc of 200 kOhm with Rp of 200 kOhm across it reads 100 kOhm as Rc
+    row = {"rc": 100e3, "rp": 200e3, "beta": 2 / 3, "a1": 60.0, "gm2": 75e-6, "gmp": 3e-3, "load": 1e-4}
+    f = split.factors(row)
+    assert f["mc"] == pytest.approx(200e3)
+    assert f["g"] == pytest.approx(3e-3)
+    assert f["n_eff"] == pytest.approx(300)
+    assert f["asymptote"] == pytest.approx(3e-3 * 300 / (2 * math.pi * CO))
+
+
+@pytest.mark.parametrize("rp", [100e3, 50e3])
+def test_split_rejects_rp_at_or_under_rc(rp):
+    row = {"rc": 100e3, "rp": rp, "beta": 2 / 3, "a1": 60.0, "gm2": 75e-6, "gmp": 3e-3, "load": 1e-4}
+    with pytest.raises(SystemExit, match="not above"):
+        split.factors(row)
+
+
+def test_gate_node_of_a_loop_without_cgd_is_its_own_capacitances():
+    p = tracked(c2=2e-12, cgs=1e-12, cbp=3e-12, r2=1e9)
+    gate = split.gate_node(p, 1e5)
+    assert gate["total"] == pytest.approx(6e-12)
+    assert gate["pole"] == pytest.approx(1 / (2 * math.pi * (1 / (1 / p.rc + 1 / p.r2)) * 6e-12))

@@ -161,3 +161,70 @@ def test_write_drives_code_we_and_one_clock_pulse():
         assert points(f"vtrim_code{bit}")[-1, 1] == (1.8 if high else 0)
     reset = points("vtrim_rst_n")
     assert reset[-1, 1] == 1.8 and reset[-1, 0] == pytest.approx(trim_bench.RELEASE + 5e-9)
+
+
+# the code-write figures, on known waveforms
+
+def written(steps, overshoot=0.0, tau=5e-6, start=1e-3, window=100e-6, lsb=2e-3):
+    """VOUT through a series of writes. A rising step jumps past the new level by overshoot
+    (a fraction of the step) and decays to it, a falling one approaches it, both with tau."""
+    time = np.arange(start - window / 10, start + len(steps) * window, 0.1e-6)
+    level = 1.8 - lsb * (steps[0][0] - 16)
+    vout = np.full_like(time, level)
+    for index, (old, new) in enumerate(steps):
+        begin = start + index * window
+        target = 1.8 - lsb * (new - 16)
+        step = target - level
+        after = time >= begin
+        decay = np.exp(-(time[after] - begin) / tau)
+        vout[after] = target + (overshoot * step * decay if step > 0 else -step * decay)
+        level = target
+    return time, vout
+
+
+def test_write_figures_of_a_rising_and_a_falling_step():
+    steps = [(16, 6), (6, 26)]
+    time, vout = written(steps, overshoot=0.5)
+    figures = trim_bench.write_figures(time, vout, 1e-3, 100e-6, steps)
+    # 20 mV up with 10 mV of overshoot, then 40 mV down with none
+    assert figures["16_to_6_step_mv"] == pytest.approx(20, abs=0.01)
+    assert figures["16_to_6_overshoot_mv"] == pytest.approx(10, rel=0.01)
+    assert figures["6_to_26_step_mv"] == pytest.approx(-40, abs=0.01)
+    assert figures["6_to_26_overshoot_mv"] == pytest.approx(0, abs=1e-6)
+    # settled within 1 mV once 40 mV * exp(-t / 5 us) < 1 mV, at 18.4 us
+    assert figures["6_to_26_settle_us"] == pytest.approx(5 * math.log(40), abs=0.2)
+
+
+def test_write_figures_take_the_overshoot_in_the_step_direction():
+    # the same waveform turned upside down: the dip past the final value of a falling step
+    # counts, and the overshoot of a rising step does not count as one for a falling step
+    steps = [(16, 6)]
+    time, vout = written(steps, overshoot=0.5)
+    flipped = 2 * 1.8 - vout
+    rising = trim_bench.write_figures(time, vout, 1e-3, 100e-6, steps)
+    falling = trim_bench.write_figures(time, flipped, 1e-3, 100e-6, [(16, 26)])
+    assert rising["16_to_6_overshoot_mv"] == pytest.approx(10, rel=0.01)
+    assert falling["16_to_26_overshoot_mv"] == pytest.approx(10, rel=0.01)
+    assert falling["16_to_26_step_mv"] == pytest.approx(-20, abs=0.01)
+    plain = trim_bench.write_figures(time, vout, 1e-3, 100e-6, [(6, 16)])
+    assert plain["6_to_16_overshoot_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_write_figures_fail_on_a_window_that_has_not_settled():
+    steps = [(16, 26)]
+    time, vout = written(steps, tau=50e-6)
+    with pytest.raises(TrimError, match="still moves"):
+        trim_bench.write_figures(time, vout, 1e-3, 100e-6, steps)
+
+
+def test_write_figures_fail_without_a_waveform_for_a_write():
+    steps = [(16, 6), (6, 26)]
+    time, vout = written(steps[:1])
+    with pytest.raises(TrimError, match="no waveform"):
+        trim_bench.write_figures(time, vout, 1e-3, 100e-6, steps)
+    with pytest.raises(TrimError, match="no waveform before"):
+        trim_bench.write_figures(time[time >= 1e-3], vout[time >= 1e-3], 1e-3, 100e-6, steps[:1])
+
+
+def test_write_sequence_runs_from_the_reset_code_and_across_the_range():
+    assert trim_bench.write_sequence(15, 23) == [(16, 15), (15, 16), (16, 23), (23, 0), (0, 31), (31, 0)]

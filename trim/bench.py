@@ -178,6 +178,10 @@ def write_figures(time, vout, start, window, steps):
         inside = (time >= begin) & (time <= begin + window)
         if np.count_nonzero(inside) < 10:
             raise TrimError(f"the write of code {new} at {begin:g} s has no waveform")
+        earlier = np.nonzero(time < begin)[0]
+        if earlier.size == 0:
+            raise TrimError(f"the write of code {new} at {begin:g} s has no waveform before it")
+        before = vout[earlier[-1]]
         t, v = time[inside], vout[inside]
         final = v[-1]
         tail = t >= t[-1] - window / 10
@@ -188,7 +192,7 @@ def write_figures(time, vout, start, window, steps):
         outside = np.nonzero(np.abs(v - final) > SETTLE_BAND)[0]
         settle = (t[outside[-1]] - begin) if outside.size else 0.0
         name = f"{old}_to_{new}"
-        figures[f"{name}_step_mv"] = (final - v[0]) * 1e3
+        figures[f"{name}_step_mv"] = (final - before) * 1e3
         figures[f"{name}_overshoot_mv"] = max(overshoot, 0.0) * 1e3
         figures[f"{name}_settle_us"] = settle * 1e6
     return figures

@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {Error amplifier: stage 1, stage 2 and the GATE slew assist} -400 -620 0 0 0.4 0.4 {}
-T {M3/M4 W=10 L=4 mirror: long, as gds4 sets A1 and so the PSRR.
-At 10 uA a side their VSG leaves M1 0.5 V of VDS at ss_hot, which
-costs 3 dB of PSRR there; W=15 wins 2 dB back for about 4% of the OUT1 pole} -200 -560 0 0 0.2 0.2 {}
+T {M3/M4 W=20 L=4 mirror: long, as gds4 sets A1 and so the PSRR.
+Wide enough that their VSG at 10 uA a side leaves M1 some VDS at
+2.3 V and 125 C: W=10 left 0.34 V at sf_hot and 37 dB of PSRR there,
+W=20 gives 44 dB for about 10% of the OUT1 pole} -200 -560 0 0 0.2 0.2 {}
 T {M1/M2 W=60 L=2 pair in moderate inversion at 10 uA each, gm1 near 170 uS at tt} -200 -160 0 0 0.2 0.2 {}
 T {M5a to M5d: four W=5 L=16 fingers each, the Mn1 finger, 21 uA tail.
 Twice the first cut's 10 uA: gm1 rises 1.8 times, Rl shortens to 0.58
@@ -48,10 +49,10 @@ C {iopin.sym} -380 -350 0 0 {name=p6 lab=pbias}
 C {iopin.sym} -380 -320 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -160 -400 0 0 {name=M3
 L=4
-W=10
+W=20
 nf=1
 mult=1
-ad=2.9 as=2.9 pd=20.58 ps=20.58
+ad=5.8 as=5.8 pd=40.58 ps=40.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -62,10 +63,10 @@ C {lab_pin.sym} -140 -400 0 0 {name=l3 lab=vin}
 C {lab_pin.sym} -140 -370 0 0 {name=l4 lab=dio}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 40 -400 0 0 {name=M4
 L=4
-W=10
+W=20
 nf=1
 mult=1
-ad=2.9 as=2.9 pd=20.58 ps=20.58
+ad=5.8 as=5.8 pd=40.58 ps=40.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
