@@ -32,9 +32,9 @@ unless the line names another run. Corner names are those of
      - serious
      - Pass device of 2 mm (100 fingers of W = 20, L = 0.5), Cc of 215
        stacked MIM units (about 790 pF) and N = 300 (Mc is three pass
-       fingers in series). From 0.1 to 20 mA the least crossover is 59.0 kHz
+       fingers in series). From 0.1 to 20 mA the least crossover is 59.3 kHz
        (ss_hot).
-     - loop bench, ``pm_20ma_deg`` at every corner: 71.8 (ss_cold) to 84.0
+     - loop bench, ``pm_20ma_deg`` at every corner: 71.4 (ss_cold) to 83.6
        (ff_hot) degrees, with ``zc_20ma_khz`` of 45.5 to 63.9 kHz. Met.
    * - DR2
      - Phase margin at no load, ss_hot. The gate pole falls to 0.3 to 0.5 fu
@@ -48,7 +48,7 @@ unless the line names another run. Corner names are those of
        ``doc/notes/extracted-bottom-plate-phase-margin.md`` and
        ``doc/loop_margin.md``.
      - loop bench, ``pm_0ma_deg`` 84.1 degrees at ss_hot; least margin over
-       every load and corner 71.61 degrees (ff_cold, 0.2 mA). Met.
+       every load and corner 71.35 degrees (ff_cold, 0.2 mA). Met.
    * - DR3
      - PSRR at 1 kHz is about β·A1, so an A1 of 40 dB gave 36.5 dB.
      - serious
@@ -56,10 +56,12 @@ unless the line names another run. Corner names are those of
        gm1/(gds2 + gds4), which sets the PSRR, is 48 dB or more. The loaded
        A1 is below the plan's 46 dB, since Rl sets G. See
        ``doc/notes/stage1-gain-below-budget.md``.
-     - psrr bench, ``psrr_1k_db`` 43.6 (ss_hot) to 55.3 (ff_cold) dB. Met.
-       The 21 uA tail of the higher OUT1 pole leaves the pair less headroom
-       at ss_hot, which cost 3.4 dB there. Core row ``a1``
-       (``signoff/core.toml``): 35.22 dB at ss_hot on the extracted core,
+     - psrr bench, ``psrr_1k_db`` 46.0 (ss_hot) to 54.6 (ff_cold) dB. Met.
+       With the 21 uA tail of the higher OUT1 pole the mirror is W = 20, so
+       that its VSG leaves M1 enough VDS at 2.3 V and 125 C; at W = 10 PSRR
+       fell to 37.9 dB at sf, 2.3 V, 125 C (``doc/notes/psrr-hot-low-vin-mirror.md``).
+       ``make crossings`` runs the psrr bench since. Core row ``a1``
+       (``signoff/core.toml``): 35.27 dB at ss_hot on the extracted core,
        against 46. Pending after three recorded attempts.
    * - DR4
      - Start-up overshoot. GATE has to rise about 0.8 V through Cc once VOUT
@@ -69,7 +71,7 @@ unless the line names another run. Corner names are those of
      - GATE slew assist: an offset pair compares FB with VREF and, when
        VOUT is about 30 mV high, turns on a 40 um pull-up that draws nothing
        at rest. See ``doc/notes/startup-overshoot-assist.md``.
-     - startup bench, ``vout_peak_v`` 1.799 (ss_hot) to 1.842 V (tt)
+     - startup bench, ``vout_peak_v`` 1.832 (ss_cold) to 1.865 V (ff_hot)
        against 1.764 to 1.89 V. Met.
    * - DR5
      - Load step at ss_hot. A class-A stage 2 at large overdrive gave only
@@ -79,8 +81,8 @@ unless the line names another run. Corner names are those of
      - Stage 2 device in weak inversion (W = 5.3, L = 1 at 7.5 uA), whose
        pull-down grows exponentially with OUT1. The pull-up direction has the
        assist of DR4.
-     - loadstep bench, ``undershoot_mv`` 4.3 to 11.8 mV, ``settle_us`` 7.2 us
-       at worst (ss_hot), printed with ``pulldown_ua`` (40.1 to 62.9 uA, the
+     - loadstep bench, ``undershoot_mv`` 4.4 to 11.6 mV, ``settle_us`` 7.0 us
+       at worst (ss_hot), printed with ``pulldown_ua`` (40.1 to 63.0 uA, the
        rise of the core's ground current) and ``gate_slope_v_per_us`` (-0.73
        at ss_cold). Met.
    * - DR6
@@ -89,8 +91,8 @@ unless the line names another run. Corner names are those of
      - serious
      - Regulation starts into 2 mA and steps 20, 2, 0.1 and 0 mA; iq starts
        into 0.1 mA and reads once VOUT is within 1%.
-     - regulation bench, ``verr_mv`` 0.43 to 3.92 mV; iq bench, ``iq_ua``
-       94.7 uA at tt with VOUT 0.12% from 1.8 V. Met.
+     - regulation bench, ``verr_mv`` 0.18 to 4.75 mV; iq bench, ``iq_ua``
+       94.7 uA at tt with VOUT 0.15% from 1.8 V. Met.
    * - DR7
      - The planted bias start-up fault might pass, since a fast ramp can
        start a beta multiplier with no start-up device.
@@ -140,8 +142,8 @@ unless the line names another run. Corner names are those of
        1.75 um² in the plan), and the loop bench runs 20 fixed-seed mismatch
        samples at tt.
      - project rows ``pm_mismatch``, ``ugf_min_mismatch`` and
-       ``ugf_ratio_mismatch``: least margin 78.14 degrees, least crossover
-       119.1 kHz, largest ratio 2.31 over the 20 samples. Met.
+       ``ugf_ratio_mismatch``: least margin 78.30 degrees, least crossover
+       114.3 kHz, largest ratio 2.30 over the 20 samples. Met.
    * - DR11
      - Crossover floor under mismatch. At ss_hot 20 samples gave 46.8 to
        62.1 kHz (limit 50). fu followed the tail and stage 2 currents sample by
@@ -151,8 +153,8 @@ unless the line names another run. Corner names are those of
      - Mirrors that set gm1 and gm2, and the bias mirrors behind them, in
        strong inversion with area sized from the kit's 8.2 and 12 mV·um. See
        ``doc/notes/mismatch-sizing.md``.
-     - project row ``ugf_min_mismatch_ss_hot``: least 57.1 kHz of 20 samples
-       (mean less 3σ 55.5, stretch). Met.
+     - project row ``ugf_min_mismatch_ss_hot``: least 55.8 kHz of 20 samples
+       (mean less 3σ 55.7, stretch). Met.
    * - DR12
      - Phase margin under mismatch at ff_cold: 50.6 degrees least of 20
        samples (σ 2.8).
@@ -162,8 +164,8 @@ unless the line names another run. Corner names are those of
        DR30 then raised the row to 55 degrees. See
        ``doc/notes/extracted-bottom-plate-phase-margin.md`` and
        ``doc/loop_margin.md``.
-     - project row ``pm_mismatch_ff_cold``, at least 55: least 69.08 degrees
-       of 20 samples. Its mean less 3σ is 67.82 degrees (stretch). Met.
+     - project row ``pm_mismatch_ff_cold``, at least 55: least 69.32 degrees
+       of 20 samples. Its mean less 3σ is 68.38 degrees (stretch). Met.
    * - DR13
      - Start-up peak under mismatch at ss_cold: 1.862 to 1.910 V against
        1.89 V. The assist's node ua adds delay with every femtofarad.
@@ -171,15 +173,17 @@ unless the line names another run. Corner names are those of
      - Assist threshold set at 0.3 of its tail; M10 to M15 drawn together
        beside stage 2, ua 30 fF of wiring in the extraction. See
        ``doc/notes/assist-threshold-ratio.md``.
-     - project row ``startup_mismatch_ss_cold``: 1.826 to 1.841 V over 20
-       samples. Met.
+     - project row ``startup_mismatch_ss_cold``: 1.818 to 1.843 V over 20
+       samples. Since the stage 1 mirror was widened the nominal peak is
+       highest at ff_hot (1.865 V), so row ``startup_mismatch_ff_hot`` holds
+       its 20 samples too: 1.851 to 1.876 V. Met.
    * - DR14
      - The least margin at ff_cold lay between the loop bench's loads.
      - minor
      - The loop bench takes 14 loads: 0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2,
        0.3, 0.5, 1, 2, 5, 10 and 20 mA.
-     - loop bench at ff_cold: least margin 71.61 degrees at 0.2 mA, between
-       71.67 at 0.15 mA and 71.98 at 0.3 mA. Met.
+     - loop bench at ff_cold: least margin 71.35 degrees at 0.2 mA, between
+       71.44 at 0.15 mA and 71.68 at 0.3 mA. Met.
    * - DR15
      - With the layout key set, device reads (``@m...``) in the loadstep and
        psrr benches name devices that extraction renumbers, and inner nets
@@ -210,8 +214,8 @@ unless the line names another run. Corner names are those of
      - serious
      - Stage 2 beside stage 1 in ``layout/ea.tcl``; only GATE reaches the
        array.
-     - extraction: OUT1 carries 27.4 fF of wiring, 0.4 fF of it to GATE.
-       Core row ``out1_pole`` (``signoff/core.toml``, 2026-12-25): 3662 kHz
+     - extraction: OUT1 carries 30.9 fF of wiring, 0.4 fF of it to GATE.
+       Core row ``out1_pole`` (``signoff/core.toml``, 2026-12-25): 3253 kHz
        at ss_hot, at least 1000. Met.
    * - DR18
      - Reported that the kit has no threshold mismatch for the 5 V devices.
@@ -220,10 +224,12 @@ unless the line names another run. Corner names are those of
        model set carries 8.2 mV·um (nfet_g5v0d10v5) and 12 mV·um
        (pfet_g5v0d10v5) on delvto, and the mismatch rows use it.
      - The model bench steps delvto of each transistor of the extracted core
-       by 1 mV and reads VOUT: σ of VOUT 1.89 mV from the transistors, 2.69
-       mV from the trim divider's resistors, 3.29 mV together, against 3.83
-       mV over the 20 tt mismatch samples that the bench also runs (2.91 to
-       5.59 mV at 95% confidence).
+       by 1 mV and reads VOUT: σ of VOUT 1.91 mV from the transistors, 2.69
+       mV from the trim divider's resistors, 3.30 mV together, against 3.85
+       mV over the 20 tt mismatch samples that the bench also runs (2.93 to
+       5.62 mV at 95% confidence). ``make untrimmed-spread`` (100 samples,
+       2026-12-25): 3.45 mV, 3.03 to 4.00 mV at 95%, so the model's figure
+       lies inside.
    * - DR19
      - Phase margin at ff_cold, 0.2 to 0.3 mA, with a tap switch in series
        with FB. M2's 18 fF of gate-drain overlap times (1 + A1) puts about
@@ -236,14 +242,14 @@ unless the line names another run. Corner names are those of
        the loop margin change, Cff ties FB to VOUT past the switch, so above
        its zero FB no longer sees the switch at all. The loop model carries
        the divider from FB with Cff and FB's own capacitance.
-     - model bench at ff_cold: FB's own capacitance 2.60 pF and Cff 41.8 pF
+     - model bench at ff_cold: FB's own capacitance 2.59 pF and Cff 41.8 pF
        in the block runs, so Ron·C_FB is 2.6 ns against the 5 ns budget.
-       Rows ``pm_code0_ff_cold`` and ``pm_code31_ff_cold``: 72.63 and 70.65
+       Rows ``pm_code0_ff_cold`` and ``pm_code31_ff_cold``: 72.37 and 70.39
        degrees at the ends of the range. Project rows ``pm_trimmed`` and
        ``pm_trimmed_mismatch_ff_cold`` run the loop of each sample at its own
        trimmed code, found on held tap gates at 27 C and 3.3 V
-       (``benches/loop_trimmed.spice``): 71.55 degrees at ff_cold, and least
-       69.14 degrees of 20 samples (at least 55). Met.
+       (``benches/loop_trimmed.spice``): 71.28 degrees at ff_cold, and least
+       69.38 degrees of 20 samples (at least 55). Met.
    * - DR20
      - The 50 mA variant at ff_cold, 0.1 mA: a 250-finger pass device and a
        larger Cc give 40 to 47 degrees in the loop model.
@@ -260,11 +266,12 @@ unless the line names another run. Corner names are those of
      - The search keeps the nearer to 1.8 V of its result and the next code
        (``trim/search.py``), and the mismatch row runs at ss_cold as well as
        tt and ff_hot.
-     - project row ``trim_error_mismatch``: 3.62 mV at most (ss_cold), 2.58
-       at ff_hot and 0.96 at tt over 20 samples each. Met. Its mean plus 3σ,
-       4.51 mV at ss_cold, is a stretch row and is missed (listed in
-       ``signoff/pending``). The model's drift from the trim point at 2 mA is
-       -2.54 mV at ss_cold and +1.61 mV at ff_hot. pytest
+     - project row ``trim_error_mismatch``: 3.73 mV at most (ss_cold), 2.55
+       at ff_hot and 0.95 at tt over 20 samples each. Met. Its mean plus 3σ
+       is 4.30 mV at ss_cold (stretch, met; 4.51 before the mirror was
+       widened, see ``doc/notes/trimmed-error-3sigma-ss-cold.md``). The
+       model's drift from the trim point at 2 mA is -2.74 mV at ss_cold and
+       +1.91 mV at ff_hot. pytest
        ``test_nearer_neighbour_is_taken`` and ``test_tie_keeps_the_search_code``.
    * - DR22
      - A dip of VIN into dropout with the register on VOUT: the code is lost
@@ -298,14 +305,14 @@ unless the line names another run. Corner names are those of
      - minor
      - The trim bench writes codes 0 and 31 at every corner and every sample.
      - trim bench, ``range_up_pct`` and ``range_down_pct`` at all five
-       corners and in every mismatch sample (least 1.678 and 1.523%,
+       corners and in every mismatch sample (least 1.679 and 1.527%,
        ff_hot). Met.
    * - DR26
      - pfet_01v8 as the tap switch at ss_cold never turns on, because its
        body on VOUT lifts its threshold above the 1.2 V of VSG.
      - minor
      - pfet_01v8_lvt with its n-well on FB, so there is no body effect.
-     - trim bench, ``switch_ron_ohm`` 1361 Ohm at ss_cold, 996 to 1642 Ohm
+     - trim bench, ``switch_ron_ohm`` 1361 Ohm at ss_cold, 995 to 1640 Ohm
        over the corners and samples. Met.
 
    * - DR27
@@ -329,10 +336,11 @@ unless the line names another run. Corner names are those of
        model at every corner against both cold ends and ``ugf_floor`` at
        ss_hot before its transistor run (``model/levers.py``), and the
        prediction is kept beside the result in ``doc/loop_margin.md``.
-     - row ``ugf_floor``, at least 55 kHz at every corner: 58.96 kHz at
+     - row ``ugf_floor``, at least 55 kHz at every corner: 59.30 kHz at
        ss_hot. With all four levers the model predicted 71.1 to 77.5
        degrees and 60.5 kHz on the old block runs, and the transistors gave
-       71.61 to 79.44 degrees and 58.96 kHz. Met.
+       71.35 to 79.30 degrees and 59.30 kHz, with the stage 1 mirror widened
+       after the prediction (DR3). Met.
    * - DR29
      - A bottom plate of at most 2.2 pF and a zero at fu/2 at ss_cold, 20 mA
        cannot both hold: the zero needs about 700 pF, whose plate is 2.4 pF
@@ -340,11 +348,11 @@ unless the line names another run. Corner names are those of
      - serious
      - Cc as 215 stacked units (793 pF at tt), sized by the model with Cff in
        place, whose plate is 3.4 fF per pF. With Mc cut to N = 300 the zero
-       sits at fu/2.12 at ss_cold, 20 mA. The gate pole stays under the
-       plan's 2.6·fu at ff_cold (2.16 at 0.15 mA), and the lead of Cff makes
+       sits at fu/2.11 at ss_cold, 20 mA. The gate pole stays under the
+       plan's 2.6·fu at ff_cold (2.17 at 0.15 mA), and the lead of Cff makes
        up for it (``doc/loop_margin.md``).
      - extraction (``signoff extract signoff/core.toml core``): Cc's plate
-       to the substrate 2.71 pF. Loop bench at ss_cold, 20 mA: 71.78
+       to the substrate 2.71 pF. Loop bench at ss_cold, 20 mA: 71.42
        degrees. Row ``pm_headroom``: met. fu/zc and the gate pole against
        fu at every corner are in ``doc/loop_split.md``.
    * - DR30
@@ -352,11 +360,11 @@ unless the line names another run. Corner names are those of
        degree row, and the stacked MIM alone meets neither new row.
      - minor
      - Four levers together: Cff, the stacked Cc, Mc at N = 300 with
-       stage 2 at 1.4 times the current, and the OUT1 pole 2.57 times
+       stage 2 at 1.4 times the current, and the OUT1 pole 2.29 times
        higher.
-     - rows ``pm_headroom`` (at least 60 degrees): 71.61 at ff_cold;
+     - rows ``pm_headroom`` (at least 60 degrees): 71.35 at ff_cold;
        ``pm_mismatch_ff_cold`` and ``pm_trimmed_mismatch_ff_cold`` (at least
-       55 in every sample): 69.08 and 69.14. The 70 degree stretch row is
+       55 in every sample): 69.32 and 69.38. The 70 degree stretch row is
        met at every corner. Met.
    * - DR31
      - The 50 mA variant with its gate pole at 1.5·fu gives about 49 degrees
@@ -378,6 +386,7 @@ The fifth reading, of the loop margin plan, found sound: PSRR at 1 kHz with
 G moved through gm2, start-up and load-step slew with a larger Cc, the stacked
 MIM against cap2m.8 and cap2m.11 with separate contact arrays, a longer pass
 device against dropout, the new rows against each other, and the OUT1 pole.
-The runs that followed moved two of these. PSRR at ss_hot fell from 47.0 to
-43.6 dB with the 21 uA tail of the higher OUT1 pole, and a longer pass device
-costs more dropout than a linear scaling with L gives (``doc/notes/pass-length-lever.md``).
+The runs that followed moved two of these. PSRR fell with the 21 uA tail of
+the higher OUT1 pole, to 43.6 dB at ss_hot and 37.9 dB at one crossing, until
+the stage 1 mirror was widened (46.0 dB at ss_hot, DR3), and a longer pass
+device costs more dropout than a linear scaling with L gives (``doc/notes/pass-length-lever.md``).

@@ -2,7 +2,7 @@
 
 ventrack is a 1.8 V, 20 mA low-dropout regulator for the supply of a PLL and its clock tree, built from the SKY130 5 V devices (g5v0d10v5). It runs from 2.3 to 3.6 V at -40 to 125 C into an off-chip 1 uF ceramic capacitor with 10 mOhm of ESR.
 
-Its compensation is pole-zero tracking. A series RC sits at the second stage's output, and its resistor is a triode PMOS (Mc) whose gate is the pass device's gate. Mc is a scaled copy of the pass device, so its resistance Rc falls as the load current rises, and the zero Rc·Cc follows the output pole. The loop's unity-gain frequency then stays within a factor of 3 from 0.1 to 20 mA at every corner, against a limit of 4, and the phase margin is at least 71.6 degrees at every load and corner.
+Its compensation is pole-zero tracking. A series RC sits at the second stage's output, and its resistor is a triode PMOS (Mc) whose gate is the pass device's gate. Mc is a scaled copy of the pass device, so its resistance Rc falls as the load current rises, and the zero Rc·Cc follows the output pole. The loop's unity-gain frequency then stays within a factor of 3 from 0.1 to 20 mA at every corner, against a limit of 4, and the phase margin is at least 71.3 degrees at every load and corner (the CI run of 2026-12-25, under Results).
 
 ## Block diagram
 
@@ -43,36 +43,37 @@ Every figure below comes from `signoff run signoff/ventrack.toml` in the CI run 
 
 | Row | Limit | tt | Worst | Worst at | Status |
 |---|---|---|---|---|---|
-| Phase margin over 0 to 20 mA | ≥ 50 deg | 79.4 | 71.61 | ff_cold | met |
-| Unity-gain frequency, least over 0.1 to 20 mA | ≥ 50 kHz | 123.4 | 59.0 | ss_hot | met |
-| Unity-gain frequency ratio, 0.1 to 20 mA | ≤ 4 | 2.29 | 2.93 | ff_hot | met |
+| Phase margin over 0 to 20 mA | ≥ 50 deg | 79.3 | 71.35 | ff_cold | met |
+| Unity-gain frequency, least over 0.1 to 20 mA | ≥ 50 kHz | 122.7 | 59.3 | ss_hot | met |
+| Unity-gain frequency ratio, 0.1 to 20 mA | ≤ 4 | 2.28 | 2.93 | ff_hot | met |
 | DC loop gain at 20 mA | ≥ 55 dB | | 83.2 | ss_hot only | met |
-| Dropout at 20 mA | ≤ 300 mV | | 173 | ss_hot only | met |
-| Load step undershoot, 0.1 to 20 mA in 1 us | ≤ 100 mV | 6.2 | 11.8 | ss_hot | met |
-| Load step settling to 10 mV | ≤ 20 us | 0 | 7.2 | ss_hot | met |
-| PSRR at 1 kHz, 20 mA | ≥ 40 dB | 53.5 | 43.6 | ss_hot | met |
+| Dropout at 20 mA | ≤ 300 mV | | 171 | ss_hot only | met |
+| Load step undershoot, 0.1 to 20 mA in 1 us | ≤ 100 mV | 6.2 | 11.6 | ss_hot | met |
+| Load step settling to 10 mV | ≤ 20 us | 0 | 7.0 | ss_hot | met |
+| PSRR at 1 kHz, 20 mA | ≥ 40 dB | 53.0 | 46.0 | ss_hot | met |
 | Quiescent current at no load | ≤ 120 uA | 94.7 | | tt only | met |
-| Output noise, 10 Hz to 100 kHz (stretch) | ≤ 100 uVrms | 21.5 | 24.9 | ss_hot | met |
-| Phase margin over 0 to 20 mA (stretch) | ≥ 70 deg | 79.4 | 71.61 | ff_cold | met |
-| Phase margin over 0 to 20 mA, headroom | ≥ 60 deg | 79.4 | 71.61 | ff_cold | met |
-| Unity-gain frequency, least over 0.1 to 20 mA, floor | ≥ 55 kHz | 123.4 | 59.0 | ss_hot | met |
-| VOUT error at 0, 0.1, 2 and 20 mA, untrimmed | ≤ 36 mV | 2.2 | 3.9 | ff_hot | met |
-| VOUT at 2 mA, mean ± 3 sigma of 20 mismatch samples, untrimmed | 1.764 to 1.836 V | 1.792 to 1.815 | | tt only | met |
-| VOUT peak during a 1 ms VIN ramp | 1.764 to 1.89 V | 1.842 | 1.799 | ss_hot | met |
+| Output noise, 10 Hz to 100 kHz (stretch) | ≤ 100 uVrms | 21.5 | 25.0 | ss_hot | met |
+| Phase margin over 0 to 20 mA (stretch) | ≥ 70 deg | 79.3 | 71.35 | ff_cold | met |
+| Phase margin over 0 to 20 mA, headroom | ≥ 60 deg | 79.3 | 71.35 | ff_cold | met |
+| Unity-gain frequency, least over 0.1 to 20 mA, floor | ≥ 55 kHz | 122.7 | 59.3 | ss_hot | met |
+| VOUT error at 0, 0.1, 2 and 20 mA, untrimmed | ≤ 36 mV | 2.7 | 4.8 | ff_hot | met |
+| VOUT at 2 mA, mean ± 3 sigma of 20 mismatch samples, untrimmed | 1.764 to 1.836 V | 1.790 to 1.813 | | tt only | met |
+| VOUT peak during a 1 ms VIN ramp | 1.764 to 1.89 V | 1.842 | 1.865 | ff_hot | met |
 | Bias current at start-up | ≥ 2 uA | 5.11 | 2.99 | ss_cold | met |
-| Phase margin, 20 mismatch samples | ≥ 50 deg | 78.1 | | tt only | met |
-| Unity-gain frequency, 20 mismatch samples | ≥ 50 kHz | 119.1 | | tt only | met |
-| Unity-gain frequency ratio, 20 mismatch samples | ≤ 4 | 2.31 | | tt only | met |
-| Phase margin, 20 mismatch samples at ff_cold | ≥ 55 deg | | 69.08 | ff_cold only | met |
-| Unity-gain frequency, 20 mismatch samples at ss_hot | ≥ 50 kHz | | 57.1 | ss_hot only | met |
-| VOUT peak during a VIN ramp, 20 mismatch samples at ss_cold | 1.764 to 1.89 V | | 1.841 | ss_cold only | met |
-| The three rows above as mean less 3 sigma (stretch) | as above | | 67.82 deg, 55.5 kHz, 1.846 V | | met |
-| Phase margin with the tap gates at code 0 and at code 31 | ≥ 50 deg | | 72.63 and 70.65 | ff_cold only | met |
-| Phase margin at the trimmed code, 0 to 20 mA | ≥ 50 deg | 79.4 | 71.55 | ff_cold | met |
-| Phase margin at each sample's own trimmed code, 20 mismatch samples | ≥ 55 deg | | 69.14 | ff_cold only | met |
-| Trimmed VOUT error at 0, 0.1, 2 and 20 mA | ≤ 4.5 mV | 0.29 | 2.69 | ss_hot | met |
-| Trimmed VOUT error, 20 mismatch samples at tt, ss_cold and ff_hot | ≤ 4.5 mV | 0.96 | 3.62 | ss_cold | met |
-| The row above as mean plus 3 sigma (stretch) | ≤ 4.5 mV | | 4.51 | ss_cold | missed |
+| Phase margin, 20 mismatch samples | ≥ 50 deg | 78.3 | | tt only | met |
+| Unity-gain frequency, 20 mismatch samples | ≥ 50 kHz | 114.3 | | tt only | met |
+| Unity-gain frequency ratio, 20 mismatch samples | ≤ 4 | 2.30 | | tt only | met |
+| Phase margin, 20 mismatch samples at ff_cold | ≥ 55 deg | | 69.32 | ff_cold only | met |
+| Unity-gain frequency, 20 mismatch samples at ss_hot | ≥ 50 kHz | | 55.8 | ss_hot only | met |
+| VOUT peak during a VIN ramp, 20 mismatch samples at ss_cold | 1.764 to 1.89 V | | 1.843 | ss_cold only | met |
+| VOUT peak during a VIN ramp, 20 mismatch samples at ff_hot | 1.764 to 1.89 V | | 1.876 | ff_hot only | met |
+| The first three of the four rows above as mean less 3 sigma (stretch) | as above | | 68.38 deg, 55.7 kHz, 1.849 V | | met |
+| Phase margin with the tap gates at code 0 and at code 31 | ≥ 50 deg | | 72.37 and 70.39 | ff_cold only | met |
+| Phase margin at the trimmed code, 0 to 20 mA | ≥ 50 deg | 79.2 | 71.28 | ff_cold | met |
+| Phase margin at each sample's own trimmed code, 20 mismatch samples | ≥ 55 deg | | 69.38 | ff_cold only | met |
+| Trimmed VOUT error at 0, 0.1, 2 and 20 mA | ≤ 4.5 mV | 0.76 | 2.88 | ff_hot | met |
+| Trimmed VOUT error, 20 mismatch samples at tt, ss_cold and ff_hot | ≤ 4.5 mV | 0.95 | 3.73 | ss_cold | met |
+| The row above as mean plus 3 sigma (stretch) | ≤ 4.5 mV | | 4.30 | ss_cold | met |
 | Trim step (LSB), 27 C, 3.3 V | 0.09 to 0.12% | 0.1069 | 0.1073 | ss_hot, ss_cold | met |
 | Trim DNL, 27 C, 3.3 V | ≤ 0.5 LSB | 0.034 | 0.035 | ss_hot, ss_cold | met |
 | Trim range above and below code 16 | ≥ 1.3% each | 1.74, 1.58 | 1.69, 1.53 | ff_hot | met |
@@ -82,17 +83,17 @@ Every figure below comes from `signoff run signoff/ventrack.toml` in the CI run 
 | Setup slack, slow and fast Liberty, 5% derate | ≥ 0 ns | | 76.77, 78.98 | run once | met |
 | Hold slack, slow and fast Liberty, 5% derate | ≥ 0 ns | | 1.044, 0.335 | run once | met |
 | Violations after detailed routing | 0 | 0 | | run once | met |
-| Model against transistors, unity-gain frequency | ≤ 20% | 2.21 | 3.80 | ff_cold | met |
-| Least phase margin that the model predicts, 0 to 20 mA | ≥ 50 deg | 78.2 | 71.0 | ff_cold | met |
+| Model against transistors, unity-gain frequency | ≤ 20% | 1.87 | 3.90 | ff_cold | met |
+| Least phase margin that the model predicts, 0 to 20 mA | ≥ 50 deg | 78.1 | 70.9 | ff_cold | met |
 | Largest over least fu that the model predicts, 0.1 to 20 mA | ≤ 4 | 2.31 | 2.78 | ff_hot | met |
 
-The seven logic and flow rows are locked in `signoff/ventrack.limits.toml` with the specification's rows. The headroom rows, the mismatch rows, the rows at codes 0 and 31 and at the trimmed code, the trim rows and the rows on the model's own figures are the project's own. The headroom rows (`pm_headroom` at 60 degrees and `ugf_floor` at 55 kHz) keep room for the capacitance that the drawn regulator and the 50 mA variant will add to GATE and FB. The first three mismatch rows hold the loop under mismatch of Mc against the pass device, the next three hold every sample at the corner where each figure is weakest, the ff_cold margin at 55 degrees. The run's verdict is SIGNOFF PASS, the last line of `signoff run signoff/ventrack.toml`. The core's own configuration ends SIGNOFF OPEN on its stage 1 gain row (below), so the project as a whole is not signed off. Only SIGNOFF PASS is signed off.
+The seven logic and flow rows are locked in `signoff/ventrack.limits.toml` with the specification's rows. The headroom rows, the mismatch rows, the rows at codes 0 and 31 and at the trimmed code, the trim rows and the rows on the model's own figures are the project's own. The headroom rows (`pm_headroom` at 60 degrees and `ugf_floor` at 55 kHz) keep room for the capacitance that the drawn regulator and the 50 mA variant will add to GATE and FB. The first three mismatch rows hold the loop under mismatch of Mc against the pass device, the next four hold every sample at the corner where each figure is weakest, the ff_cold margin at 55 degrees. The start-up peak has two such rows, at ss_cold where the slew assist is slowest and at ff_hot where the nominal peak is highest. The run's verdict is SIGNOFF PASS, the last line of `signoff run signoff/ventrack.toml`. The core's own configuration ends SIGNOFF OPEN on its stage 1 gain row (below), so the project as a whole is not signed off. Only SIGNOFF PASS is signed off.
 
 Three faults are planted, each a patch that the run applies to a copy. `tests/faults/bias_startup_open.patch` leaves the bias start-up device's drain open, and row `bias_start` catches it. `tests/faults/mc_gate_vss.patch` ties Mc's gate to VSS in the schematic and the layout, so Rc no longer tracks the load. The model's block runs see Mc fully on and predict a least phase margin of a few degrees, so row `model_pm_min` catches it. `tests/faults/trim_reset_code.patch` makes trim_ctrl reset to code 0 instead of 16, and the testbench's reference model catches it (row `logic_bench`).
 
-The loop's margin comes from four changes made together, each predicted with the loop model before it was run (`doc/loop_margin.md`): Cff across the divider's upper part, Cc as a stacked MIM of 1.4 times the capacitance with GATE on its middle plate, Mc cut to three units with stage 2's current raised 1.4 times, and a higher OUT1 pole. Before them the least margin was 53.7 degrees at ff_cold and 55.6 at ss_cold. The split of fu into its factors and of the margin into the lag of each part is in `doc/loop_split.md`, with the same split before the change in `doc/loop_split_before.md`.
+The loop's margin comes from four changes made together, each predicted with the loop model before it was run (`doc/loop_margin.md`): Cff across the divider's upper part, Cc as a stacked MIM of 1.4 times the capacitance with GATE on its middle plate, Mc cut to three units with stage 2's current raised 1.4 times, and a higher OUT1 pole. Before them the least margin was 53.7 degrees at ff_cold and 55.6 at ss_cold (the CI run of 2026-12-25 with the trim divider, before these changes). With the higher tail current of the OUT1 pole the stage 1 mirror had to be widened as well, or PSRR at 1 kHz fell to 38 dB at 2.3 V and 125 C off the sign-off corners (`doc/notes/psrr-hot-low-vin-mirror.md`). The split of fu into its factors and of the margin into the lag of each part is in `doc/loop_split.md`, with the same split before the change in `doc/loop_split_before.md`.
 
-`make crossings` runs the loop, startup and bias benches at eleven crossings of process, supply, temperature and the passives, outside CI. Its run of 2026-12-25 on the present design, with 20 mismatch samples at each crossing, met every row at each of them, the least margin 70.68 degrees (sf, 2.3 V, 125 C) and the least crossover 58.94 kHz (ff, 2.3 V, 125 C, res and cap high) (`doc/crossings.rst`).
+`make crossings` runs the loop, startup, bias and psrr benches at eleven crossings of process, supply, temperature and the passives, outside CI. Its run of 2026-12-25 on the present design, with 20 mismatch samples at each crossing, met every row at each of them, the least margin 70.69 degrees (sf, 2.3 V, 125 C), the least crossover 59.09 kHz (ff, 2.3 V, 125 C, res and cap high) and the least PSRR at 1 kHz 44.08 dB (sf, 2.3 V, 125 C) (`doc/crossings.rst`).
 
 `make lambda` runs the lambda bench (`datasheet/lambda.spice`) at the five corners, also outside CI, and prints r_o, gmp, λ and K = Rc/r_o of the pass device and Mc against load. `doc/port_note.md` explains from its run how the tracking moved from the paper's 0.35 um process to the 5 V devices.
 
@@ -100,7 +101,7 @@ The loop's margin comes from four changes made together, each predicted with the
 
 The trim bench (`trim/bench.py`, bench `trim`) runs each sample in two ngspice runs with the same header, seed and cells, because the logic in d_cosim runs once a process. The first run holds the trim point, 27 C, 3.3 V and 2 mA. It starts the regulator with trim_rst_n held low, then writes every code from 0 to 31 through the trim pins, 50 us apart, and reads VOUT at the end of each window. The successive approximation of `trim/search.py` then takes its five codes from that table, as a tester writing them in turn would read them, and keeps the nearer to 1.8 V of its result and the next code up (DR21). The second run is at the corner's own VIN and temperature. It reads code 16 after reset, writes codes 0 and 31 for the range, then writes the trimmed code and reads VOUT at 2, 20, 2, 0.1 and 0 mA, stepped down as in the regulation bench. It prints `error_mv`, the code, the range, the LSB and DNL of the first run's table, and the on switch's Ron. Each code is read 300 us after a large step, because a code step settles with a slow tail (`doc/notes/trim-code-settling.md`).
 
-In the sign-off run of 2026-12-25, untrimmed VOUT at 2 mA and code 16 is up to 13.7 mV from 1.8 V over the 20 tt samples, and up to 15.3 mV at ff_hot. After trim the largest error over the loads is 0.96 mV at tt. At ss_cold and ff_hot it is 3.62 and 2.58 mV at most, which is the drift from the trim point (-2.6 mV and +1.7 mV in the model's trim-point run) plus up to half an LSB.
+In the sign-off run of 2026-12-25, untrimmed VOUT at 2 mA and code 16 is up to 7.8 mV from 1.8 V over the 20 tt samples, and up to 9.8 mV at ff_hot. After trim the largest error over the loads is 0.95 mV at tt. At ss_cold and ff_hot it is 3.73 and 2.55 mV at most, which is the drift from the trim point (-2.8 mV and +2.0 mV in the model's trim-point run) plus up to half an LSB.
 
 ## Logic
 
@@ -120,9 +121,9 @@ The core is drawn by Magic scripts in `layout/`, one block a file, with the kit'
 
 ![core layout](doc/core_layout.png)
 
-The core measures 365,670 um² (`core.area_um2` of `signoff run signoff/core.toml`, 2026-12-25), and the Cc array takes most of it: 215 stacked units in 10 rows, each a 30 x 30 um cap_mim_m3_1 under a 30 x 28.35 um cap_mim_m3_2 that `layout/track.tcl` draws itself, because the kit's generated units carry contacts over the whole plate and a MIM2 contact may not cross a MIM contact (cap2m.8). The met3 sheet and the met5 straps of each column are the Mc side (x), and GATE is one met4 sheet between them, reached by a short stub from Mc's gate wire. Only the met3 sheet faces the substrate, at 2.71 pF in the extraction (3.4 fF per pF of Cc, against 5.3 for the met4-met5 units before), and GATE carries 143 fF of wiring to the substrate. Stage 2 and the slew assist sit beside stage 1, so OUT1 never reaches the array. The plot is redrawn by `make layout-png`, with a Python that has KLayout's module (`PYTHON_EXE`).
+The core measures 365,670 um² (`core.area_um2` of `signoff run signoff/core.toml`, 2026-12-25), and the Cc array takes most of it: 215 stacked units in 10 rows, each a 30 x 30 um cap_mim_m3_1 under a 30 x 28.35 um cap_mim_m3_2 that `layout/track.tcl` draws itself, because the kit's generated units carry contacts over the whole plate and a MIM2 contact may not cross a MIM contact (cap2m.8). The met3 sheet and the met5 straps of each column are the Mc side (x), and GATE is one met4 sheet between them, reached by a short stub from Mc's gate wire. Only the met3 sheet faces the substrate, at 2.71 pF in the extraction (`signoff extract signoff/core.toml core`, 2026-12-25), 3.4 fF per pF of Cc against 5.3 for the met4-met5 units before, and GATE carries 143 fF of wiring to the substrate. Stage 2 and the slew assist sit beside stage 1, so OUT1 never reaches the array. The plot is redrawn by `make layout-png`, with a Python that has KLayout's module (`PYTHON_EXE`).
 
-`signoff run signoff/core.toml` checks the drawn core alone: DRC in Magic and KLayout, LVS, extraction, and two rows on the extracted core at tt, ss_hot and ff_cold, with GATE loaded by the pass device and the loop closed at 20 mA. The OUT1 pole is 3662 kHz at least (ss_hot, limit 1000) and is met. The stage 1 gain is 35.22 dB at ss_hot against the 46 dB of the plan's budget and stays open after three recorded attempts (`doc/notes/stage1-gain-attempt-1.md` to `-3.md`, summed up in `doc/notes/stage1-gain-below-budget.md`), which the row's `out_of_reach` names. The planted layout fault `tests/faults/crossquad_miswire.patch` wires one quadrant of the input cross-quad to the other pair device, and LVS catches it. Its run of 2026-12-25 ended SIGNOFF OPEN on the stage 1 gain alone. The inner nets that benches probe are labelled with their flat schematic names (`xea_out1`, `xea_ua`, `xbias_su`, `xtrack_x`, and `nbias`, `pbias` in the core). A bench reaches them on the extracted core only through a core instance at the top of its deck, as in the loop bench (see `doc/notes/nested-probes-extracted-core.md`).
+`signoff run signoff/core.toml` checks the drawn core alone: DRC in Magic and KLayout, LVS, extraction, and two rows on the extracted core at tt, ss_hot and ff_cold, with GATE loaded by the pass device and the loop closed at 20 mA. The OUT1 pole is 3253 kHz at least (ss_hot, limit 1000) and is met. The stage 1 gain is 35.27 dB at ss_hot against the 46 dB of the plan's budget and stays open after three recorded attempts (`doc/notes/stage1-gain-attempt-1.md` to `-3.md`, summed up in `doc/notes/stage1-gain-below-budget.md`), which the row's `out_of_reach` names. The planted layout fault `tests/faults/crossquad_miswire.patch` wires one quadrant of the input cross-quad to the other pair device, and LVS catches it. Its run of 2026-12-25 ended SIGNOFF OPEN on the stage 1 gain alone. The inner nets that benches probe are labelled with their flat schematic names (`xea_out1`, `xea_ua`, `xbias_su`, `xtrack_x`, and `nbias`, `pbias` in the core). A bench reaches them on the extracted core only through a core instance at the top of its deck, as in the loop bench (see `doc/notes/nested-probes-extracted-core.md`).
 
 ## Running
 
@@ -137,7 +138,7 @@ The project needs these tools, all present on the chip machine: `signoff` (the s
 
 While working on one bench, `signoff sim signoff/ventrack.toml loop --corner ff_cold` runs it at one corner and prints every figure.
 
-Five targets make records that are too long for CI, on the extracted core. `make model-sweep` runs the model bench at the five corners on a fine grid of 19 loads and writes `doc/model_sweep.md`, and `make loop-split` then writes `doc/loop_split.md` from the same runs. `make datasheet` runs the benches of `datasheet/` and the model sweep at the five corners, then `doc/datasheet/plot.py` draws the datasheet's curves into `doc/datasheet/` (23 min with three simulations at a time in its run of 2026-12-25). `make lambda` runs the port note's bench of the pass device and Mc and prints its tables. `make untrimmed-spread` runs the model bench at tt with 100 mismatch samples of VOUT, which put the model's untrimmed σ of 3.29 mV inside the samples' 95% interval of 3.00 to 3.96 mV (4 min 28 s in its run of 2026-12-25). `make crossings` is described under Results.
+Five targets make records that are too long for CI, on the extracted core. `make model-sweep` runs the model bench at the five corners on a fine grid of 19 loads and writes `doc/model_sweep.md`, and `make loop-split` then writes `doc/loop_split.md` from the same runs. `make datasheet` runs the benches of `datasheet/` and the model sweep at the five corners, then `doc/datasheet/plot.py` draws the datasheet's curves into `doc/datasheet/` (23 min with three simulations at a time in its run of 2026-12-25). `make lambda` runs the port note's bench of the pass device and Mc and prints its tables. `make untrimmed-spread` runs the model bench at tt with 100 mismatch samples of VOUT, which put the model's untrimmed σ of 3.30 mV inside the samples' 95% interval of 3.03 to 4.00 mV (4 min 47 s in its run of 2026-12-25). `make crossings` is described under Results.
 
 ## Files
 
@@ -158,4 +159,4 @@ Five targets make records that are too long for CI, on the extracted core. `make
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built. The stage 1 gain row of the core is out of reach after three recorded attempts, with its best figure (35.22 dB at ss_hot against 46). The mean plus 3 sigma of the trimmed error at ss_cold is 4.51 mV against 4.5, a stretch row that gates nothing, while every one of its 20 samples holds 4.5 mV. The small-signal benches hold the tap gates with sources instead of running trim_ctrl, at code 16, at codes 0 and 31, or, in `benches/loop_trimmed.spice`, at each sample's own trimmed code. DR23, the IR drop in the VOUT bus, waits for the drawn pass device and divider.
+`signoff/pending` lists what is not met or not built. The stage 1 gain row of the core is out of reach after three recorded attempts, with its best figure (35.27 dB at ss_hot against 46). The small-signal benches hold the tap gates with sources instead of running trim_ctrl, at code 16, at codes 0 and 31, or, in `benches/loop_trimmed.spice`, at each sample's own trimmed code. DR23, the IR drop in the VOUT bus, waits for the drawn pass device and divider.

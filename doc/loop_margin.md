@@ -1,13 +1,13 @@
 # Loop margin
 
-The loop now holds at least 71.6 degrees of phase margin over 0 to 20 mA at every sign-off corner on the extracted core, against 53.7 degrees before. Four changes did it, each sized with the loop model before the transistors were run:
+The loop now holds at least 71.3 degrees of phase margin over 0 to 20 mA at every sign-off corner on the extracted core, against 53.7 degrees before. Four changes did it, each sized with the loop model before the transistors were run:
 
 | Change | Block | What it acts on |
 |---|---|---|
 | Cff, 26 cap_mim_m3_2 units (about 47 pF at tt) from VOUT to FB | divider | a lead across the divider's upper part, a zero near 1/(2π·Rup·Cff) and a pole 1/β higher, which lifts the phase at fu at every corner |
 | Cc as 215 stacked MIM units (793 pF at tt, 1.4 times before), GATE on the middle plate | track | the tracking zero at 20 mA (fu/zc) and the bottom plate on GATE at light load |
 | Mc as three series units instead of four (N = 300) and stage 2 at 1.4 times the bias current | track, ea | Rc falls by a quarter and gm2 rises to match, so fu stays while the gate pole 1/(2π·Rc·C) rises |
-| A 21 uA tail with Rl shortened to 416 um, M6 at W = 5.3, L = 1 | ea | the OUT1 pole, 2.57 times higher with A1 held |
+| A 21 uA tail with Rl shortened to 416 um, M6 at W = 5.3, L = 1, and the mirror M3/M4 at W = 20 | ea | the OUT1 pole, 2.29 times higher with A1 held, and PSRR kept at 2.3 V and 125 C |
 
 This page tells how the margin was split before the change, what each lever was predicted to give, and what the transistors gave.
 
@@ -46,8 +46,10 @@ The three built levers were each judged at both cold ends at once, with `ugf_flo
 
 ## After
 
-`doc/loop_split.md` is the same split on the present design (`make model-sweep` and `make loop-split`, 2026-12-25). At ff_cold the model's least margin is 70.8 degrees at 0.15 mA. GATE's capacitance still takes 24.8 degrees there, with the gate pole 2.16 times above fu, the OUT1 pole takes 2.6 and Cff gives back 8.4. At ss_cold and 20 mA fu is 2.12 times above the tracking zero, the tracking part gives 66.0 degrees, Cff adds 8.7 and the OUT1 pole costs 2.0.
+The runs in the table above were made before the stage 1 mirror was widened from W = 10 to W = 20, which a review run of the psrr bench at the crossings called for (38 dB at 2.3 V and 125 C, `doc/notes/psrr-hot-low-vin-mirror.md`). The wider mirror adds capacitance to OUT1, and the OUT1 pole fell from 2.57 to 2.29 times the first cut's. On the transistors (`signoff run signoff/ventrack.toml`, 2026-12-25) the least margin is then 79.3, 72.4, 71.4, 71.3 and 79.3 degrees at tt, ss_hot, ss_cold, ff_cold and ff_hot, and the least fu 59.3 kHz at ss_hot.
 
-Two budgets of the plan were not reached, and the rows hold without them. The spread between the cold corners did not narrow: fu still differs 2.27 times at 0.2 mA (G 1.66, N_eff 1.45), against the plan's 1.6, because none of the built levers separates the corners. The gate pole sits at 2.16·fu at ff_cold, 0.15 mA, against the plan's 2.6·fu. In both cases the lead of Cff makes up for the difference.
+`doc/loop_split.md` is the same split on the present design (`make model-sweep` and `make loop-split`, 2026-12-25). At ff_cold the model's least margin is 70.7 degrees at 0.15 mA. GATE's capacitance still takes 24.7 degrees there, with the gate pole 2.17 times above fu, the OUT1 pole takes 2.9 and Cff gives back 8.4. At ss_cold and 20 mA fu is 2.11 times above the tracking zero, the tracking part gives 65.9 degrees, Cff adds 8.7 and the OUT1 pole costs 2.3.
+
+Two budgets of the plan were not reached, and the rows hold without them. The spread between the cold corners did not narrow: fu still differs 2.27 times at 0.2 mA (G 1.66, N_eff 1.45), against the plan's 1.6, because none of the built levers separates the corners. The gate pole sits at 2.17·fu at ff_cold, 0.15 mA, against the plan's 2.6·fu. In both cases the lead of Cff makes up for the difference.
 
 The drawn regulator and the 50 mA variant will add to GATE and FB. In the model on the same block runs, 1 pF more on GATE costs 3.3 degrees of least margin at ff_cold and 2.5 to 2.7 at tt and ff_hot, and 1 pF more on FB costs about 0.4 degrees at every corner.

@@ -8,7 +8,7 @@ The figures for the pass device and Mc come from the lambda bench, `datasheet/la
 
 The paper simulates its regulator from 0 uA to 100 mA (section 3 and the abstract). Its loop bandwidth stays in the order of 1 kHz and varies 2.3 times over that range, with a DC gain of at least 72 dB and a phase margin of at least 86 degrees. Its measurements (section 4) step the load from 10 to 100 uA and from 10 to 100 mA. The paper's text does not say what current the pass device carries at the 0 uA end.
 
-ventrack splits its range in two. The phase margin must hold from 0 to 20 mA, while the unity-gain frequency (fu) rows, at least 50 kHz and a largest-to-least ratio of at most 4, cover 0.1 to 20 mA. In the sign-off run the ratio is 2.29 at tt and 2.93 at worst (ff_hot), and the least phase margin is 71.61 degrees (ff_cold, at 0.2 mA).
+ventrack splits its range in two. The phase margin must hold from 0 to 20 mA, while the unity-gain frequency (fu) rows, at least 50 kHz and a largest-to-least ratio of at most 4, cover 0.1 to 20 mA. In the sign-off run the ratio is 2.28 at tt and 2.93 at worst (ff_hot), and the least phase margin is 71.35 degrees (ff_cold, at 0.2 mA).
 
 The no-load end is where tracking breaks down. The pass current never falls below the divider current, which the lambda bench measures at 41.7 uA (ss_hot) to 59.3 uA (ff_cold). At that floor the pass device runs at 0.55 to 1.05 V of VSG, in weak to moderate inversion, with gmp/I_D of 15 to 24 per volt. At 20 mA gmp/I_D is down to 2.6 to 5.0 per volt, so gmp rises only 70 to 91 times from the floor to 20 mA while the current rises 340 to 480 times.
 
@@ -22,7 +22,7 @@ The no-load end is where tracking breaks down. The pass current never falls belo
 
 Rc follows 1/gmp. Mc alone would reach 250 to 490 kOhm at the floor, which brings the gate pole 1/(2π·(Rc ‖ r2)·cpar), with cpar the capacitance on GATE and the Cc bottom plate, close to the crossover. At tt the 428 kOhm of Mc alone, r2 of 2.85 MOhm and 5.2 pF of cpar at no load (model bench) would put that pole near 82 kHz, only 1.3 times above the 61 kHz crossover. Rp (res_high_po, W = 0.35, L = 150, about 0.15 MOhm) is placed across Mc to bound the branch at 94 to 117 kOhm, which lifts the pole to about 285 kHz at tt. Rp carries more of the branch current than Mc below about 0.1 mA of pass current at the ss corners, between 0.1 and 0.2 mA at tt and up to just above 0.2 mA at the ff corners. Below that current the zero stops following the pole.
 
-Above the output pole and the zero, the loop gain is about G·(Rc ‖ Rp)·gmp/(s·Co), with G = β·A1·gm2, so fu follows the product (Rc ‖ Rp)·gmp in the table under K below. At tt that product is 318 to 409 from 2 to 20 mA and 107 at the floor. The loop bench at tt gives the same shape: fu is 61.4 kHz at no load, 123.4 kHz at 0.1 mA, 282 kHz at 2 mA and 219 kHz at 20 mA. With G = 3.65 mS from the model bench, the estimate gives 62 kHz at no load but falls about 16% short at 2 and 20 mA (238 and 185 kHz). Most of the difference is Cff's lead, which the estimate leaves out. With Rup of 14 kOhm and Cff of 47 pF (model bench) its zero sits near 240 kHz at tt, so it adds little to the gain at no load and 14 to 19% at 219 to 282 kHz. A regulator at no load only has to be stable, so the phase margin row runs to 0 mA while the fu rows start at 0.1 mA.
+Above the output pole and the zero, the loop gain is about G·(Rc ‖ Rp)·gmp/(s·Co), with G = β·A1·gm2, so fu follows the product (Rc ‖ Rp)·gmp in the table under K below. At tt that product is 318 to 409 from 2 to 20 mA and 107 at the floor. The loop bench at tt gives the same shape: fu is 61.1 kHz at no load, 122.7 kHz at 0.1 mA, 280 kHz at 2 mA and 217 kHz at 20 mA. With G = 3.63 mS from the model bench, the estimate gives 62 kHz at no load but falls about 15% short at 2 and 20 mA (237 and 184 kHz). Most of the difference is Cff's lead, which the estimate leaves out. With Rup of 14 kOhm and Cff of 47 pF (model bench) its zero sits near 240 kHz at tt, so it adds little to the gain at no load and 14 to 19% at 217 to 280 kHz. A regulator at no load only has to be stable, so the phase margin row runs to 0 mA while the fu rows start at 0.1 mA.
 
 ## Device voltage
 
@@ -40,7 +40,7 @@ A 1.8 V design was not simulated. Its costs follow from the ratings:
 
 ## K in Rc = K·r_o
 
-The paper cancels the output pole exactly. With Rc = K·r_o and Cc = Co/K (section 3, equations 6 and 7), the zero lands on the pole at every load. ventrack keeps the tracking law but not the exact cancellation. With Co = 1 uF and Cc of about 793 pF at tt (215 stacked units, each a cap_mim_m3_1 under a cap_mim_m3_2 on one footprint), Co/Cc is about 1260, and Rc would have to be 1260·r_o. That is 0.35 MOhm at 20 mA and tt, where r_o is 278 Ohm. With the 5.9 pF of cpar that the model bench finds at that load and r2 of 2.5 MOhm, the gate pole would then sit near 87 kHz, below the 219 kHz crossover that the loop bench measures at 20 mA and tt.
+The paper cancels the output pole exactly. With Rc = K·r_o and Cc = Co/K (section 3, equations 6 and 7), the zero lands on the pole at every load. ventrack keeps the tracking law but not the exact cancellation. With Co = 1 uF and Cc of about 793 pF at tt (215 stacked units, each a cap_mim_m3_1 under a cap_mim_m3_2 on one footprint), Co/Cc is about 1260, and Rc would have to be 1260·r_o. That is 0.35 MOhm at 20 mA and tt, where r_o is 278 Ohm. With the 5.9 pF of cpar that the model bench finds at that load and r2 of 2.5 MOhm, the gate pole would then sit near 87 kHz, below the 217 kHz crossover that the loop bench measures at 20 mA and tt.
 
 As built, Mc is three units of W = 20, L = 0.5 in series (W/L = 13.3) and the pass device is 100 fingers of W = 20, L = 0.5 (W/L = 4000), so N = 300. The design sets N, and K is whatever follows from it. The measured values of Rc and K are given below, for Mc alone and with Rp across it.
 
@@ -74,7 +74,7 @@ K = Rc/r_o, Mc alone / with Rp
 | 10 mA | 12.7 / 12.2 | 28.3 / 27.3 | 21.2 / 20.7 | 12.7 / 12.1 | 14.3 / 13.6 |
 | 20 mA | 14.4 / 14.0 | 50.8 / 49.7 | 31.2 / 30.6 | 13.1 / 12.7 | 15.7 / 15.2 |
 
-K of Mc alone is 10 to 16 at tt and the ff corners, so the zero sits (Co/Cc)/K, about 90 to 140 times with each corner's Cc (below), above the output pole. At 20 mA and tt, r_o = 278 Ohm puts the output pole near 570 Hz, and Rc ‖ Rp = 3.89 kOhm with the model bench's 792 pF puts the zero at 51.7 kHz. The loop bench measures that zero at 51.2 kHz (`zc_20ma_khz`), between the output pole and the 219 kHz crossover. At no load the same check gives 1.81 kHz from the lambda bench against 1.78 kHz in the loop bench (`zc_0ma_khz`).
+K of Mc alone is 10 to 16 at tt and the ff corners, so the zero sits (Co/Cc)/K, about 90 to 140 times with each corner's Cc (below), above the output pole. At 20 mA and tt, r_o = 278 Ohm puts the output pole near 570 Hz, and Rc ‖ Rp = 3.89 kOhm with the model bench's 792 pF puts the zero at 51.7 kHz. The loop bench measures that zero at 51.2 kHz (`zc_20ma_khz`), between the output pole and the 217 kHz crossover. At no load the same check gives 1.81 kHz from the lambda bench against 1.78 kHz in the loop bench (`zc_0ma_khz`).
 
 The MIM corner moves Cc by about 12%, to 885 pF at the ss corners and 704 pF at the ff corners in the model bench. With each corner's own Cc, Rc ‖ Rp from the lambda bench gives the loop bench's zero within 2% at every corner:
 
@@ -108,9 +108,9 @@ Rc·gmp, Mc alone / with Rp
 | 10 mA | 383 / 368 | 274 / 265 | 278 / 271 | 426 / 408 | 418 / 397 |
 | 20 mA | 326 / 318 | 210 / 205 | 233 / 228 | 360 / 351 | 353 / 341 |
 
-The model bench of the sign-off run measures the same quantities inside the closed loop, on the extracted core. There K = Rc/ro with Rp is 2.62 at no load, 10.0 at 2 mA and 14.2 at 20 mA at tt, and 50.7 at 20 mA at ss_hot, within about 2% of the lambda bench.
+The model bench of the sign-off run measures the same quantities inside the closed loop, on the extracted core. There K = Rc/ro with Rp is 2.62 at no load, 10.0 at 2 mA and 14.2 at 20 mA at tt, and 50.9 at 20 mA at ss_hot, within 2.5% of the lambda bench.
 
-The product with Rp is the one that sets fu. It is lowest at ss_hot at every load, which is one reason why the least fu of the sign-off run (59.0 kHz, at 0.1 mA) is at ss_hot.
+The product with Rp is the one that sets fu. It is lowest at ss_hot at every load, which is one reason why the least fu of the sign-off run (59.3 kHz, at 0.1 mA) is at ss_hot.
 
 ## How λ tracks load
 
