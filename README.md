@@ -39,7 +39,7 @@ The 1.2 V reference comes from outside through a source resistance (10 kOhm on t
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ventrack.toml` in the CI run of 2026-12-25 (`.ci/run` from a clean clone, described under Running), which gave the same figures as the sign-off run of the same design that the design review and datasheet name. In that run the core is Magic's extraction of the drawn layout (`build/core.gds`, capacitance only) and the pass device and divider are their schematics, with their estimated wire loads. signoff's own table labels each row "on the schematic" for that reason, since two of the three cells have no layout. The worst figure is over the five corners of `signoff/ventrack.limits.toml`, unless the row is held at one corner only. The benches that need an operating point or an AC sweep hold the tap gates at code 16, where trim_ctrl's reset puts them, because the logic in d_cosim runs only in a transient (`doc/notes/d-cosim-one-analysis.md`).
+Every figure below comes from `signoff run signoff/ventrack.toml` in the CI run of 2026-12-25 (`.ci/run` from a clean clone, described under Running), which gave the same figures as the sign-off run of the same design that the design review and datasheet name, and one more row, the start-up peak over 20 mismatch samples at ff_hot. In that run the core is Magic's extraction of the drawn layout (`build/core.gds`, capacitance only) and the pass device and divider are their schematics, with their estimated wire loads. signoff's own table labels each row "on the schematic" for that reason, since two of the three cells have no layout. The worst figure is over the five corners of `signoff/ventrack.limits.toml`, unless the row is held at one corner only. The benches that need an operating point or an AC sweep hold the tap gates at code 16, where trim_ctrl's reset puts them, because the logic in d_cosim runs only in a transient (`doc/notes/d-cosim-one-analysis.md`).
 
 | Row | Limit | tt | Worst | Worst at | Status |
 |---|---|---|---|---|---|
@@ -134,7 +134,7 @@ The project needs these tools, all present on the chip machine: `signoff` (the s
 .ci/run         # builds and runs the tests: make test
 ```
 
-`make test` runs `signoff run` whole on each configuration in `signoff/`, then the pytest tests of the loop measurement code, the model, the trim search and the logic's figure readers, and prints `signoff/pending`. Its last signoff line is the verdict. A whole CI run (`.ci/run`) from a clean clone with an empty HOME took 16 min 20 s on 8 cores on 2026-12-25 (`make test` 978 s). Most of it is the spec check of `signoff/ventrack.toml` on the extracted core (565 s) and its three planted faults (302 s). The OpenROAD flow of trim_ctrl takes 72 s, and the core's own sign-off, DRC and LVS included, about 50 s.
+`make test` runs `signoff run` whole on each configuration in `signoff/`, then the pytest tests of the loop measurement code, the model, the trim search and the logic's figure readers, and prints `signoff/pending`. Its last signoff line is the verdict. A whole CI run (`.ci/run`) from a clean clone with an empty HOME took 18 min 51 s on 8 cores on 2026-12-25 (`make test` 1128 s). Most of it is the spec check of `signoff/ventrack.toml` on the extracted core (732 s) and its three planted faults (266 s). The OpenROAD flow of trim_ctrl takes 80 s, and the core's own sign-off, DRC and LVS included, about 60 s.
 
 While working on one bench, `signoff sim signoff/ventrack.toml loop --corner ff_cold` runs it at one corner and prints every figure.
 

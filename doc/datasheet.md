@@ -38,7 +38,7 @@ The loop was characterised with the output capacitor and ESR above only. Its pha
 
 Min and max are over the five sign-off corners, which hold process, VIN and temperature together (tt: 3.3 V, 27 C; ss_hot and ss_cold: slow, 2.3 V, 125 C and -40 C; ff_cold and ff_hot: fast, 3.6 V, -40 C and 125 C). Typ is tt. Rows marked "mismatch" are over 20 fixed-seed mismatch samples at the corner named. The output capacitor is 1 uF with 10 mOhm.
 
-Each figure names its run. A is `signoff run signoff/ventrack.toml` of 2026-12-25, whose rows all run on Magic's extraction of the core (capacitance only) with the pass device and the trim divider as schematics, each with its estimated wire loads. B is `make datasheet` of 2026-12-25 on the same netlists. M is bench `model` of run A (`model/bench.py` at each corner), whose figures come from the loop model built from block runs on the same netlists. U is `make untrimmed-spread` of 2026-12-25, the same model bench at tt with 100 mismatch samples of VOUT at 2 mA.
+Each figure names its run. A is `signoff run signoff/ventrack.toml` of 2026-12-25, whose rows all run on Magic's extraction of the core (capacitance only) with the pass device and the trim divider as schematics, each with its estimated wire loads. B is `make datasheet` of 2026-12-25 on the same netlists. M is bench `model` of run A (`model/bench.py` at each corner), whose figures come from the loop model built from block runs on the same netlists. U is `make untrimmed-spread` of 2026-12-25, the same model bench at tt with 100 mismatch samples of VOUT at 2 mA. C is the CI run of 2026-12-25 (`.ci/run` from a clean clone), the same check as run A with one more row, the start-up peak over 20 mismatch samples at ff_hot, and the same figures for every row of run A.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
@@ -70,6 +70,7 @@ Each figure names its run. A is `signoff run signoff/ventrack.toml` of 2026-12-2
 | Load release overshoot | 20 to 0.1 mA, 1 us edge | 34.4 | 43.0 | 61.1 | mV | B |
 | Start-up peak | VIN ramp 0 to full in 1 ms, 2 mA | 1.832 | 1.842 | 1.865 | V | A |
 | Start-up peak, mismatch | as above, 20 samples at ss_cold | 1.818 | | 1.843 | V | A |
+| Start-up peak, mismatch | as above, 20 samples at ff_hot | 1.851 | | 1.876 | V | C |
 | VOUT change across a VIN dip | code 24 written, VIN to 1.4 V for 1 ms at 20 mA and back | | 0 | 0 | mV | A |
 | Bias current at start-up | lesser of a 10 ms ramp and a start from zero current | 2.99 | 5.11 | 9.16 | uA | A |
 | Model against transistors | largest fu error at 0.1, 2 and 20 mA | 0.53 | 1.87 | 3.90 | % | M |
@@ -175,7 +176,7 @@ The code stays through any dip of VIN as long as vccd is held (see "Code through
 
 The loop model (`model/`) builds T(s) from block runs at each corner and load: stage 1's gain and OUT1 pole, stage 2's transconductance, the GATE node of the core (r2, its own capacitance, Cc and the Mc branch with the Cc bottom plate), the pass device's gmp, ro and gate capacitances, and the divider with Cff and FB's own capacitance. It agrees with the transistor loop within 3.9% on fu at 0.1, 2 and 20 mA at every corner (run M) and within 4.3% over the fine load grid of `doc/model_sweep.md`. That table gives fu, phase margin, T0, gmp, ro, Rc and K against load at every corner, from the model sweep of run B.
 
-Cc is 215 stacked MIM units, each a cap_mim_m3_1 under a cap_mim_m3_2 on one footprint, 792 pF at tt and 704 to 885 pF over the corners (column cc of run M). GATE is the middle plate and both outer plates are on the Mc side, so only the Mc side faces the substrate, with 2.7 pF of bottom plate at every corner (column cbp). Cff, 26 cap_mim_m3_2 units from VOUT to FB (47.3 pF at tt, 41.8 to 53.0 pF over the corners, column cff), bridges the divider's upper part. It puts a zero near 1/(2π·Rup·Cff) and a pole 1/β higher, and gives back 6 to 9 degrees at the least-margin load of each corner (column FB node of `doc/loop_split.md`). `doc/loop_margin.md` tells how these two and the other two changes of the loop (Mc in three units with stage 2 at 1.4 times the current, and an OUT1 pole 2.57 times higher) were sized with the model, and what the transistors gave.
+Cc is 215 stacked MIM units, each a cap_mim_m3_1 under a cap_mim_m3_2 on one footprint, 792 pF at tt and 704 to 885 pF over the corners (column cc of run M). GATE is the middle plate and both outer plates are on the Mc side, so only the Mc side faces the substrate, with 2.7 pF of bottom plate at every corner (column cbp). Cff, 26 cap_mim_m3_2 units from VOUT to FB (47.3 pF at tt, 41.8 to 53.0 pF over the corners, column cff), bridges the divider's upper part. It puts a zero near 1/(2π·Rup·Cff) and a pole 1/β higher, and gives back 6 to 9 degrees at the least-margin load of each corner (column FB node of `doc/loop_split.md`). `doc/loop_margin.md` tells how these two and the other two changes of the loop (Mc in three units with stage 2 at 1.4 times the current, and an OUT1 pole 2.29 times higher with the stage 1 mirror widened for PSRR) were sized with the model, and what the transistors gave.
 
 ![loop gain at tt](datasheet/loop_gain.png)
 
