@@ -5,7 +5,8 @@ The plan of ventrack was reviewed twice before any circuit was simulated. The
 first review found DR1 to DR10, the second two more cases (R1 and R2). A third
 round, after the first sign-off on the schematic, found DR11 to DR18, a
 fourth, on the plan of the trimmed output, found DR19 to DR26, and a fifth,
-on the plan for more loop margin, found DR27 to DR31. The table gives each
+on the plan for more loop margin, found DR27 to DR31. DR32 came from the
+loop bench with its probe at the amplifier's gates. The table gives each
 failing case as it stood in the plan, what the circuit does about it, and the
 run that covers it now.
 
@@ -393,6 +394,12 @@ sums up what drawing changed. Corner names are those of
        ``pm_headroom`` and ``ugf_floor`` in its own configuration, and it
        first budgets how it lowers fu·Rc.
      - Not built yet. Its model sweep and loop bench come with the variant.
+   * - DR32
+     - FB beside GATE in the core's routing (13.1 fF) closes a loop round the
+       amplifier that a probe at the FB port misses: 67.8 degrees at ff_cold.
+     - minor
+     - VSS runs between them (0.8 fF left).
+     - ``pm_gates``, ``pm_gates_stretch`` (bench ``loop_gates``).
 
 The same reading of the trim plan found sound: start-up with the logic
 unpowered or held in reset, a code change while regulating, the divider

@@ -10,6 +10,10 @@ foreach script {draw ea bias track} {
 namespace eval core {
     variable ports {vin vref fb gate vss}
     variable inner {nbias pbias}
+    # Track order, from the blocks up. GATE follows FB with the amplifier's
+    # gain, so a coupling between their tracks closes a loop around the
+    # amplifier that costs phase margin at light load; VSS runs between them.
+    variable tracks {vin vref fb vss gate nbias pbias}
     variable gap 6.0
     variable wire 1.0
     variable pitch 2.5
@@ -31,6 +35,7 @@ proc core::rise {x y1 y2} {
 proc core::draw {} {
     variable ports
     variable inner
+    variable tracks
     variable gap
     variable wire
     variable pitch
@@ -48,9 +53,12 @@ proc core::draw {} {
     set base [expr {max([lindex [dict get $ea bbox] 3], [lindex [dict get $bias bbox] 3]) + $gap}]
 
     # one channel track a net
+    if {[lsort $tracks] ne [lsort [list {*}$ports {*}$inner]]} {
+        error "core: the track order does not hold each port and inner net once"
+    }
     set heights [dict create]
     set y $base
-    foreach net [list {*}$ports {*}$inner] {
+    foreach net $tracks {
         dict set heights $net $y
         set y [expr {$y + $pitch}]
     }

@@ -171,9 +171,10 @@ proc draw_ea {x0 y0} {
     rows::reach $left_rows $trunks left spans
     rows::reach $right_rows $trunks right spans
 
-    # Ports along the top edge
+    # Ports along the top edge, with VSS between the FB and GATE tracks of
+    # the band, as in the core's channel
 
-    set ports {vin vref fb gate nbias pbias vss}
+    set ports {vin vref fb vss gate nbias pbias}
     set right_edge [lindex [rows::extent $right_rows] 2]
     set pad_xs {}
     set x [expr {$x0 + 1.0}]

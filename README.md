@@ -170,7 +170,7 @@ The project needs these tools, all present on the chip machine: `signoff` (the s
 .ci/run         # builds and runs the tests: make test
 ```
 
-`make test` runs `signoff run` whole on each configuration in `signoff/`, then the pytest tests of the loop measurement code, the model, the trim search, the logic's figure readers and the macro's symbol, and prints `signoff/pending`. The last line of each configuration's run is its verdict. The macro's configuration runs beside the others, since its start-up simulates the whole extracted macro on one thread, and its log is printed after theirs. A whole CI run (`.ci/run`) from a clean clone with an empty HOME took 26 min 40 s on 8 cores on 2026-12-25 (`make test` 1598 s), with the same figures as the sign-off run under Results and the same verdicts. Most of it is the spec check of `signoff/ventrack.toml` on the extracted core, pass device and divider (1068 s) and its three planted faults (391 s). The macro's start-up took 512 s beside them, the OpenROAD flow of trim_ctrl 59 s, and the sign-off of the core, the divider and the pass device, DRC and LVS included, under a minute together.
+`make test` runs `signoff run` whole on each configuration in `signoff/`, then the pytest tests of the loop measurement code, the gate-side probe's netlist split, the model, the trim search, the logic's figure readers and the macro's symbol, and prints `signoff/pending`. The last line of each configuration's run is its verdict. The macro's configuration runs beside the others, since its start-up simulates the whole extracted macro on one thread, and its log is printed after theirs. A whole CI run (`.ci/run`) from a clean clone with an empty HOME took 26 min 40 s on 8 cores on 2026-12-25 (`make test` 1598 s), with the same figures as the sign-off run under Results and the same verdicts. Most of it is the spec check of `signoff/ventrack.toml` on the extracted core, pass device and divider (1068 s) and its three planted faults (391 s). The macro's start-up took 512 s beside them, the OpenROAD flow of trim_ctrl 59 s, and the sign-off of the core, the divider and the pass device, DRC and LVS included, under a minute together.
 
 While working on one bench, `signoff sim signoff/ventrack.toml loop --corner ff_cold` runs it at one corner and prints every figure.
 
@@ -186,10 +186,10 @@ Five targets make records that are too long for CI, on the extracted core, pass 
 | `spice/` | hand-written netlists above the leaves, the d_cosim instance of trim_ctrl for the benches and its routed cells for LVS |
 | `logic/` | trim_ctrl and its testbench, the flow script with its config.mk and SDC, the STA scripts and the benches `logic` and `flow` |
 | `trim/` | the trim bench, its two decks and the search (`search.py`) |
-| `benches/` | one ngspice deck for each bench, the trim pin sources and the held tap gates (`trim_pins.spice`, `trim_hold.spice`), and `loopgain.py`, which turns the loop bench's probe runs into phase margin and unity-gain frequency |
+| `benches/` | one ngspice deck for each bench, the trim pin sources and the held tap gates (`trim_pins.spice`, `trim_hold.spice`), `loopgain.py`, which turns the loop bench's probe runs into phase margin and unity-gain frequency, and `loop_gates.py`, the loop bench with its probe at the amplifier's gates |
 | `signoff/` | the sign-off configurations (`ventrack.toml` for every row, `core.toml`, `pass.toml` and `divider.toml` for the drawn blocks, `ventrack_top.toml` for the macro, with the corners that the last four share in `blocks/corners.toml`), the locked limits and the pending list |
 | `model/` | the loop model (`loop.py`), the block runs that give its parameters (`blocks.py`), its measurements (`measure.py`), the model bench (`bench.py`), the sweep's table (`sweep.py`), the split of fu and the margin (`split.py`) and the levers predicted on a sweep (`levers.py`) |
-| `tests/` | pytest tests of `loopgain.py`, the model, the trim search, the logic's figure readers and the macro's symbol, their cases, and the planted faults |
+| `tests/` | pytest tests of `loopgain.py`, the netlist split of `loop_gates.py`, the model, the trim search, the logic's figure readers and the macro's symbol, their cases, and the planted faults |
 | `datasheet/` | the configuration and decks of `make datasheet`, one deck for each group of curves, the lambda bench and the script that tabulates its logs |
 | `doc/` | the datasheet with its plots and their script, the port note with its plot, the model sweep record, the loop margin record with its splits, the design review table, the crossings record, notes on each design failure met, and the layout plots of the core and the macro with their script |
 
