@@ -27,7 +27,7 @@ The trim inputs swing from vss to vccd.
 | Load current | 0 | | 20 | mA | stable from 0 mA; the unity-gain frequency is held from 0.1 mA |
 | Output capacitor | | 1 | | uF | ceramic, characterised at 1 uF only |
 | Output capacitor ESR | | 10 | | mOhm | characterised at 10 mOhm only |
-| VREF | | 1.2 | | V | through 10 kOhm on every bench |
+| VREF | | 1.2 | | V | through 10 kOhm on every bench; present before VIN ramps |
 | VIN ramp time from 0 V at start-up | 1 | | 10 | ms | characterised from 10 us to 10 ms; faster ramps overshoot (see Start-up) |
 | vccd | 1.62 | 1.8 | 1.98 | V | 1.62 V at the slow corners, 1.98 V at the fast ones |
 | trim_clk frequency | | | 10 | MHz | |
@@ -163,10 +163,11 @@ trim_ctrl loads trim_code on a rising edge of trim_clk while trim_we is high, an
 The regulator is powered up in this order, which every whole-circuit bench follows:
 
 1. vccd comes up with trim_rst_n held low by the integrator's power-on reset, so the register holds code 16.
-2. VIN ramps from 0 in 1 ms or longer, and VOUT starts up at the untrimmed ratio.
-3. trim_rst_n is released (the benches release it 0.2 ms after the end of the ramp).
-4. The code is written from the fuses: trim_code is set and trim_we raised, one rising edge of trim_clk loads the code, and trim_we falls.
-5. VOUT moves to its trimmed value within 300 us at 2 mA (run T).
+2. VREF is at 1.2 V before VIN starts to ramp.
+3. VIN ramps from 0 in 1 ms or longer, and VOUT starts up at the untrimmed ratio.
+4. trim_rst_n is released (the benches release it 0.2 ms after the end of the ramp).
+5. The code is written from the fuses: trim_code is set and trim_we raised, one rising edge of trim_clk loads the code, and trim_we falls.
+6. VOUT moves to its trimmed value within 300 us at 2 mA (run T).
 
 The benches write the code with 2 mA or 20 mA already drawn. In the chip the code should be written before the load starts, and the PLL started once VOUT has settled, which takes up to 0.12 ms at no load for codes 13 to 19 (see Code writes).
 
@@ -365,3 +366,6 @@ These cases were characterised beyond the specification's rows, in run B (`make 
 | Code write under load | 9.8 to 54 mV overshoot for a write that raises VOUT by 37 to 61 mV at 20 mA (ss_hot worst) | write the code before the load starts, and start the PLL once VOUT has settled (0.12 ms at most at no load for codes 13 to 19) |
 | Ripple near the crossover | PSRR under 40 dB from 13 to 240 kHz at ss_hot (31.3 dB at 56 kHz) | filter VIN ahead of the regulator where the PLL needs 40 dB in that band |
 | Return from a dip of VIN below dropout | 1.890 V peak when VIN comes back from 1.4 V in 10 us (ff_hot) | the load must stand 1.89 V for some 10 us after VIN recovers from a deep dip |
+| VREF that arrives after VIN | VOUT follows the reference's rise, and a fast rise overshoots as a fast VIN ramp does, above 1.89 V | bring VREF up before VIN ramps |
+
+Run B holds VREF at 1.2 V from the start, as every bench does, so the row on a late reference is not one of its figures.
