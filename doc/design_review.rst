@@ -418,9 +418,11 @@ device costs more dropout than a linear scaling with L gives (``doc/notes/pass-l
 
 With the whole regulator drawn (``signoff run signoff/ventrack.toml`` of
 2026-12-25 with the core, the pass device and the divider extracted), the
-loop lost about half a degree. The least margin is 70.78 degrees at ss_cold
+loop lost about half a degree. The least margin was 70.78 degrees at ss_cold
 and 70.87 at ff_cold, against 71.35 at ff_cold with the pass device and the
-divider as schematics with estimated wire loads. The extracted pass device
+divider as schematics with estimated wire loads. With VSS between FB and GATE
+(DR32), the CI run of 2026-12-26 gives 70.21 degrees at ff_cold with the probe
+at the FB port and 70.22 with it at the amplifier's gates. The extracted pass device
 carries about 210 fF of GATE wiring against the estimate of 150 fF, most of it
 inside the kit's generated device, and FB carries about 155 fF in the divider
 against 100 fF (the extracted netlists of ``signoff run signoff/pass.toml``

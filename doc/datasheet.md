@@ -1,6 +1,6 @@
 # ventrack datasheet
 
-ventrack is a 1.8 V, 20 mA low-dropout regulator for the supply of a PLL and its clock tree, built from the SKY130 5 V devices. It regulates from a VIN of 2.3 to 3.6 V at -40 to 125 C into an off-chip 1 uF ceramic capacitor. The loop is compensated by pole-zero tracking: a triode PMOS (Mc) that shares the pass device's gate sets the resistance of a series RC at the second stage's output, so the loop's unity-gain frequency stays within a factor of 3 from 0.1 to 20 mA at every corner (2.90 at worst, run A below). The 1.2 V reference comes from outside. The divider's ratio is trimmed in 32 steps of 0.107%, and a small register on the integrator's 1.8 V logic supply holds the code, so the trimmed output is within 4.5 mV of 1.8 V over the corners and mismatch.
+ventrack is a 1.8 V, 20 mA low-dropout regulator for the supply of a PLL and its clock tree, built from the SKY130 5 V devices. It regulates from a VIN of 2.3 to 3.6 V at -40 to 125 C into an off-chip 1 uF ceramic capacitor. The loop is compensated by pole-zero tracking: a triode PMOS (Mc) that shares the pass device's gate sets the resistance of a series RC at the second stage's output, so the loop's unity-gain frequency stays within a factor of 3 from 0.1 to 20 mA at every corner (2.91 at worst, run A below). The 1.2 V reference comes from outside. The divider's ratio is trimmed in 32 steps of 0.107%, and a small register on the integrator's 1.8 V logic supply holds the code, so the trimmed output is within 4.5 mV of 1.8 V over the corners and mismatch.
 
 ## Pins
 
@@ -38,7 +38,7 @@ The loop was characterised with the output capacitor and ESR above only. Its pha
 
 Min and max are over the five sign-off corners, which hold process, VIN and temperature together (tt: 3.3 V, 27 C; ss_hot and ss_cold: slow, 2.3 V, 125 C and -40 C; ff_cold and ff_hot: fast, 3.6 V, -40 C and 125 C). Typ is tt. Rows marked "mismatch" are over 20 fixed-seed mismatch samples at the corner named. The output capacitor is 1 uF with 10 mOhm.
 
-Each figure names its run. A is `signoff run signoff/ventrack.toml` of 2026-12-25, whose rows all run on Magic's extractions of the drawn core, pass device and divider (capacitance only). B is `make datasheet` of 2026-12-25 on the same netlists. M is bench `model` at the five corners, `signoff sim signoff/ventrack.toml model --samples 0` of 2026-12-25 on the same netlists, the loop model built from block runs. It was run after the model was mended to find the extracted divider's resistors, which run A's own model bench missed, so that run left out their part of the untrimmed error (`doc/notes/model-divider-per-width-names.md`). Its other figures are those of run A's model bench to the last digit. U is `make untrimmed-spread` of 2026-12-25, the same model bench at tt with 100 mismatch samples of VOUT at 2 mA. C is the CI run of 2026-12-25 (`.ci/run` from a clean clone), the same check as run A, which gave the same figures for every row.
+Each figure names its run. A is `signoff run signoff/ventrack.toml` in the CI run of 2026-12-26 (`.ci/run` from a clean clone), whose rows all run on Magic's extractions of the drawn core, pass device and divider (capacitance only). B is `make datasheet` of 2026-12-26 on the same netlists. M is bench `model` of run A at the five corners, the loop model built from block runs. U is `make untrimmed-spread` of 2026-12-25, the same model bench at tt with 100 mismatch samples of VOUT at 2 mA, on the core before VSS was run between its FB and GATE tracks (DR32). That change moved no operating point, and the 20 samples of run M give the same VOUT as the first 20 of run U.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
@@ -53,27 +53,28 @@ Each figure names its run. A is `signoff run signoff/ventrack.toml` of 2026-12-2
 | Trim range | code 0 above and code 31 below code 16, at the corner | 1.56 | 1.75, 1.58 | 1.77 | % | A |
 | Load regulation | VOUT change from 0 to 20 mA | -0.163 | -0.055 | -0.034 | mV | M |
 | Line regulation | VIN 2.3 to 3.6 V, 20 mA | 2.2 | 2.6 | 3.4 | mV/V | B |
-| Dropout voltage | 20 mA, VOUT 1% below its no-load value, ss_hot; 3.5 mV more at the pins (see Layout) | | | 175 | mV | A |
+| Dropout voltage | 20 mA, VOUT 1% below its no-load value, ss_hot; 3.4 mV more at the pins (see Layout) | | | 175 | mV | A |
 | Quiescent current | no load, tt | | 95.0 | | uA | A |
 | PSRR | 1 kHz, 20 mA | 46.0 | 53.0 | 54.6 | dB | A |
-| PSRR, least | 10 Hz to 10 MHz, 20 mA | 31.3 | 45.7 | 47.8 | dB | B |
+| PSRR, least | 10 Hz to 10 MHz, 20 mA | 31.3 | 45.5 | 47.6 | dB | B |
 | Output noise | 10 Hz to 100 kHz, 20 mA, from .noise | 18.7 | 21.6 | 25.0 | uVrms | A |
-| Phase margin | least over 0 to 20 mA | 70.78 | 79.0 | 79.1 | deg | A |
-| Phase margin, mismatch | least over 0 to 20 mA, 20 samples at ff_cold | 69.01 | | | deg | A |
-| Phase margin, mismatch, trimmed | as above, each sample at its own trimmed code | 68.87 | | | deg | A |
-| Unity-gain frequency | least over 0.1 to 20 mA | 59.4 | 123.0 | 195.1 | kHz | A |
-| Unity-gain frequency, mismatch | least over 0.1 to 20 mA, 20 samples at ss_hot | 56.0 | | | kHz | A |
-| Unity-gain frequency ratio | largest over least, 0.1 to 20 mA | 1.84 | 2.27 | 2.90 | | A |
+| Phase margin | least over 0 to 20 mA, probe at the core's FB port | 70.21 | 77.9 | 77.9 | deg | A |
+| Phase margin, probe at the gates | least over 0 to 20 mA, probe between the FB wiring and the amplifier's gates (see Loop) | 70.22 | 77.9 | 77.9 | deg | A |
+| Phase margin, mismatch | least over 0 to 20 mA, 20 samples at ff_cold | 68.64 | | | deg | A |
+| Phase margin, mismatch, trimmed | as above, each sample at its own trimmed code | 68.52 | | | deg | A |
+| Unity-gain frequency | least over 0.1 to 20 mA | 59.0 | 120.4 | 187.9 | kHz | A |
+| Unity-gain frequency, mismatch | least over 0.1 to 20 mA, 20 samples at ss_hot | 55.7 | | | kHz | A |
+| Unity-gain frequency ratio | largest over least, 0.1 to 20 mA | 1.84 | 2.29 | 2.91 | | A |
 | DC loop gain | 20 mA, ss_hot | 82.9 | | | dB | A |
 | Load step undershoot | 0.1 to 20 mA, 1 us edge | 4.4 | 6.3 | 11.7 | mV | A |
 | Load step settling | to 10 mV, 0.1 to 20 mA | 0 | 0 | 7.1 | us | A |
-| Load release overshoot | 20 to 0.1 mA, 1 us edge | 34.5 | 43.1 | 61.1 | mV | B |
+| Load release overshoot | 20 to 0.1 mA, 1 us edge | 34.5 | 43.1 | 61.2 | mV | B |
 | Start-up peak | VIN ramp 0 to full in 1 ms, 2 mA | 1.832 | 1.842 | 1.866 | V | A |
 | Start-up peak, mismatch | as above, 20 samples at ss_cold | 1.823 | | 1.841 | V | A |
 | Start-up peak, mismatch | as above, 20 samples at ff_hot | 1.857 | | 1.874 | V | A |
 | VOUT change across a VIN dip | code 24 written, VIN to 1.4 V for 1 ms at 20 mA and back | | 0 | 0 | mV | A |
 | Bias current at start-up | lesser of a 10 ms ramp and a start from zero current | 2.99 | 5.11 | 9.16 | uA | A |
-| Model against transistors | largest fu error at 0.1, 2 and 20 mA | 0.55 | 1.93 | 3.96 | % | M |
+| Model against transistors | largest fu error at 0.1, 2 and 20 mA | 0.15 | 0.35 | 0.46 | % | M |
 
 The output error before trim has two parts. The transistors of the core give σ = 1.91 mV at tt, found by stepping the threshold (delvto) of each transistor of the extracted core by 1 mV in the closed loop and weighting each step by the kit's mismatch coefficient for its area. The divider's resistors give 2.22 mV in the same way, each strip of the extracted divider stepped on its own, and together they give 2.93 mV (run M). Over 100 mismatch samples at tt, which draw every mismatch parameter of the kit at once, VOUT at 2 mA has σ = 2.79 mV, with a 95% interval of 2.45 to 3.24 mV (run U, `make untrimmed-spread` of 2026-12-25). The model's 2.93 mV lies inside that interval, so the difference between the two is within sampling error and the samples point to no missing term. The 20 samples of run M, which are the first 20 of run U, give 3.17 mV with an interval of 2.41 to 4.63 mV. The divider's part is smaller than the 2.69 mV of the divider before it was drawn, since Rtop and Rbot are now 12 units of W = 1.41 in place of three of W = 1. The trim takes out both parts. The systematic part (+2.7 mV at tt and +5.0 mV at ff_hot at 2 mA, +0.4 mV at ss_hot and -0.2 mV at ss_cold) grows with VIN. OUT1 sits a fixed voltage above ground while the diode side of the mirror sits a fixed VSG below VIN, so the drain voltages of the pair, and with them its currents, differ by more at a higher VIN.
 
@@ -81,9 +82,9 @@ The output error before trim has two parts. The transistors of the core give σ 
 
 The divider has 31 trim resistors of about 26 Ohm between Rtop and Rbot, each seven res_high_po strips in parallel, and a pfet_01v8_lvt switch from each of the 32 taps to FB. trim_ctrl turns on exactly one switch, the one of the code it holds. Code 16 gives the untrimmed ratio of 2/3, and each code up lowers VOUT by one LSB of 0.1075% (1.94 mV, run T below). No current flows through the on switch, so its Ron (1.0 to 1.6 kOhm, run T) adds nothing to the ratio. In the loop it is part of the divider's resistance seen from FB, 7.8 to 11.3 kOhm over the corners (column rfb of `model_parameters.csv` in run M). That resistance works against Cff (43.5 to 54.7 pF, column cff) and FB's own capacitance (2.9 to 3.2 pF, column cfb), so Ron shifts the zero and the pole of Cff's lead (see Loop) instead of adding a pole of its own.
 
-The code is found at the integrator's test at 27 C, VIN = 3.3 V and 2 mA, and stored in its fuses or one-time memory. Our trim bench searches by successive approximation from the top bit, keeping a bit while VOUT stays at or above 1.8 V, and then compares the result with the next code up and keeps the one nearer to 1.8 V. Without that last comparison the search can end a whole LSB low (DR21). Each write should be followed by 300 us at 2 mA before VOUT is read, because a code step settles with a slow tail. In run T the write from code 0 to 31 (about 60 mV down at 2 mA) leaves VOUT 0.07 to 0.47 mV from its final value 100 us later, and within 0.1 mV after 117 us at every corner. The tail of about 4% of the step in `doc/notes/trim-code-settling.md` was seen in an earlier run of the trim bench, before the loop changes of `doc/loop_margin.md`.
+The code is found at the integrator's test at 27 C, VIN = 3.3 V and 2 mA, and stored in its fuses or one-time memory. Our trim bench searches by successive approximation from the top bit, keeping a bit while VOUT stays at or above 1.8 V, and then compares the result with the next code up and keeps the one nearer to 1.8 V. Without that last comparison the search can end a whole LSB low (DR21). Each write should be followed by 300 us at 2 mA before VOUT is read, because a code step settles with a slow tail. In run T the write from code 0 to 31 (about 60 mV down at 2 mA) leaves VOUT 0.07 to 0.46 mV from its final value 100 us later, and within 0.1 mV after 117 us at every corner. The tail of about 4% of the step in `doc/notes/trim-code-settling.md` was seen in an earlier run of the trim bench, before the loop changes of `doc/loop_margin.md`.
 
-Run T is bench `trim` of run A, `signoff run signoff/ventrack.toml` of 2026-12-25. The sweep of all 32 codes runs at the trim point at each corner's process, and the trimmed code is then applied at the corner's own VIN and temperature, with VOUT read at 0, 0.1, 2 and 20 mA.
+Run T is bench `trim` of run A. The sweep of all 32 codes runs at the trim point at each corner's process, and the trimmed code is then applied at the corner's own VIN and temperature, with VOUT read at 0, 0.1, 2 and 20 mA.
 
 | Corner | Code | Untrimmed error, 2 mA | Trimmed error, 0 to 20 mA | Range above code 16 | Range below code 16 | LSB | DNL | Switch Ron |
 |---|---|---|---|---|---|---|---|---|
@@ -117,7 +118,7 @@ The untrimmed offset is the transistors' part alone. With the divider's resistor
 
 ![VOUT against trim code](datasheet/trim_sweep.png)
 
-`signoff sim datasheet/ventrack.toml trim_sweep`, 2026-12-25, extracted core, pass device and divider, at each corner's own VIN and temperature. There the LSB is 0.106 (ff_hot) to 0.109% (ss_cold) and the DNL at most 0.035 LSB.
+`signoff sim datasheet/ventrack.toml trim_sweep`, 2026-12-26, extracted core, pass device and divider, at each corner's own VIN and temperature. There the LSB is 0.106 (ff_hot) to 0.109% (ss_cold) and the DNL at most 0.035 LSB.
 
 ## Code writes
 
@@ -125,28 +126,28 @@ A write of the code connects FB to another tap, and the loop then carries VOUT t
 
 | Write | Step at tt | Load | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| 16 to 13 | +5.8 mV | 20 mA | 0.73 mV, 1.8 us | 1.09 mV, 7.9 us | 1.33 mV, 7.7 us | 0.72 mV, 1.3 us | 0.66 mV, 1.7 us |
-| 13 to 16 | -5.8 mV | 20 mA | 0.56 mV, 2.3 us | 0.85 mV, 3.3 us | 0.77 mV, 3.8 us | 0.50 mV, 2.0 us | 0.55 mV, 1.9 us |
-| 16 to 19 | -5.8 mV | 20 mA | 0.56 mV, 2.4 us | 0.84 mV, 3.3 us | 0.76 mV, 3.8 us | 0.49 mV, 2.0 us | 0.54 mV, 1.9 us |
-| 19 to 0 | +37.3 mV | 20 mA | 24.4 mV, 22.4 us | 27.4 mV, 34.2 us | 34.4 mV, 20.3 us | 28.8 mV, 13.0 us | 9.78 mV, 9.9 us |
-| 0 to 31 | -60.1 mV | 20 mA | 5.61 mV, 15.8 us | 4.09 mV, 19.3 us | 7.43 mV, 17.1 us | 4.19 mV, 13.0 us | 2.91 mV, 13.2 us |
-| 31 to 0 | +60.1 mV | 20 mA | 40.1 mV, 18.5 us | 53.8 mV, 35.4 us | 39.1 mV, 15.2 us | 34.4 mV, 10.4 us | 38.0 mV, 21.8 us |
-| 16 to 13 | +5.8 mV | none | 0.04 mV, 1.9 us | 0.08 mV, 3.0 us | 0.08 mV, 2.3 us | 0.04 mV, 1.3 us | 0.05 mV, 1.7 us |
-| 13 to 16 | -5.8 mV | none | 0.65 mV, 95.8 us | 0.59 mV, 113 us | 0.78 mV, 106 us | 0.67 mV, 81.6 us | 0.39 mV, 86.4 us |
-| 16 to 19 | -5.8 mV | none | 0.64 mV, 95.8 us | 0.59 mV, 113 us | 0.77 mV, 106 us | 0.66 mV, 80.6 us | 0.38 mV, 85.4 us |
-| 19 to 0 | +37.3 mV | none | 0.44 mV, 3.5 us | 0.67 mV, 5.4 us | 1.18 mV, 23.3 us | 0.48 mV, 2.4 us | 0.38 mV, 2.7 us |
-| 0 to 31 | -60.1 mV | none | 1.07 mV, 1234 us | 1.07 mV, 1462 us | 1.44 mV, 1431 us | 1.03 mV, 1035 us | 0.68 mV, 1056 us |
-| 31 to 0 | +60.1 mV | none | 1.28 mV, 20.7 us | 1.84 mV, 45.8 us | 7.72 mV, 168 us | 1.95 mV, 25.3 us | 0.95 mV, 3.0 us |
+| 16 to 13 | +5.8 mV | 20 mA | 0.73 mV, 1.8 us | 1.09 mV, 7.9 us | 1.33 mV, 7.7 us | 0.71 mV, 1.3 us | 0.66 mV, 1.4 us |
+| 13 to 16 | -5.8 mV | 20 mA | 0.57 mV, 2.4 us | 0.85 mV, 3.3 us | 0.77 mV, 3.8 us | 0.50 mV, 2.0 us | 0.55 mV, 1.9 us |
+| 16 to 19 | -5.8 mV | 20 mA | 0.56 mV, 2.4 us | 0.84 mV, 3.3 us | 0.77 mV, 3.8 us | 0.49 mV, 2.0 us | 0.54 mV, 1.9 us |
+| 19 to 0 | +37.3 mV | 20 mA | 24.4 mV, 22.5 us | 27.4 mV, 34.2 us | 34.4 mV, 20.3 us | 28.8 mV, 13.1 us | 9.81 mV, 9.9 us |
+| 0 to 31 | -60.1 mV | 20 mA | 5.62 mV, 15.7 us | 4.10 mV, 19.4 us | 7.46 mV, 16.3 us | 4.20 mV, 13.7 us | 2.92 mV, 13.1 us |
+| 31 to 0 | +60.1 mV | 20 mA | 40.1 mV, 18.5 us | 53.8 mV, 35.5 us | 39.1 mV, 16.1 us | 34.4 mV, 10.4 us | 38.0 mV, 21.8 us |
+| 16 to 13 | +5.8 mV | none | 0.05 mV, 2.1 us | 0.08 mV, 3.1 us | 0.08 mV, 2.4 us | 0.04 mV, 1.4 us | 0.05 mV, 1.8 us |
+| 13 to 16 | -5.8 mV | none | 0.65 mV, 95.9 us | 0.59 mV, 113 us | 0.78 mV, 106 us | 0.67 mV, 81.6 us | 0.39 mV, 85.4 us |
+| 16 to 19 | -5.8 mV | none | 0.65 mV, 95.9 us | 0.59 mV, 113 us | 0.78 mV, 106 us | 0.67 mV, 80.6 us | 0.38 mV, 85.4 us |
+| 19 to 0 | +37.3 mV | none | 0.44 mV, 3.3 us | 0.67 mV, 5.5 us | 1.18 mV, 23.7 us | 0.48 mV, 2.2 us | 0.38 mV, 2.8 us |
+| 0 to 31 | -60.1 mV | none | 1.07 mV, 1234 us | 1.07 mV, 1461 us | 1.44 mV, 1431 us | 1.03 mV, 1035 us | 0.68 mV, 1056 us |
+| 31 to 0 | +60.1 mV | none | 1.29 mV, 20.9 us | 1.84 mV, 45.8 us | 7.72 mV, 169 us | 1.95 mV, 25.4 us | 0.95 mV, 3.2 us |
 
 ![VOUT as codes are written](datasheet/code_writes.png)
 
-`signoff sim datasheet/ventrack.toml code_writes` of run B, 2026-12-25, on the extracted core, pass device and divider, with trim_ctrl in d_cosim. At 20 mA a write that raises VOUT overshoots its final value, by 9.8 to 54 mV on the large steps (19 to 0 and 31 to 0, most at ss_hot) and by 0.7 to 1.3 mV on the three-LSB step from 16 to 13. A write that lowers VOUT at 20 mA overshoots by 7.4 mV at most and settles within 19.3 us. At no load a write that lowers VOUT settles only through the divider's current (about 50 uA into 1 uF, or 0.05 mV/us), because the regulator cannot sink current. The writes from 13 to 16 and from 16 to 19 then take 81 to 113 us, and the one from 0 to 31 takes 1.04 to 1.46 ms. The writes that raise VOUT at no load settle within 46 us, except 31 to 0 at ss_cold, which overshoots by 7.7 mV and takes 168 us to settle, again through the divider.
+`signoff sim datasheet/ventrack.toml code_writes` of run B, 2026-12-26, on the extracted core, pass device and divider, with trim_ctrl in d_cosim. At 20 mA a write that raises VOUT overshoots its final value, by 9.8 to 54 mV on the large steps (19 to 0 and 31 to 0, most at ss_hot) and by 0.7 to 1.3 mV on the three-LSB step from 16 to 13. A write that lowers VOUT at 20 mA overshoots by 7.5 mV at most and settles within 19.4 us. At no load a write that lowers VOUT settles only through the divider's current (about 50 uA into 1 uF, or 0.05 mV/us), because the regulator cannot sink current. The writes from 13 to 16 and from 16 to 19 then take 81 to 113 us, and the one from 0 to 31 takes 1.04 to 1.46 ms. The writes that raise VOUT at no load settle within 46 us, except 31 to 0 at ss_cold, which overshoots by 7.7 mV and takes 169 us to settle, again through the divider.
 
 The integrator must write the code before the load starts, which is after VIN is up and trim_rst_n is released and before the PLL draws current. For the codes that the samples trim to, the write at no load settles within 1 mV in 0.12 ms at most (16 to 19 at ss_hot), with less than 1 mV past the final value, and the PLL can be started after that.
 
 ## Trim interface
 
-trim_ctrl loads trim_code on a rising edge of trim_clk while trim_we is high, and holds it otherwise. trim_rst_n low sets code 16 at once, without a clock. The register and its decoder take 100 cells of sky130_fd_sc_hd, besides the taps, in a die of 40.0 x 231.2 um, routed by the OpenROAD flow (`logic/flow.sh`, in the run of `make logic` of 2026-12-25 that run A reads). The die is tall so that its sel_n pins face the divider's switches in the macro.
+trim_ctrl loads trim_code on a rising edge of trim_clk while trim_we is high, and holds it otherwise. trim_rst_n low sets code 16 at once, without a clock. The register and its decoder take 100 cells of sky130_fd_sc_hd, besides the taps, in a die of 40.0 x 231.2 um, routed by the OpenROAD flow (`logic/flow.sh`, in the build of run A, 2026-12-26). The die is tall so that its sel_n pins face the divider's switches in the macro.
 
 | Parameter | Slow (ss, 100 C, 1.60 V) | Fast (ff, -40 C, 1.95 V) | Unit |
 |---|---|---|---|
@@ -158,7 +159,7 @@ trim_ctrl loads trim_code on a rising edge of trim_clk while trim_we is high, an
 | trim_rst_n release, removal after trim_clk | 0.55 | 0.16 | ns |
 | trim_clk to sel_n | 3.12 | 1.04 | ns |
 
-`make logic-timing`, 2026-12-25, on the routed netlist and its parasitics with a 5% derate (`logic/interface.tcl`), after the flow run that places the pins for the macro, which run A reads. The kit's Liberty has no 125 C view, so the slow corner is 100 C at 1.60 V. The flow closes timing for trim_clk at 10 MHz with 20 ns of input and output delay, and `signoff run signoff/ventrack.toml` reads 76.88 ns of setup slack and 1.05 ns of hold slack at the slow corner (78.96 and 0.340 ns at the fast one).
+`make logic-timing`, 2026-12-26, on the routed netlist and its parasitics with a 5% derate (`logic/interface.tcl`), after a flow run of the same day with the pins placed for the macro, which gives the same slack as run A's. The kit's Liberty has no 125 C view, so the slow corner is 100 C at 1.60 V. The flow closes timing for trim_clk at 10 MHz with 20 ns of input and output delay, and `signoff run signoff/ventrack.toml` reads 76.88 ns of setup slack and 1.05 ns of hold slack at the slow corner (78.96 and 0.340 ns at the fast one).
 
 The regulator is powered up in this order, which every whole-circuit bench follows:
 
@@ -175,51 +176,53 @@ The code stays through any dip of VIN as long as vccd is held (see "Code through
 
 ## Loop
 
-The loop model (`model/`) builds T(s) from block runs at each corner and load: stage 1's gain and OUT1 pole, stage 2's transconductance, the GATE node of the core (r2, its own capacitance, Cc and the Mc branch with the Cc bottom plate), the pass device's gmp, ro and gate capacitances, and the divider with Cff and FB's own capacitance. It agrees with the transistor loop within 4.0% on fu at 0.1, 2 and 20 mA at every corner (run M) and within 4.3% over the fine load grid of `doc/model_sweep.md`. That table gives fu, phase margin, T0, gmp, ro, Rc and K against load at every corner, from the model sweep of run B.
+The loop model (`model/`) builds T(s) from block runs at each corner and load: stage 1's gain and OUT1 pole, stage 2's transconductance, the GATE node of the core (r2, its own capacitance, Cc and the Mc branch with the Cc bottom plate), the pass device's gmp, ro and gate capacitances, and the divider with Cff and FB's own capacitance. It agrees with the transistor loop within 0.5% on fu at 0.1, 2 and 20 mA at every corner (run M) and within 0.5% over the fine load grid of `doc/model_sweep.md`. That table gives fu, phase margin, T0, gmp, ro, Rc and K against load at every corner, from the model sweep of run B.
 
 Cc is 215 stacked MIM units, each a cap_mim_m3_1 under a cap_mim_m3_2 on one footprint, 792 pF at tt and 704 to 885 pF over the corners (column cc of run M). GATE is the middle plate and both outer plates are on the Mc side, so only the Mc side faces the substrate, with 2.7 pF of bottom plate at every corner (column cbp). Cff, 26 cap_mim_m3_2 units from VOUT to FB (49.0 pF at tt, 43.5 to 54.7 pF over the corners, column cff), bridges the divider's upper part. About 1.5 pF of that is the met5 over met4 of each unit, which Magic's extraction adds across the plates although the MIM2 plate between them screens it, so the extracted Cff reads some 3.8% high. It puts a zero near 1/(2π·Rup·Cff) and a pole 1/β higher, and gives back 7 to 9 degrees at the least-margin load of each corner (column FB node of `doc/loop_split.md`). `doc/loop_margin.md` tells how these two and the other two changes of the loop (Mc in three units with stage 2 at 1.4 times the current, and an OUT1 pole 2.29 times higher with the stage 1 mirror widened for PSRR) were sized with the model, and what the transistors gave.
+
+The loop gain is measured with a two-injection probe at every load and corner. The loop bench (`benches/loop.spice`) places the probe at the core's FB port, between the core and the divider. Bench `loop_gates` places it inside the extracted core, between the FB wiring and the gates of the five transistors on FB, so every coupling of the FB wiring (to GATE, OUT1 or the tail) lies inside the loop that it measures, and its margins are those of the closed loop. A coupling from GATE into the FB wiring would close a loop around the amplifier that the port probe leaves inside what it takes for the amplifier. The core's routing keeps VSS between FB and GATE (0.8 fF between them in the extraction), and in run A the two probes agree within 0.11 degree at every corner. The model leaves out such couplings, and the transistor columns of the model sweep come from the port probe.
 
 ![loop gain at tt](datasheet/loop_gain.png)
 
 ![fu and phase margin against load](datasheet/unity_gain.png)
 
-In that sweep, at 0 mA the pass device carries only the divider's current and fu falls to 29 to 104 kHz over the corners. Over 0.1 to 20 mA its largest value is 1.84 to 2.90 times its least, depending on the corner. The least phase margin is at the slow corners at 20 mA (70.8 degrees on the transistors, at ss_cold), where the tracking zero is nearest fu (fu/zc = 2.06 in `doc/loop_split.md`), and next at ff_cold near 0.2 mA (70.9 degrees), where the gate pole is nearest fu (2.15·fu at 0.15 mA).
+In that sweep, at 0 mA the pass device carries only the divider's current and fu falls to 29 to 102 kHz over the corners. Over 0.1 to 20 mA its largest value is 1.85 to 2.91 times its least, depending on the corner. The least phase margin on the transistors is at ff_cold near 0.15 mA (70.2 degrees), where the gate pole is nearest fu (2.15·fu in `doc/loop_split.md`), and next at the slow corners at 20 mA (70.7 degrees at ss_cold), where the tracking zero is nearest fu (fu/zc = 2.06).
 
 ## Typical performance curves
 
-The curves below were made by `make datasheet` on 2026-12-25. It runs `signoff sim datasheet/ventrack.toml BENCH` for each bench of `datasheet/` at the five sign-off corners (tt, ss_hot, ss_cold, ff_cold and ff_hot), then `doc/datasheet/plot.py` draws the plots from the waveforms of those runs. The core, the pass device and the divider are Magic's extractions of their layouts (`build/core.gds`, `build/pass.gds` and `build/divider.gds`, capacitance only). Every bench has the 1 uF output capacitor with 10 mOhm of ESR, VIN from a source with 50 mOhm, and VREF = 1.2 V through 10 kOhm. VIN is the corner's supply (3.3 V at tt, 2.3 V at ss, 3.6 V at ff) unless a curve says otherwise. The whole run, the model sweep included, took 29 min of wall time with three simulations at a time, while `make crossings` ran beside it. The trim sweep, the code writes and the dip of VIN run trim_ctrl in d_cosim, and the other benches hold the tap gates at code 16.
+The curves below were made by `make datasheet` on 2026-12-26. It runs `signoff sim datasheet/ventrack.toml BENCH` for each bench of `datasheet/` at the five sign-off corners (tt, ss_hot, ss_cold, ff_cold and ff_hot), then `doc/datasheet/plot.py` draws the plots from the waveforms of those runs. The core, the pass device and the divider are Magic's extractions of their layouts (`build/core.gds`, `build/pass.gds` and `build/divider.gds`, capacitance only). Every bench has the 1 uF output capacitor with 10 mOhm of ESR, VIN from a source with 50 mOhm, and VREF = 1.2 V through 10 kOhm. VIN is the corner's supply (3.3 V at tt, 2.3 V at ss, 3.6 V at ff) unless a curve says otherwise. The whole run, the model sweep included, took 21 min of wall time with three simulations at a time, while `make crossings` ran beside it. The trim sweep, the code writes and the dip of VIN run trim_ctrl in d_cosim, and the other benches hold the tap gates at code 16.
 
 ### Supply rejection
 
-PSRR is flat up to a few kHz. The stage 1 mirror (M3, M4) was widened from W = 10 to W = 20 to hold that level at 2.3 V and 125 C, where the narrower mirror's VSG left the input device too little VDS (see `doc/notes/psrr-hot-low-vin-mirror.md`). The curve has a dip with its bottom between 56 and 112 kHz, near the loop's unity-gain frequency, where the loop gain is gone and the output capacitor has not yet taken over. The dip is deepest at the slow corners, where the crossover is lowest. Above 1 MHz the output capacitor sets the rejection, which rises to about 60 dB at 10 MHz.
+PSRR is flat up to a few kHz. The stage 1 mirror (M3, M4) was widened from W = 10 to W = 20 to hold that level at 2.3 V and 125 C, where the narrower mirror's VSG left the input device too little VDS (see `doc/notes/psrr-hot-low-vin-mirror.md`). The curve has a dip with its bottom between 56 and 126 kHz, near the loop's unity-gain frequency, where the loop gain is gone and the output capacitor has not yet taken over. The dip is deepest at the slow corners, where the crossover is lowest. Above 1 MHz the output capacitor sets the rejection, which rises to about 60 dB at 10 MHz.
 
 | Corner | 100 Hz | 1 kHz | 10 kHz | 100 kHz | 1 MHz | Least, at |
 |---|---|---|---|---|---|---|
-| tt | 53.0 dB | 53.0 dB | 52.2 dB | 45.8 dB | 51.3 dB | 45.7 dB, 89 kHz |
-| ss_hot | 46.1 dB | 46.0 dB | 41.7 dB | 33.5 dB | 50.2 dB | 31.3 dB, 56 kHz |
-| ss_cold | 50.2 dB | 50.2 dB | 47.0 dB | 35.9 dB | 50.9 dB | 35.1 dB, 71 kHz |
-| ff_cold | 54.6 dB | 54.6 dB | 54.2 dB | 47.9 dB | 50.0 dB | 47.8 dB, 112 kHz |
-| ff_hot | 51.5 dB | 51.5 dB | 51.0 dB | 45.9 dB | 50.8 dB | 45.9 dB, 89 kHz |
+| tt | 53.0 dB | 53.0 dB | 52.2 dB | 45.6 dB | 51.3 dB | 45.5 dB, 89 kHz |
+| ss_hot | 46.1 dB | 46.0 dB | 41.7 dB | 33.4 dB | 50.1 dB | 31.3 dB, 56 kHz |
+| ss_cold | 50.2 dB | 50.2 dB | 47.0 dB | 35.8 dB | 50.9 dB | 35.1 dB, 71 kHz |
+| ff_cold | 54.6 dB | 54.6 dB | 54.2 dB | 47.7 dB | 49.9 dB | 47.6 dB, 126 kHz |
+| ff_hot | 51.5 dB | 51.5 dB | 51.0 dB | 45.8 dB | 50.8 dB | 45.8 dB, 89 kHz |
 
 ![PSRR against frequency](datasheet/psrr.png)
 
-`signoff sim datasheet/ventrack.toml supply_rejection`, 2026-12-25, extracted core, pass device and divider. The specification holds 40 dB at 1 kHz only. The rejection falls below 40 dB from 13 to 240 kHz at ss_hot (31.3 dB at 56 kHz) and from 30 to 180 kHz at ss_cold. Where the PLL needs 40 dB in that band, the ripple must be filtered ahead of VIN.
+`signoff sim datasheet/ventrack.toml supply_rejection`, 2026-12-26, extracted core, pass device and divider. The specification holds 40 dB at 1 kHz only. The rejection falls below 40 dB from 13 to 240 kHz at ss_hot (31.3 dB at 56 kHz) and from 29 to 190 kHz at ss_cold. Where the PLL needs 40 dB in that band, the ripple must be filtered ahead of VIN.
 
 ### Load step
 
-The load is stepped from 0.1 to 20 mA and back with 1 us edges. On the rising step the undershoot is 6.3 mV at tt and 11.7 mV at ss_hot, which is the only corner that needs time to settle within 10 mV (7.0 us). The falling step is the harder one. The regulator cannot sink current, so once the pass device is turned off the overshoot decays only through the 0.1 mA load and the divider (about 150 uA together, or 0.15 mV/us on 1 uF). Recovery is counted from the falling edge until VOUT stays within 10 mV of its settled 0.1 mA value.
+The load is stepped from 0.1 to 20 mA and back with 1 us edges. On the rising step the undershoot is 6.3 mV at tt and 11.7 mV at ss_hot, which is the only corner that needs time to settle within 10 mV (7.1 us). The falling step is the harder one. The regulator cannot sink current, so once the pass device is turned off the overshoot decays only through the 0.1 mA load and the divider (about 150 uA together, or 0.15 mV/us on 1 uF). Recovery is counted from the falling edge until VOUT stays within 10 mV of its settled 0.1 mA value.
 
 | Corner | Undershoot, 0.1 to 20 mA | Settling to 10 mV | Overshoot, 20 to 0.1 mA | Recovery to 10 mV |
 |---|---|---|---|---|
 | tt | 6.3 mV | 0 us | 43.1 mV | 223 us |
-| ss_hot | 11.7 mV | 7.0 us | 59.0 mV | 348 us |
+| ss_hot | 11.7 mV | 7.1 us | 59.0 mV | 348 us |
 | ss_cold | 7.8 mV | 0 us | 42.0 mV | 222 us |
 | ff_cold | 4.4 mV | 0 us | 34.5 mV | 155 us |
-| ff_hot | 6.7 mV | 0 us | 61.1 mV | 333 us |
+| ff_hot | 6.7 mV | 0 us | 61.2 mV | 333 us |
 
 ![load step](datasheet/load_step.png)
 
-`signoff sim datasheet/ventrack.toml load_transient`, 2026-12-25, extracted core, pass device and divider. After the release VOUT rises above 1.836 V (1.8 V + 2%) at every corner, for 8.5 us at ff_cold and up to 196 us at ff_hot (read from the run's waveforms).
+`signoff sim datasheet/ventrack.toml load_transient`, 2026-12-26, extracted core, pass device and divider. After the release VOUT rises above 1.836 V (1.8 V + 2%) at every corner, for 8.3 us at ff_cold and up to 196 us at ff_hot (read from the run's waveforms).
 
 ### Load release to no load
 
@@ -235,7 +238,7 @@ The same bench then steps the load from 0.1 to 20 mA and releases it to no load 
 
 ![load release to no load](datasheet/load_release.png)
 
-`signoff sim datasheet/ventrack.toml load_transient`, 2026-12-25, extracted core, pass device and divider. The settled no-load VOUT equals the 0.1 mA value to within 0.1 mV at each corner, so no leakage holds VOUT up at ff_hot. This case is beyond the specification's rows. A load that can drop from 20 mA to nothing within 1 us will see VOUT up to 61.2 mV high (1.866 V at ff_hot). VOUT stays above 1.836 V for up to 549 us (ss_hot) and outside 10 mV of its settled value for up to 1.2 ms. Where that matters, the integrator must keep a minimum load on VOUT. With 0.1 mA left on, recovery is at most 348 us.
+`signoff sim datasheet/ventrack.toml load_transient`, 2026-12-26, extracted core, pass device and divider. The settled no-load VOUT equals the 0.1 mA value to within 0.1 mV at each corner, so no leakage holds VOUT up at ff_hot. This case is beyond the specification's rows. A load that can drop from 20 mA to nothing within 1 us will see VOUT up to 61.2 mV high (1.866 V at ff_hot). VOUT stays above 1.836 V for up to 549 us (ss_hot) and outside 10 mV of its settled value for up to 1.2 ms. Where that matters, the integrator must keep a minimum load on VOUT. With 0.1 mA left on, recovery is at most 348 us.
 
 ### Line step
 
@@ -243,15 +246,15 @@ VIN is moved slowly from the corner's supply to 2.3 V, then stepped to 3.6 V at 
 
 | Corner | 20 mA, up | 20 mA, down | 0.1 mA, up | 0.1 mA, down |
 |---|---|---|---|---|
-| tt | +24.5 mV | -6.7 mV | +3.6 mV | -3.6 mV |
-| ss_hot | +27.7 mV | -8.5 mV | +4.3 mV | -4.5 mV |
-| ss_cold | +29.3 mV | -6.2 mV | +3.4 mV | -3.1 mV |
-| ff_cold | +22.5 mV | -5.6 mV | +3.4 mV | -3.1 mV |
-| ff_hot | +15.0 mV | -8.1 mV | +4.6 mV | -4.7 mV |
+| tt | +24.8 mV | -6.7 mV | +3.7 mV | -3.6 mV |
+| ss_hot | +28.0 mV | -8.5 mV | +4.3 mV | -4.5 mV |
+| ss_cold | +29.3 mV | -6.3 mV | +3.5 mV | -3.2 mV |
+| ff_cold | +22.8 mV | -5.7 mV | +3.6 mV | -3.1 mV |
+| ff_hot | +15.1 mV | -8.1 mV | +4.6 mV | -4.7 mV |
 
 ![line step](datasheet/line_step.png)
 
-`signoff sim datasheet/ventrack.toml line_transient`, 2026-12-25, extracted core, pass device and divider. The step up at 20 mA gives the largest peak, 29.3 mV at ss_cold (1.829 V), and VOUT is within 2 mV of its new level 18 us after the edge (ss_hot) or sooner. At 0.1 mA the peaks stay within 4.7 mV. The specification has no line step row.
+`signoff sim datasheet/ventrack.toml line_transient`, 2026-12-26, extracted core, pass device and divider. The step up at 20 mA gives the largest peak, 29.3 mV at ss_cold (1.829 V), and VOUT is within 2 mV of its new level 17 us after the edge (ss_hot) or sooner. At 0.1 mA the peaks stay within 4.7 mV. The specification has no line step row.
 
 ### Start-up
 
@@ -269,7 +272,7 @@ VIN is ramped from 0 to the corner's supply in 10 us, 100 us, 1 ms and 10 ms int
 
 ![start-up peak against ramp time](datasheet/startup_peak.png)
 
-`signoff sim datasheet/ventrack.toml startup_ramps`, 2026-12-25, extracted core, pass device and divider. The 1 ms ramp is the specification's row (1.764 to 1.89 V), and it is met at every corner, with 1.866 V at ff_hot the highest, 24 mV under the limit. A 10 ms ramp leaves VOUT within 3 mV of its settled value at every corner. Faster ramps are beyond the specification. A 100 us ramp to 3.6 V peaks at 1.895 V at ff_hot, and a 10 us ramp peaks at 1.893 V at tt and 1.941 V (7.8% high) at ff_hot. The integrator must therefore ramp VIN from 0 to its final value in 1 ms or longer, which is at most 3.6 V/ms at the 3.6 V supply. Ramps between 100 us and 1 ms were not run.
+`signoff sim datasheet/ventrack.toml startup_ramps`, 2026-12-26, extracted core, pass device and divider. The 1 ms ramp is the specification's row (1.764 to 1.89 V), and it is met at every corner, with 1.866 V at ff_hot the highest, 24 mV under the limit. A 10 ms ramp leaves VOUT within 3 mV of its settled value at every corner. Faster ramps are beyond the specification. A 100 us ramp to 3.6 V peaks at 1.895 V at ff_hot, and a 10 us ramp peaks at 1.893 V at tt and 1.941 V (7.8% high) at ff_hot. The integrator must therefore ramp VIN from 0 to its final value in 1 ms or longer, which is at most 3.6 V/ms at the 3.6 V supply. Ramps between 100 us and 1 ms were not run.
 
 ### Recovery from dropout
 
@@ -277,15 +280,15 @@ At 20 mA, VIN is dropped in 1 us from the corner's supply to 1.9 V and held ther
 
 | Corner | VOUT at VIN = 1.9 V | Overshoot | VOUT peak | Recovery to 10 mV |
 |---|---|---|---|---|
-| tt | 1.755 V | 53.5 mV | 1.856 V | 4.0 us |
-| ss_hot | 1.715 V | 63.6 mV | 1.864 V | 13.2 us |
+| tt | 1.755 V | 53.6 mV | 1.856 V | 4.0 us |
+| ss_hot | 1.715 V | 63.5 mV | 1.864 V | 13.3 us |
 | ss_cold | 1.761 V | 46.3 mV | 1.846 V | 4.8 us |
-| ff_cold | 1.787 V | 48.7 mV | 1.852 V | 3.1 us |
-| ff_hot | 1.745 V | 77.7 mV | 1.883 V | 5.4 us |
+| ff_cold | 1.787 V | 48.8 mV | 1.852 V | 3.1 us |
+| ff_hot | 1.745 V | 77.8 mV | 1.883 V | 5.6 us |
 
 ![dropout recovery](datasheet/dropout_recovery.png)
 
-`signoff sim datasheet/ventrack.toml dropout_recovery`, 2026-12-25, extracted core, pass device and divider. Recovery from dropout is beyond the specification's rows. The overshoot is measured from the settled VOUT before the dip, and reaches 77.7 mV (1.883 V) at ff_hot, where VIN returns by 1.7 V in 1 us. VOUT is back within 10 mV in 13.2 us or less. A load on VOUT must tolerate that peak when VIN can fall into dropout and come back within a microsecond. Only the 1 us edge was run, so a slower return of VIN is not characterized here.
+`signoff sim datasheet/ventrack.toml dropout_recovery`, 2026-12-26, extracted core, pass device and divider. Recovery from dropout is beyond the specification's rows. The overshoot is measured from the settled VOUT before the dip, and reaches 77.8 mV (1.883 V) at ff_hot, where VIN returns by 1.7 V in 1 us. VOUT is back within 10 mV in 13.3 us or less. A load on VOUT must tolerate that peak when VIN can fall into dropout and come back within a microsecond. Only the 1 us edge was run, so a slower return of VIN is not characterized here.
 
 ### Code through a dip of VIN
 
@@ -301,7 +304,7 @@ After start-up, code 24 is written through the trim pins at 1.5 ms, which moves 
 
 ![code through a dip of VIN](datasheet/vin_dip.png)
 
-`signoff sim datasheet/ventrack.toml vin_dip_recovery`, 2026-12-25, extracted core, pass device and divider, with trim_ctrl in d_cosim. The change is zero to the printed digits, since the regulator settles back to the same operating point. Row `trim_dip_hold` of run A holds it to 0.8 mV, half of the least LSB that row `trim_lsb` allows. VOUT falls all the way only at ss_cold. At the other corners it stops at the value that the line sweep below gives for VIN = 1.4 V. The return is a start-up from a 10 us edge with VOUT collapsed, so VOUT peaks at up to 1.890 V (ff_hot) and is back within 1 mV of its value 41 us after the edge or sooner. The 1.89 V start-up limit is set for a 1 ms ramp, and this faster return stays under it by only 0.3 mV.
+`signoff sim datasheet/ventrack.toml vin_dip_recovery`, 2026-12-26, extracted core, pass device and divider, with trim_ctrl in d_cosim. The change is zero to the printed digits, since the regulator settles back to the same operating point. Row `trim_dip_hold` of run A holds it to 0.8 mV, half of the least LSB that row `trim_lsb` allows. VOUT falls all the way only at ss_cold. At the other corners it stops at the value that the line sweep below gives for VIN = 1.4 V. The return is a start-up from a 10 us edge with VOUT collapsed, so VOUT peaks at up to 1.890 V (ff_hot) and is back within 1 mV of its value 40 us after the edge or sooner. The 1.89 V start-up limit is set for a 1 ms ramp, and this faster return stays under it by only 0.3 mV.
 
 ### VOUT against VIN
 
@@ -317,7 +320,7 @@ VIN is swept by a DC sweep from 3.6 V down to 0 in 10 mV steps at 20 mA. The 20 
 
 ![VOUT against VIN](datasheet/line_regulation.png)
 
-`signoff sim datasheet/ventrack.toml line_regulation`, 2026-12-25, extracted core, pass device and divider. The 1% point is highest at ss_hot, at VIN = 1.963 V with VOUT 176 mV below it, which agrees with the dropout row of run A at that corner (175 mV). Below the dropout point VOUT follows VIN down to about 1.6 V, then collapses between 1.6 and 1.2 V. The sweep runs downward from a regulating state, so it does not show how the bias starts on a rising VIN. That is shown by the start-up curves.
+`signoff sim datasheet/ventrack.toml line_regulation`, 2026-12-26, extracted core, pass device and divider. The 1% point is highest at ss_hot, at VIN = 1.963 V with VOUT 176 mV below it, which agrees with the dropout row of run A at that corner (175 mV). Below the dropout point VOUT follows VIN down to about 1.6 V, then collapses between 1.6 and 1.2 V. The sweep runs downward from a regulating state, so it does not show how the bias starts on a rising VIN. That is shown by the start-up curves.
 
 ### Output noise
 
@@ -333,11 +336,11 @@ The output noise density from `.noise` at 20 mA, from 10 Hz to 1 MHz, is flicker
 
 ![output noise density](datasheet/noise.png)
 
-`signoff sim datasheet/ventrack.toml noise_density`, 2026-12-25, extracted core, pass device and divider. The 10 Hz to 100 kHz figures agree with the noise row of `signoff run signoff/ventrack.toml` (21.6 uVrms at tt, 25.0 at ss_hot).
+`signoff sim datasheet/ventrack.toml noise_density`, 2026-12-26, extracted core, pass device and divider. The 10 Hz to 100 kHz figures agree with the noise row of `signoff run signoff/ventrack.toml` (21.6 uVrms at tt, 25.0 at ss_hot).
 
 ## Layout
 
-ventrack is one macro of 1474.2 x 316.5 um, 466,575 um² (`ventrack.area_um2` of `signoff run signoff/ventrack_top.toml`, 2026-12-25), with its abstract in `build/ventrack.lef` (`make`). From left to right it holds the trim logic, the divider, the pass device and the core. Most of the area is the core's 215 stacked MIM units of Cc (365,670 um², `core.area_um2` of `signoff run signoff/core.toml`).
+ventrack is one macro of 1474.2 x 316.5 um, 466,575 um² (`ventrack.area_um2` of `signoff run signoff/ventrack_top.toml` in run A's CI run, 2026-12-26), with its abstract in `build/ventrack.lef` (`make`). From left to right it holds the trim logic, the divider, the pass device and the core. Most of the area is the core's 215 stacked MIM units of Cc (365,670 um², `core.area_um2` of `signoff run signoff/core.toml`).
 
 ![ventrack macro](ventrack_layout.png)
 
@@ -350,19 +353,19 @@ ventrack is one macro of 1474.2 x 316.5 um, 466,575 um² (`ventrack.area_um2` of
 | vss | met4 | bottom edge, x 0.95 to 2.55 |
 | trim_clk, trim_rst_n, trim_we, trim_code4 to trim_code0 | met3 | left edge, 0.3 um wide, y 131.6 to 160.2 in this order, 4.08 um apart |
 
-VIN and VOUT should be brought to their pins on met5 from above the top edge. The regulator senses VOUT at its pin, so the drop in the macro's own VOUT bus is inside the loop. The macro's buses from the VIN pin to the VOUT pin are 0.324 Ohm in all, 6.5 mV at 20 mA (the printout of `layout/ventrack.tcl` in the build of 2026-12-25), and the 0.17 Ohm on the VIN side adds 3.5 mV at 20 mA to the dropout above, which the capacitance-only extraction of the sign-off does not see. Every other pin carries at most the divider's and the amplifier's current. The pins sit on the macro's edges, and every other shape is an obstruction in the LEF.
+VIN and VOUT should be brought to their pins on met5 from above the top edge. The regulator senses VOUT at its pin, so the drop in the macro's own VOUT bus is inside the loop. The macro's buses from the VIN pin to the VOUT pin are 0.320 Ohm in all, 6.4 mV at 20 mA (the printout of `layout/ventrack.tcl` in the build of 2026-12-26), and the 0.17 Ohm on the VIN side adds 3.4 mV at 20 mA to the dropout above, which the capacitance-only extraction of the sign-off does not see. Every other pin carries at most the divider's and the amplifier's current. The pins sit on the macro's edges, and every other shape is an obstruction in the LEF.
 
 `xschem/ventrack.sym` places the macro in an xschem schematic, netlisted against `spice/ventrack.spice`.
 
 ## Use beyond the specification
 
-These cases were characterised beyond the specification's rows, in run B (`make datasheet`, 2026-12-25, extracted core, pass device and divider), and need care from the integrator:
+These cases were characterised beyond the specification's rows, in run B (`make datasheet`, 2026-12-26, extracted core, pass device and divider), and need care from the integrator:
 
 | Case | Measured | What to do |
 |---|---|---|
 | VIN ramp faster than 1 ms | 1.895 V peak for a 100 us ramp and 1.941 V for a 10 us ramp (ff_hot) | ramp VIN from 0 to its final value in 1 ms or more (at most 3.6 V/ms) |
 | Load release from 20 mA to no load | 61.2 mV overshoot (ff_hot), up to 1.2 ms to settle within 10 mV (ss_hot) | keep a minimum load (0.1 mA cuts the settling to 348 us) |
-| Return from dropout | 77.7 mV overshoot, 1.883 V (ff_hot), back within 10 mV in 13.2 us | the load must stand 1.9 V for a few us if VIN can dip into dropout and return within 1 us |
+| Return from dropout | 77.8 mV overshoot, 1.883 V (ff_hot), back within 10 mV in 13.3 us | the load must stand 1.9 V for a few us if VIN can dip into dropout and return within 1 us |
 | Code write under load | 9.8 to 54 mV overshoot for a write that raises VOUT by 37 to 61 mV at 20 mA (ss_hot worst) | write the code before the load starts, and start the PLL once VOUT has settled (0.12 ms at most at no load for codes 13 to 19) |
 | Ripple near the crossover | PSRR under 40 dB from 13 to 240 kHz at ss_hot (31.3 dB at 56 kHz) | filter VIN ahead of the regulator where the PLL needs 40 dB in that band |
 | Return from a dip of VIN below dropout | 1.890 V peak when VIN comes back from 1.4 V in 10 us (ff_hot) | the load must stand 1.89 V for some 10 us after VIN recovers from a deep dip |

@@ -12,3 +12,5 @@ FB and GATE were neighbours twice in the core's routing. In the channel of `layo
 
 ## Fix
 Attempt 2. `signoff sim signoff/ventrack.toml loop_gates` of 2026-12-26 at each corner gives a least margin of 70.22 degrees at ff_cold (0.15 mA), 70.82 at ss_cold, 71.84 at ss_hot, 77.85 at tt and 77.89 at ff_hot. Over 20 mismatch samples at ff_cold (`--samples 20`, outside CI) the least is 68.68 degrees. The stage 1 gain of the core is unchanged at 35.27 dB at ss_hot (`signoff run signoff/core.toml`). The core, the pass device and the macro pass DRC and LVS.
+
+The CI run of 2026-12-26 gives the same figures for rows `pm_gates` and `pm_gates_stretch`. With the probe at the port, the least margin fell from 70.87 to 70.21 degrees at ff_cold and from 79.0 to 77.9 at tt, so the coupling had raised the port probe's reading as well. The loop model, which leaves such couplings out, now agrees with the port probe on fu within 0.5% at every corner, against 4.0% before.
