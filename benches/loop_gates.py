@@ -8,83 +8,25 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 from bench import environment  # noqa: E402
-from blocks import run_ngspice, subcircuits  # noqa: E402
+from blocks import core_names, run_ngspice, subcircuits  # noqa: E402
 from measure import ModelError  # noqa: E402
-from loopgain import LOADS_MA, LoopError, measure  # noqa: E402
+from loopgain import LoopError, measure  # noqa: E402
 
 KIT_MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
+LOOP_DECK = ROOT / "benches" / "loop.spice"
 HOLD = ROOT / "benches" / "trim_hold.spice"
 CELL = "core"
 NET = "fb"
 SUFFIX = "_gates"
+TITLE = "ventrack loop gain, two-injection probe between the FB wiring and the amplifier's gates"
 
-# The core's wiring on FB stays with the divider, on fbd. Only the transistors' own gates
-# are on fbc, so every path from GATE or OUT1 back into FB through the wiring is opened too.
-DECK = """\
-ventrack loop gain, two-injection probe between the FB wiring and the amplifier's gates
-.include {header}
-.include {netlist}
-.include {split}
-.include {hold}
-
-* supply and reference
-vsupply vsupply 0 dc {{vdd}}
-rsupply vsupply vin 50m
-vreference vreference 0 dc 1.2
-rreference vreference vref 10k
-
-* regulator, broken at the gates on FB
-xcore vin vref fbd gate 0 fbc {cell}
-xpass vin gate vout pass
-xdiv vout fbd 0 divider_held
-
-* probe
-vprobe fbc fbd dc 0 ac 1
-iprobe 0 fbc dc 0 ac 0
-
-* output capacitor and load
-cout vout esr 1u
-resr esr 0 10m
-iload vout 0 dc 0
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(fbc) i(vprobe)
-
-compose loads_ma values {loads}
-echo index load_ma > loop_loads.txt
-
-let index = 0
-while index < length(loads_ma)
-  let load = loads_ma[index]
-  let amps = load * 1e-3
-  alter iload dc = $&amps
-  op
-
-  alter @vprobe[acmag] = 1
-  alter @iprobe[acmag] = 0
-  ac dec 20 1 100meg
-  set voltage_run = $curplot
-
-  alter @vprobe[acmag] = 0
-  alter @iprobe[acmag] = 1
-  ac dec 20 1 100meg
-
-  let v1 = {{$voltage_run}}.v(fbc)
-  let i1 = {{$voltage_run}}.i(vprobe)
-  let v2 = v(fbc)
-  let i2 = i(vprobe)
-  wrdata loop_{{$&index}}.dat v1 i1 v2 i2
-  echo $&index $&load >> loop_loads.txt
-
-  let index = index + 1
-end
-.endc
-
-.end
-"""
+# The loop bench's own deck, with its core moved: the FB wiring stays with the divider on
+# fbd, and only the transistors' gates are on fbc, so every path from GATE or OUT1 back
+# into FB through the wiring is opened too.
+EDITS = {
+    "xcore vin vref fbc gate 0 core": f"xcore vin vref fbd gate 0 fbc {CELL}{SUFFIX}",
+    ".include benches/trim_hold.spice": f".include {HOLD}",
+}
 
 
 class BenchError(Exception):
@@ -133,6 +75,23 @@ def split_cell(cells, cell, net, made):
     return moved
 
 
+def gate_deck(loop_text, header, netlist, split, track):
+    """benches/loop.spice with the probe moved to the gates, after the cells and the split core."""
+    lines = loop_text.splitlines()
+    deck = [TITLE, f".include {header}", f".include {netlist}", f".include {split}"]
+    found = dict.fromkeys(EDITS, 0)
+    for line in lines[1:]:
+        if line.strip() in EDITS:
+            found[line.strip()] += 1
+            line = EDITS[line.strip()]
+        deck.append(line.replace("xcore.xtrack.x", f"xcore.{track}"))
+
+    missing = [line for line, count in found.items() if count != 1]
+    if missing:
+        raise BenchError(f"{LOOP_DECK.name}: expected each of these lines once: {missing}")
+    return "\n".join(deck) + "\n"
+
+
 def split_netlist(text, cell=CELL, net=NET):
     """The subcircuits, as text, that give cell a port net_gates for the gates on net."""
     cells = subcircuits(text)
@@ -159,11 +118,11 @@ def main():
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
         folder = Path(environment("SIGNOFF_DIR"))
-        split, moved = split_netlist(Path(netlist).read_text())
+        text = Path(netlist).read_text()
+        split, moved = split_netlist(text)
         (folder / "core_gates.spice").write_text(split)
 
-        deck = DECK.format(header=header, netlist=netlist, split="core_gates.spice", hold=HOLD,
-                           cell=CELL + SUFFIX, loads=" ".join(f"{load:g}" for load in LOADS_MA))
+        deck = gate_deck(LOOP_DECK.read_text(), header, netlist, "core_gates.spice", core_names(text)["x"])
         run_ngspice(deck, folder, "loop_gates")
         figures = measure(folder)
     except (BenchError, ModelError, LoopError, OSError) as error:

@@ -395,11 +395,11 @@ sums up what drawing changed. Corner names are those of
        first budgets how it lowers fu·Rc.
      - Not built yet. Its model sweep and loop bench come with the variant.
    * - DR32
-     - FB beside GATE in the core's routing (13.1 fF) closes a loop round the
-       amplifier that a probe at the FB port misses: 67.8 degrees at ff_cold.
+     - FB beside GATE in the core's routing (13.1 fF) loops round the
+       amplifier, unseen at the FB port: 67.8 degrees at ff_cold.
      - minor
-     - VSS runs between them (0.8 fF left).
-     - ``pm_gates``, ``pm_gates_stretch`` (bench ``loop_gates``).
+     - VSS between them (0.8 fF).
+     - ``pm_gates``, ``pm_gates_stretch``: 70.22 degrees, CI run 2026-12-26.
 
 The same reading of the trim plan found sound: start-up with the logic
 unpowered or held in reset, a code change while regulating, the divider

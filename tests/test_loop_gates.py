@@ -89,3 +89,25 @@ def test_the_bench_outside_signoff_exits_non_zero(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_HEADER is not set" in result.stderr
+
+
+def test_the_deck_is_the_loop_bench_with_its_core_broken_at_the_gates():
+    deck = loop_gates.gate_deck(loop_gates.LOOP_DECK.read_text(), "header.spice", "cells.spice",
+                                "core_gates.spice", "xtrack_x")
+    lines = deck.splitlines()
+    assert lines[0] == loop_gates.TITLE
+    assert lines[1:4] == [".include header.spice", ".include cells.spice", ".include core_gates.spice"]
+    assert "xcore vin vref fbd gate 0 fbc core_gates" in lines
+    assert "xcore vin vref fbc gate 0 core" not in lines
+    # the divider and the probe stay as the loop bench has them, on fbd and between fbc and fbd
+    assert "xdiv vout fbd 0 divider_held" in lines
+    assert "vprobe fbc fbd dc 0 ac 1" in lines
+    assert f".include {loop_gates.HOLD}" in lines
+    assert "xcore.xtrack.x" not in deck and "v(xcore.xtrack_x)" in deck
+
+
+@pytest.mark.parametrize("line", ["xcore vin vref fbc gate 0 core", ".include benches/trim_hold.spice"])
+def test_a_loop_deck_without_its_core_line_or_hold_fails(line):
+    text = loop_gates.LOOP_DECK.read_text().replace(line + "\n", "")
+    with pytest.raises(loop_gates.BenchError, match="expected each of these lines once"):
+        loop_gates.gate_deck(text, "h", "n", "s", "xtrack_x")

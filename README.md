@@ -93,7 +93,7 @@ The seven logic and flow rows are locked in `signoff/ventrack.limits.toml` with 
 
 Three faults are planted, each a patch that the run applies to a copy. `tests/faults/bias_startup_open.patch` leaves the bias start-up device's drain open, and row `bias_start` catches it. `tests/faults/mc_gate_vss.patch` ties Mc's gate to VSS in the schematic and the layout, so Rc no longer tracks the load. The model's block runs see Mc fully on and predict a least phase margin of a few degrees, so row `model_pm_min` catches it. `tests/faults/trim_reset_code.patch` makes trim_ctrl reset to code 0 instead of 16, and the testbench's reference model catches it (row `logic_bench`).
 
-The loop is measured with a two-injection probe, a series voltage source and a shunt current source driven in turn, whose two runs `benches/loopgain.py` combines into the return ratio. The loop bench (`benches/loop.spice`) places it at the core's FB port, between the core and the divider. Bench `loop_gates` (`benches/loop_gates.py`) places it inside the extracted core, between the FB wiring and the gates of the five transistors on FB (the four units of the input pair's FB side and the slew assist's input). It copies the core with those gates on a port of their own, so every coupling of the FB wiring, to GATE, OUT1 or the tail, lies inside the loop that it measures, and its margins are those of the closed loop. A probe at the port leaves such a coupling closed inside what it takes for the amplifier. Rows `pm_gates` and `pm_gates_stretch` read its least margin. In the CI run of 2026-12-26 the two probes agree within 0.11 degree at every corner, since the core's routing keeps VSS between FB and GATE (`doc/notes/fb-gate-coupling.md`).
+The loop is measured with a two-injection probe, a series voltage source and a shunt current source driven in turn, whose two runs `benches/loopgain.py` combines into the return ratio. The loop bench (`benches/loop.spice`) places it at the core's FB port, between the core and the divider. Bench `loop_gates` (`benches/loop_gates.py`) places it inside the extracted core, between the FB wiring and the gates of the five transistors on FB (the four units of the input pair's FB side and the slew assist's input). It copies the core with those gates on a port of their own and runs the loop bench's deck with that copy in place of the core, so every coupling of the FB wiring, to GATE, OUT1 or the tail, lies inside the loop that it measures, and its margins are those of the closed loop. A probe at the port leaves such a coupling closed inside what it takes for the amplifier. Rows `pm_gates` and `pm_gates_stretch` read its least margin. In the CI run of 2026-12-26 the two probes agree within 0.11 degree at every corner, since the core's routing keeps VSS between FB and GATE (`doc/notes/fb-gate-coupling.md`).
 
 The loop's margin comes from four changes made together, each predicted with the loop model before it was run (`doc/loop_margin.md`): Cff across the divider's upper part, Cc as a stacked MIM of 1.4 times the capacitance with GATE on its middle plate, Mc cut to three units with stage 2's current raised 1.4 times, and a higher OUT1 pole. Before them the least margin was 53.7 degrees at ff_cold and 55.6 at ss_cold (the CI run of 2026-12-25 with the trim divider, before these changes). With the higher tail current of the OUT1 pole the stage 1 mirror had to be widened as well, or PSRR at 1 kHz fell to 38 dB at 2.3 V and 125 C off the sign-off corners (`doc/notes/psrr-hot-low-vin-mirror.md`). The split of fu into its factors and of the margin into the lag of each part is in `doc/loop_split.md`, with the same split before the change in `doc/loop_split_before.md`.
 
@@ -193,7 +193,7 @@ Five targets make records that are too long for CI, on the extracted core, pass 
 | `benches/` | one ngspice deck for each bench, the trim pin sources and the held tap gates (`trim_pins.spice`, `trim_hold.spice`), `loopgain.py`, which turns the loop bench's probe runs into phase margin and unity-gain frequency, and `loop_gates.py`, the loop bench with its probe at the amplifier's gates |
 | `signoff/` | the sign-off configurations (`ventrack.toml` for every row, `core.toml`, `pass.toml` and `divider.toml` for the drawn blocks, `ventrack_top.toml` for the macro, with the corners that the last four share in `blocks/corners.toml`), the locked limits and the pending list |
 | `model/` | the loop model (`loop.py`), the block runs that give its parameters (`blocks.py`), its measurements (`measure.py`), the model bench (`bench.py`), the sweep's table (`sweep.py`), the split of fu and the margin (`split.py`) and the levers predicted on a sweep (`levers.py`) |
-| `tests/` | pytest tests of `loopgain.py`, the netlist split of `loop_gates.py`, the model, the trim search, the logic's figure readers and the macro's symbol, their cases, and the planted faults |
+| `tests/` | pytest tests of `loopgain.py`, the netlist split and deck of `loop_gates.py`, the model, the trim search, the logic's figure readers and the macro's symbol, their cases, and the planted faults |
 | `datasheet/` | the configuration and decks of `make datasheet`, one deck for each group of curves, the lambda bench and the script that tabulates its logs |
 | `doc/` | the datasheet with its plots and their script, the port note with its plot, the model sweep record, the loop margin record with its splits, the design review table, the crossings record, notes on each design failure met, and the layout plots of the core and the macro with their script |
 

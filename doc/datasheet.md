@@ -180,7 +180,7 @@ The loop model (`model/`) builds T(s) from block runs at each corner and load: s
 
 Cc is 215 stacked MIM units, each a cap_mim_m3_1 under a cap_mim_m3_2 on one footprint, 792 pF at tt and 704 to 885 pF over the corners (column cc of run M). GATE is the middle plate and both outer plates are on the Mc side, so only the Mc side faces the substrate, with 2.7 pF of bottom plate at every corner (column cbp). Cff, 26 cap_mim_m3_2 units from VOUT to FB (49.0 pF at tt, 43.5 to 54.7 pF over the corners, column cff), bridges the divider's upper part. About 1.5 pF of that is the met5 over met4 of each unit, which Magic's extraction adds across the plates although the MIM2 plate between them screens it, so the extracted Cff reads some 3.8% high. It puts a zero near 1/(2π·Rup·Cff) and a pole 1/β higher, and gives back 7 to 9 degrees at the least-margin load of each corner (column FB node of `doc/loop_split.md`). `doc/loop_margin.md` tells how these two and the other two changes of the loop (Mc in three units with stage 2 at 1.4 times the current, and an OUT1 pole 2.29 times higher with the stage 1 mirror widened for PSRR) were sized with the model, and what the transistors gave.
 
-The loop gain is measured with a two-injection probe at every load and corner. The loop bench (`benches/loop.spice`) places the probe at the core's FB port, between the core and the divider. Bench `loop_gates` places it inside the extracted core, between the FB wiring and the gates of the five transistors on FB, so every coupling of the FB wiring (to GATE, OUT1 or the tail) lies inside the loop that it measures, and its margins are those of the closed loop. A coupling from GATE into the FB wiring would close a loop around the amplifier that the port probe leaves inside what it takes for the amplifier. The core's routing keeps VSS between FB and GATE (0.8 fF between them in the extraction), and in run A the two probes agree within 0.11 degree at every corner. The model leaves out such couplings, and the transistor columns of the model sweep come from the port probe.
+The loop gain is measured with a two-injection probe at every load and corner. The loop bench (`benches/loop.spice`) places the probe at the core's FB port, between the core and the divider. Bench `loop_gates` places it inside the extracted core, between the FB wiring and the gates of the five transistors on FB, so every coupling of the FB wiring (to GATE, OUT1 or the tail) lies inside the loop that it measures, and its margins are those of the closed loop. A coupling from GATE into the FB wiring would close a loop around the amplifier that the port probe leaves inside what it takes for the amplifier. The core's routing keeps VSS between FB and GATE (0.8 fF between them in `signoff extract signoff/core.toml core` of 2026-12-26), and in run A the two probes agree within 0.11 degree at every corner. The model leaves out such couplings, and the transistor columns of the model sweep come from the port probe.
 
 ![loop gain at tt](datasheet/loop_gain.png)
 
